@@ -1,0 +1,63 @@
+# Levsum build plumbing (first cut).
+#   make sch        regenerate xschem/NAME.sch and NAME.sym from every cells/NAME.spice
+#   make netlist    netlist each xschem/NAME.sch into build/xschem/NAME.spice, compare with cells/
+#   make check-sch  fail if the committed xschem/ files differ from a fresh generation
+#   make pytest     the Python tests (tests/)
+#   make test       pytest, then the signoff run (placeholder: the lead completes it)
+
+SHELL      := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+PYTHON     ?= python3
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM     ?= xschem
+BUILD      := build
+CELLS      := $(sort $(wildcard cells/*.spice))
+NAMES      := $(notdir $(basename $(CELLS)))
+
+.PHONY: all sch netlist check-sch pytest test clean
+
+all: check-sch netlist pytest
+
+sch:
+	@test -n "$(CELLS)" || { echo "sch: no cells/*.spice"; exit 1; }
+	$(PYTHON) tools/spice2sch.py -o xschem $(CELLS)
+
+# xschem writes the top as a plain .subckt with top_is_subckt set; the kit rc appends
+# XSCHEM_USER_LIBRARY_PATH, which finds the generated symbols of other cells; an empty HOME keeps
+# the user's xschem settings out and lets several runs start at once.
+netlist:
+	@test -n "$(CELLS)" || { echo "netlist: no cells/*.spice"; exit 1; }
+	@mkdir -p $(BUILD)/xschem
+	@home=$$(mktemp -d); trap 'rm -rf "$$home"' EXIT; fail=0; \
+	for n in $(NAMES); do \
+	  test -f xschem/$$n.sch || { echo "netlist: xschem/$$n.sch missing (make sch)"; fail=1; continue; }; \
+	  rm -f $(BUILD)/xschem/$$n.spice; \
+	  HOME=$$home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem $(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/$(BUILD)/xschem -N $$n.spice xschem/$$n.sch > $(BUILD)/xschem/$$n.log 2>&1 \
+	    || { echo "netlist: xschem failed on $$n (see $(BUILD)/xschem/$$n.log)"; fail=1; continue; }; \
+	  $(PYTHON) tools/netcompare.py $(BUILD)/xschem/$$n.spice cells/$$n.spice || fail=1; \
+	done; exit $$fail
+
+check-sch:
+	@test -n "$(CELLS)" || { echo "check-sch: no cells/*.spice"; exit 1; }
+	@tmp=$$(mktemp -d); trap 'rm -rf "$$tmp"' EXIT; \
+	$(PYTHON) tools/spice2sch.py -o $$tmp $(CELLS) > /dev/null; fail=0; \
+	for f in $$tmp/*; do \
+	  b=$$(basename $$f); \
+	  cmp -s $$f xschem/$$b || { echo "check-sch: xschem/$$b differs from cells/ (make sch)"; fail=1; }; \
+	done; \
+	for f in xschem/*.sch xschem/*.sym; do \
+	  test -e "$$f" || continue; \
+	  test -e $$tmp/$$(basename $$f) || { echo "check-sch: $$f has no cell in cells/"; fail=1; }; \
+	done; exit $$fail
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: pytest
+	signoff run signoff/levsum.toml
+
+clean:
+	rm -rf $(BUILD)/xschem

@@ -1,0 +1,54 @@
+* bias_wsc: self-biased constant-gm bias of Levsum with wide-swing cascode outputs.
+* A PMOS beta multiplier (K = 8, rppd in the source of the wide device) sets Iref ~5 uA with
+* gm of its unit PMOS ~ 1/R, at the input pair's length and current density, so the OTA input
+* gm tracks 1/R over corners. Mirrors give VBP/VBPC (PMOS current sources and cascodes) and
+* VBN/VBNC (NMOS sinks and cascodes) by low-voltage cascode replicas; VBX is a replica of the
+* OTA's CM-control sink (its nominal CMC level). VCMO = 0.47 VDDA and VCMI = 0.25 VDDA come from one
+* rppd divider, each decoupled on chip. A start-up pulls the core on and turns off once biased.
+* Unclocked. Ports: VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI
+.subckt bias_wsc VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI
+* ---- beta multiplier core ----
+XMP1  NA NA VDDA VDDA sg13_lv_pmos w=6u l=0.3u ng=1 m=1          ; unit: pair length, pair current density
+XMP2  NB NA NR NR sg13_lv_pmos w=48u l=0.3u ng=8 m=1             ; K = 8 units, bulk at source: dVgs = Iref R
+XR1   VDDA NR sub! rppd w=1u l=87u m=1 b=0                       ; R ~22 kohm: Iref ~5 uA in moderate inversion
+XMN1  NA NB VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1            ; mirror closing the loop, long L for ro
+XMN2  NB NB VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1            ; NMOS reference diode, 5 uA
+* ---- start-up: SU high pulls NA down until the core conducts; NB then holds SU low ----
+XMS1  SU VSSA VDDA VDDA sg13_lv_pmos w=0.15u l=20u ng=1 m=1      ; weak pull-up, well under 1 uA
+XMS2  SU NB VSSA VSSA sg13_lv_nmos w=1u l=1u ng=1 m=1            ; senses Iref: pulls SU low once biased
+XMS3  NA SU VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1 m=1          ; kicks the PMOS diode on, off when biased
+* ---- VBP, VBPC: PMOS source and cascode gates ----
+XMN3  VBP NB VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1           ; 5 uA into the VBP replica
+XMPBC VBP VBPC YP VDDA sg13_lv_pmos w=2u l=0.3u ng=1 m=1         ; cascode replica: sets the source's Vds as in OTA
+XMPB  YP VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1           ; source replica: unit of OTA tail (60) and loads (20)
+XMN4  VBPC NB VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1          ; 5 uA into the VBPC diode
+XMPCD VBPC VBPC VDDA VDDA sg13_lv_pmos w=1u l=1.5u ng=1 m=1      ; low W/L diode: sources ~0.2 V in saturation
+* ---- VBN, VBNC, VBX: NMOS sink, cascode and CM-control gates ----
+XMP3  VBN VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1          ; 5 uA into the VBN replica
+XMNNC VBN VBNC YN VSSA sg13_lv_nmos w=4u l=0.6u ng=1 m=1         ; cascode replica: unit of the OTA cascodes
+XMNN  YN VBN VSSA VSSA sg13_lv_nmos w=4u l=2u ng=1 m=1           ; fixed-sink replica: unit of the OTA fixed sinks
+XMP4  VBNC VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1         ; 5 uA into the VBNC diode
+XMNCD VBNC VBNC VSSA VSSA sg13_lv_nmos w=0.5u l=1.5u ng=1 m=1    ; low W/L diode: sinks ~0.15 V in saturation
+XMP5  VBX VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1          ; 5 uA into the VBX replica
+XMNXC VBX VBNC YX VSSA sg13_lv_nmos w=4u l=0.6u ng=1 m=1         ; cascode replica: unit of the OTA cascodes
+XMNX  YX VBX VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1           ; CM-control replica: unit of the OTA CMC sinks
+* ---- decoupling of the gate lines (supply-referred: Vgs held under supply ripple) ----
+XCBP  VDDA VBP cap_cmim w=20u l=20u m=1                          ; 0.6 pF: VBP follows VDDA ripple
+XCBPC VDDA VBPC cap_cmim w=20u l=20u m=1                         ; 0.6 pF: VBPC follows VDDA ripple
+XCBN  VBN VSSA cap_cmim w=20u l=20u m=1                          ; 0.6 pF: holds VBN against Cgd kicks
+XCBNC VBNC VSSA cap_cmim w=20u l=20u m=1                         ; 0.6 pF
+XCBX  VBX VSSA cap_cmim w=25u l=25u m=1                          ; 0.9 pF: CMFB precharge draws from VBX
+* ---- VCMO = 0.47 VDDA, VCMI = 0.25 VDDA: rppd divider, ~235 kohm, ~5 uA ----
+XRD1  VDDA RD1 sub! rppd w=0.5u l=122.5u m=1 b=0                 ; top, 2 x 122.5 um = 0.531 of the string
+XRD2  RD1 VCMO sub! rppd w=0.5u l=122.5u m=1 b=0                 ; top, second half
+XRD3  VCMO VCMI sub! rppd w=0.5u l=101.5u m=1 b=0                ; middle, 0.220 of the string
+XRD4  VCMI VSSA sub! rppd w=0.5u l=115u m=1 b=0                  ; bottom, 0.249 of the string
+XCO1  VCMO VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF: CM reset charge of SC caps
+XCO2  VCMO VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF: total 10 pF on VCMO
+XCI1  VCMI VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF: summing-node resets to VCMI
+XCI2  VCMI VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF: total 10 pF on VCMI
+XCW1  VCMO VSSA cparasitic C=10f                                 ; estimated wire load, long route
+XCW2  VCMI VSSA cparasitic C=10f                                 ; estimated wire load, long route
+XCW3  VBP VSSA cparasitic C=5f                                   ; estimated wire load
+XCW4  VBN VSSA cparasitic C=5f                                   ; estimated wire load
+.ends bias_wsc

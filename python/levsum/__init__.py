@@ -1,0 +1,1 @@
+"""Levsum measurement and post-processing routines (numpy)."""

@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""Post-processor of Levsum's transient benches: reads what a bench wrote and prints figures.
+
+    python3 python/levsum/post.py mod|step
+
+Files are read from $SIGNOFF_DIR (else the current folder). Waveforms come from ngspice's
+`set wr_singlescale; set wr_vecnames; wrdata FILE vec ...`: a header row `time a b ...`, then
+numeric rows. Parameters come from FILE.par, lines `key value` (blank lines and # comments allowed).
+
+mod   mod.dat (time bit x1p x1n x2p x2n vcmo ptot), mod.par (period t_first skip count vddd
+      t_p1_end_first t_p2_end_first). Prints
+        ones_density  ones among `count` bits sampled at t_first + k*period, k = skip ..,
+                      a one above vddd/2;
+        cm_err_mv     worst |(p + n)/2 - vcmo| of both integrators at every end of P1 and of P2,
+                      t_pX_end_first + k*period for the same k;
+        power_mw      mean of ptot (total power the supplies deliver, W, positive) over the
+                      `count` periods that end at the last counted bit sample.
+step  step.dat (time outd), step.par (t_step final span tol_rel, optional t_step2 final2 span2,
+      optional window ends t_end, t_end2). Prints settle_ns, the worse of the steps, each to
+      tol_rel*|span| of its final value within its window; without t_end the first step's window
+      ends where the second starts, and the last one's at the end of the record.
+
+Any missing file, column or key, a line not understood, or NaN: exit 1 with a message on stderr
+and no figure printed.
+"""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+import numpy as np  # noqa: E402
+
+from levsum.measure import (MeasureError, cm_error, ones_density, settle_time,  # noqa: E402
+                            time_average, worst)
+
+
+class PostError(Exception):
+    pass
+
+
+def read_dat(path, columns):
+    """Read an ngspice wrdata file; return {name: array} for the requested columns."""
+    try:
+        with open(path, encoding="utf-8") as f:
+            lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    except OSError as e:
+        raise PostError(f"{path}: cannot read: {e.strerror}") from None
+    if not lines:
+        raise PostError(f"{path}: empty")
+    head = lines[0].split()
+    if len(set(head)) != len(head):
+        raise PostError(f"{path}: repeated column name in header: {' '.join(head)}")
+    missing = [c for c in columns if c not in head]
+    if missing:
+        raise PostError(f"{path}: missing column(s) {' '.join(missing)} (header: {' '.join(head)})")
+    rows = []
+    for n, ln in enumerate(lines[1:], 2):
+        f = ln.split()
+        if len(f) != len(head):
+            raise PostError(f"{path}:{n}: {len(f)} fields, the header has {len(head)}")
+        try:
+            r = [float(x) for x in f]
+        except ValueError:
+            raise PostError(f"{path}:{n}: not a number in '{ln.strip()}'") from None
+        if not all(math.isfinite(x) for x in r):
+            raise PostError(f"{path}:{n}: NaN or inf in '{ln.strip()}'")
+        rows.append(r)
+    if len(rows) < 2:
+        raise PostError(f"{path}: fewer than 2 data rows")
+    a = np.array(rows)
+    return {c: a[:, head.index(c)] for c in columns}
+
+
+def read_par(path, required, optional=()):
+    try:
+        with open(path, encoding="utf-8") as f:
+            text = f.read()
+    except OSError as e:
+        raise PostError(f"{path}: cannot read: {e.strerror}") from None
+    par = {}
+    for n, ln in enumerate(text.splitlines(), 1):
+        s = ln.split("#", 1)[0].strip()
+        if not s:
+            continue
+        f = s.split()
+        if len(f) != 2:
+            raise PostError(f"{path}:{n}: expected 'key value', got '{ln.strip()}'")
+        k, v = f
+        if k in par:
+            raise PostError(f"{path}:{n}: key {k} given twice")
+        if k not in required and k not in optional:
+            raise PostError(f"{path}:{n}: unknown key {k}")
+        try:
+            x = float(v)
+        except ValueError:
+            raise PostError(f"{path}:{n}: {k} is not a number: '{v}'") from None
+        if not math.isfinite(x):
+            raise PostError(f"{path}:{n}: {k} is NaN or inf")
+        par[k] = x
+    missing = [k for k in required if k not in par]
+    if missing:
+        raise PostError(f"{path}: missing key(s) {' '.join(missing)}")
+    return par
+
+
+def post_mod(d):
+    cols = ("time", "bit", "x1p", "x1n", "x2p", "x2n", "vcmo", "ptot")
+    w = read_dat(os.path.join(d, "mod.dat"), cols)
+    p = read_par(os.path.join(d, "mod.par"),
+                 ("period", "t_first", "skip", "count", "vddd", "t_p1_end_first", "t_p2_end_first"))
+    t, period = w["time"], p["period"]
+    density = ones_density(t, w["bit"], period, p["t_first"], p["skip"], p["count"], p["vddd"] / 2)
+    k = np.arange(int(p["skip"]), int(p["skip"]) + int(p["count"]))
+    ts = np.concatenate((p["t_p1_end_first"] + k * period, p["t_p2_end_first"] + k * period))
+    e1 = cm_error(t, w["x1p"] - w["vcmo"], w["x1n"] - w["vcmo"], 0.0, ts)
+    e2 = cm_error(t, w["x2p"] - w["vcmo"], w["x2n"] - w["vcmo"], 0.0, ts)
+    t_last = p["t_first"] + k[-1] * period
+    power = time_average(t, w["ptot"], t_last - p["count"] * period, t_last)
+    if power <= 0:
+        raise PostError(f"mean ptot is {power:.4g} W: ptot must be the power the supplies deliver (> 0)")
+    return [("ones_density", density), ("cm_err_mv", 1e3 * worst([e1, e2], "max")),
+            ("power_mw", 1e3 * power)]
+
+
+def post_step(d):
+    w = read_dat(os.path.join(d, "step.dat"), ("time", "outd"))
+    second = ("t_step2", "final2", "span2")
+    p = read_par(os.path.join(d, "step.par"), ("t_step", "final", "span", "tol_rel"),
+                 second + ("t_end", "t_end2"))
+    given = [k for k in second if k in p]
+    if given and len(given) != len(second):
+        raise PostError(f"step.par: second step needs all of {' '.join(second)}, has {' '.join(given)}")
+    if "t_end2" in p and not given:
+        raise PostError("step.par: t_end2 without a second step")
+    t, v = w["time"], w["outd"]
+    if given:
+        if p["t_step2"] <= p["t_step"]:
+            raise PostError("step.par: t_step2 must come after t_step")
+        end1 = p.get("t_end", p["t_step2"])
+        if not p["t_step"] < end1 <= p["t_step2"]:
+            raise PostError("step.par: t_end must lie after t_step and not after t_step2")
+        s1 = settle_time(t, v, p["t_step"], p["final"], p["tol_rel"], p["span"], t_end=end1)
+        s2 = settle_time(t, v, p["t_step2"], p["final2"], p["tol_rel"], p["span2"], t_end=p.get("t_end2"))
+        s = worst([s1, s2], "max")
+    else:
+        s = settle_time(t, v, p["t_step"], p["final"], p["tol_rel"], p["span"], t_end=p.get("t_end"))
+    return [("settle_ns", 1e9 * s)]
+
+
+KINDS = {"mod": post_mod, "step": post_step}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in KINDS:
+        print(f"usage: post.py {'|'.join(sorted(KINDS))}", file=sys.stderr)
+        return 2
+    d = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    try:
+        figures = KINDS[argv[0]](d)
+    except (PostError, MeasureError) as e:
+        print(f"post {argv[0]}: error: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

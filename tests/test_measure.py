@@ -1,0 +1,412 @@
+"""Tests of python/levsum/measure.py and python/levsum/post.py: known answers, worst-of in both
+orders, and missing or garbled inputs, which must fail."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+from levsum.measure import (MeasureError, cm_error, mean_power, ones_density,  # noqa: E402
+                            settle_time, time_average, worst)
+
+POST = os.path.join(ROOT, "python", "levsum", "post.py")
+CASES = os.path.join(ROOT, "tests", "cases", "post")
+T = 100e-9
+PATTERN = [1, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0]  # 9 ones in 16
+
+
+def bitstream(bits, t_change=50e-9, high=1.2):
+    """Bit of cycle k valid from k*T + t_change; two points around each change."""
+    t, v = [0.0], [high * bits[0]]
+    for k, b in enumerate(bits):
+        t += [k * T + t_change - 1e-9, k * T + t_change + 1e-9]
+        v += [v[-1], high * b]
+    t.append(len(bits) * T + 60e-9)
+    v.append(v[-1])
+    return np.array(t), np.array(v)
+
+
+# ---- ones_density ------------------------------------------------------------------------------
+
+def test_density_nine_in_sixteen():
+    t, b = bitstream([0, 0] + PATTERN + [0])
+    assert ones_density(t, b, T, 90e-9, 2, 16, 0.6) == 0.5625
+
+
+def test_density_skip_and_count_are_exact():
+    # ones just outside the counted cycles: off by one in skip or count moves the answer
+    t, b = bitstream([1, 1] + PATTERN + [1])
+    assert ones_density(t, b, T, 90e-9, 2, 16, 0.6) == 0.5625
+    assert ones_density(t, b, T, 90e-9, 1, 16, 0.6) == 10 / 16
+
+
+def test_density_sampling_instant():
+    # sampled before the change (t_first 40 ns) each cycle reads the previous bit
+    bits = [0, 1] + PATTERN + [0]
+    t, b = bitstream(bits)
+    assert ones_density(t, b, T, 90e-9, 2, 16, 0.6) == 0.5625
+    assert ones_density(t, b, T, 40e-9, 2, 16, 0.6) == 10 / 16
+
+
+def test_density_inverted_threshold_sense():
+    t, b = bitstream([0, 0] + PATTERN + [0])
+    assert ones_density(t, 1.2 - b, T, 90e-9, 2, 16, 0.6) == 0.4375
+
+
+def test_density_record_too_short():
+    t, b = bitstream([0, 0] + PATTERN[:10])
+    with pytest.raises(MeasureError, match="too short"):
+        ones_density(t, b, T, 90e-9, 2, 16, 0.6)
+
+
+@pytest.mark.parametrize("bad", ["nan_bit", "nan_t", "unsorted", "length", "empty", "count0"])
+def test_density_garbled(bad):
+    t, b = bitstream([0, 0] + PATTERN + [0])
+    count = 16
+    if bad == "nan_bit":
+        b[5] = np.nan
+    elif bad == "nan_t":
+        t[5] = np.nan
+    elif bad == "unsorted":
+        t[[5, 6]] = t[[6, 5]]
+    elif bad == "length":
+        b = b[:-1]
+    elif bad == "empty":
+        t, b = np.array([]), np.array([])
+    elif bad == "count0":
+        count = 0
+    with pytest.raises(MeasureError):
+        ones_density(t, b, T, 90e-9, 2, count, 0.6)
+
+
+# ---- settle_time -------------------------------------------------------------------------------
+
+def exp_step(tau, t_step=10e-9, final=0.4, v0=0.0, t_end=200e-9, dt=0.1e-9):
+    t = np.arange(0, t_end + dt / 2, dt)
+    v = np.where(t < t_step, v0, final + (v0 - final) * np.exp(-(t - t_step) / tau))
+    return t, v
+
+
+def test_settle_first_order_rising():
+    t, v = exp_step(4e-9)
+    s = settle_time(t, v, 10e-9, 0.4, 1e-3, 0.4)
+    assert s == pytest.approx(4e-9 * math.log(1000), abs=5e-12)
+
+
+def test_settle_first_order_falling():
+    t, v = exp_step(4e-9, final=-0.4)
+    s = settle_time(t, v, 10e-9, -0.4, 1e-3, -0.4)
+    assert s == pytest.approx(4e-9 * math.log(1000), abs=5e-12)
+
+
+def test_settle_band_uses_span_and_tolerance():
+    t, v = exp_step(4e-9)
+    # band 1% of span: tau ln(100); span twice as large halves the band: tau ln(500)
+    assert settle_time(t, v, 10e-9, 0.4, 1e-2, 0.4) == pytest.approx(4e-9 * math.log(100), abs=5e-12)
+    assert settle_time(t, v, 10e-9, 0.4, 1e-3, 0.8) == pytest.approx(4e-9 * math.log(500), abs=5e-12)
+
+
+def test_settle_measured_from_t_step():
+    t, v = exp_step(4e-9, t_step=30e-9)
+    assert settle_time(t, v, 30e-9, 0.4, 1e-3, 0.4) == pytest.approx(4e-9 * math.log(1000), abs=5e-12)
+
+
+def test_settle_ringing_counts_last_exit():
+    # a ring that leaves the band at 50 ns after an early entry: settled only after that
+    t, v = exp_step(2e-9)
+    ring = (t > 45e-9) & (t < 50e-9)
+    v = np.where(ring, 0.41, v)
+    s = settle_time(t, v, 10e-9, 0.4, 1e-3, 0.4)
+    assert 40e-9 - 0.2e-9 < s < 40e-9 + 0.2e-9
+
+
+def test_settle_window_end():
+    # the record drifts away after 150 ns: settles within [t_step, 150n], never within the whole
+    t, v = exp_step(4e-9)
+    v = np.where(t > 150e-9, 0.5, v)
+    assert settle_time(t, v, 10e-9, 0.4, 1e-3, 0.4, t_end=150e-9) == pytest.approx(
+        4e-9 * math.log(1000), abs=5e-12)
+    with pytest.raises(MeasureError, match="never settles"):
+        settle_time(t, v, 10e-9, 0.4, 1e-3, 0.4)
+
+
+def test_settle_never():
+    t, v = exp_step(100e-9)
+    with pytest.raises(MeasureError, match="never settles"):
+        settle_time(t, v, 10e-9, 0.4, 1e-3, 0.4)
+
+
+def test_settle_wrong_final_fails():
+    t, v = exp_step(4e-9)
+    with pytest.raises(MeasureError, match="never settles"):
+        settle_time(t, v, 10e-9, -0.4, 1e-3, 0.4)
+
+
+@pytest.mark.parametrize("bad", ["empty_window", "step_outside", "nan", "span0", "length", "tol0"])
+def test_settle_garbled(bad):
+    t, v = exp_step(4e-9)
+    args = dict(t_step=10e-9, final=0.4, tol_rel=1e-3, span=0.4)
+    if bad == "empty_window":
+        args["t_step"] = t[-1]
+    elif bad == "step_outside":
+        args["t_step"] = 1e-6
+    elif bad == "nan":
+        v[100] = np.nan
+    elif bad == "span0":
+        args["span"] = 0.0
+    elif bad == "length":
+        t = t[:-3]
+    elif bad == "tol0":
+        args["tol_rel"] = 0.0
+    with pytest.raises(MeasureError):
+        settle_time(t, v, **args)
+
+
+# ---- cm_error ----------------------------------------------------------------------------------
+
+def cm_record(dp, dn, at=50e-9, target=0.56):
+    t = np.array([0.0, 40e-9, 50e-9, 60e-9, 100e-9])
+    vp = np.full(5, target + 0.1)
+    vn = np.full(5, target - 0.1)
+    vp[t == at] += dp
+    vn[t == at] += dn
+    return t, vp, vn
+
+
+def test_cm_error_known_both_signs():
+    t, vp, vn = cm_record(0.024, 0.0)
+    assert cm_error(t, vp, vn, 0.56, [40e-9, 50e-9]) == pytest.approx(0.012, abs=1e-12)
+    t, vp, vn = cm_record(0.0, -0.030)
+    assert cm_error(t, vp, vn, 0.56, [40e-9, 50e-9]) == pytest.approx(0.015, abs=1e-12)
+
+
+def test_cm_error_interpolates_and_ignores_other_instants():
+    t, vp, vn = cm_record(0.024, 0.0)
+    # halfway up the ramp to the bump: 6 mV; instants away from the bump: 0
+    assert cm_error(t, vp, vn, 0.56, [45e-9]) == pytest.approx(0.006, abs=1e-12)
+    assert cm_error(t, vp, vn, 0.56, [40e-9, 60e-9, 100e-9]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_cm_error_differential_is_not_cm():
+    t, vp, vn = cm_record(0.05, -0.05)
+    assert cm_error(t, vp, vn, 0.56, [50e-9]) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("bad", ["outside", "empty", "nan", "length"])
+def test_cm_error_garbled(bad):
+    t, vp, vn = cm_record(0.024, 0.0)
+    ts = [50e-9]
+    if bad == "outside":
+        ts = [150e-9]
+    elif bad == "empty":
+        ts = []
+    elif bad == "nan":
+        vn[1] = np.nan
+    elif bad == "length":
+        vp = vp[:4]
+    with pytest.raises(MeasureError):
+        cm_error(t, vp, vn, 0.56, ts)
+
+
+# ---- mean_power, time_average ------------------------------------------------------------------
+
+def test_mean_power_sign_and_value():
+    # 1.2 V supply delivering 1 mA for half the window and 2 mA for the other half: 1.8 mW
+    t = np.array([0.0, 50e-9, 50e-9, 100e-9])
+    i = np.array([-1e-3, -1e-3, -2e-3, -2e-3])
+    v = np.full(4, 1.2)
+    assert mean_power(t, v, i, 0.0, 100e-9) == pytest.approx(1.8e-3, rel=1e-12)
+    assert mean_power(t, v, -i, 0.0, 100e-9) == pytest.approx(-1.8e-3, rel=1e-12)
+
+
+def test_mean_power_window_and_trapezoid():
+    # a ramp of current: average over [25n, 75n] of -v*i with i = -t*1e4 A/s... is 1.2 * 0.5 mA
+    t = np.linspace(0, 100e-9, 11)
+    i = -t * 1e4
+    v = np.full(t.size, 1.2)
+    assert mean_power(t, v, i, 25e-9, 75e-9) == pytest.approx(1.2 * 0.5e-3, rel=1e-9)
+    assert mean_power(t, v, i, 0.0, 50e-9) == pytest.approx(1.2 * 0.25e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", ["reversed", "outside", "nan", "length"])
+def test_mean_power_garbled(bad):
+    t = np.linspace(0, 100e-9, 11)
+    v, i = np.full(11, 1.2), np.full(11, -1e-3)
+    t0, t1 = 0.0, 100e-9
+    if bad == "reversed":
+        t0, t1 = t1, t0
+    elif bad == "outside":
+        t1 = 200e-9
+    elif bad == "nan":
+        i[3] = np.nan
+    elif bad == "length":
+        v = v[:10]
+    with pytest.raises(MeasureError):
+        mean_power(t, v, i, t0, t1)
+
+
+def test_time_average_constant():
+    t = np.array([0.0, 1.0, 3.0])
+    assert time_average(t, np.array([2.0, 2.0, 2.0]), 0.5, 2.5) == pytest.approx(2.0)
+
+
+# ---- worst -------------------------------------------------------------------------------------
+
+def test_worst_both_orders():
+    assert worst([3.0, 1.0], "max") == 3.0
+    assert worst([1.0, 3.0], "max") == 3.0
+    assert worst([3.0, 1.0], "min") == 1.0
+    assert worst([1.0, 3.0], "min") == 1.0
+    assert worst([-5.0, 2.0], "max") == 2.0
+
+
+@pytest.mark.parametrize("values,mode", [([], "max"), ([1.0, float("nan")], "max"),
+                                         ([1.0], "largest"), (["a"], "min")])
+def test_worst_garbled(values, mode):
+    with pytest.raises(MeasureError):
+        worst(values, mode)
+
+
+# ---- post.py end to end ------------------------------------------------------------------------
+
+def run_post(kind, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    r = subprocess.run([sys.executable, POST, kind], env=env, capture_output=True, text=True,
+                       cwd=ROOT, timeout=60)
+    figures = {}
+    for line in r.stdout.splitlines():
+        k, _, v = line.partition(" = ")
+        figures[k] = float(v)
+    return r.returncode, figures, r.stderr
+
+
+def test_post_mod_case():
+    rc, f, err = run_post("mod", os.path.join(CASES, "mod"))
+    assert rc == 0, err
+    assert f["ones_density"] == 0.5625
+    assert f["cm_err_mv"] == pytest.approx(12.0, abs=1e-3)
+    assert f["power_mw"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_post_step_case():
+    rc, f, err = run_post("step", os.path.join(CASES, "step"))
+    assert rc == 0, err
+    assert f["settle_ns"] == pytest.approx(4 * math.log(1000), abs=0.02)
+
+
+def _copy(tmp_path, kind):
+    d = tmp_path / kind
+    shutil.copytree(os.path.join(CASES, kind), d)
+    return d
+
+
+def _edit(path, fn):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(fn(lines)) + "\n")
+
+
+def test_post_mod_cm_worst_in_both_orders(tmp_path):
+    # the case has x1 at +12 mV and x2 at -7 mV; swap the columns: x2 now the worse, same answer
+    d = _copy(tmp_path, "mod")
+    _edit(d / "mod.dat", lambda ls: [ls[0].replace("x1p x1n x2p x2n", "x2p x2n x1p x1n")] + ls[1:])
+    rc, f, err = run_post("mod", d)
+    assert rc == 0, err
+    assert f["cm_err_mv"] == pytest.approx(12.0, abs=1e-3)
+
+
+def test_post_mod_both_phase_ends_sampled(tmp_path):
+    # without x1's bump at the end of P2 (597 ns) the worst is x2's -7 mV at the end of P1 (947 ns)
+    d = _copy(tmp_path, "mod")
+    _edit(d / "mod.dat", lambda ls: [ls[0]] + [
+        " ".join(x.split()[:2] + ["0.66"] + x.split()[3:]) if x.startswith("5.970000e-07") else x
+        for x in ls[1:]])
+    rc, f, err = run_post("mod", d)
+    assert rc == 0, err
+    assert f["cm_err_mv"] == pytest.approx(7.0, abs=1e-3)
+
+
+def test_post_step_worst_in_both_orders(tmp_path):
+    # second step made slower (tau 2 ns -> 6 ns by a time stretch after 60 ns): worst is now it
+    d = _copy(tmp_path, "step")
+
+    def stretch(ls):
+        out = [ls[0]]
+        for ln in ls[1:]:
+            t, v = map(float, ln.split())
+            if t > 60e-9:
+                t = 60e-9 + 3 * (t - 60e-9)
+            out.append(f"{t:.6e} {v:.7e}")
+        return out
+    _edit(d / "step.dat", stretch)
+    rc, f, err = run_post("step", d)
+    assert rc == 0, err
+    assert f["settle_ns"] == pytest.approx(6 * math.log(1000), abs=0.06)
+
+
+GARBLE = {
+    "missing_dat": ("mod", lambda d: (d / "mod.dat").unlink()),
+    "missing_par": ("step", lambda d: (d / "step.par").unlink()),
+    "missing_column": ("mod", lambda d: _edit(d / "mod.dat", lambda ls: [ls[0].replace("ptot", "pdd")] + ls[1:])),
+    "missing_key": ("mod", lambda d: _edit(d / "mod.par", lambda ls: [x for x in ls if not x.startswith("vddd")])),
+    "nan_value": ("step", lambda d: _edit(d / "step.dat", lambda ls: ls[:50] + [ls[50].split()[0] + " nan"] + ls[51:])),
+    "truncated_row": ("mod", lambda d: _edit(d / "mod.dat", lambda ls: ls[:20] + [" ".join(ls[20].split()[:5])] + ls[21:])),
+    "unparsed_par": ("step", lambda d: _edit(d / "step.par", lambda ls: ls + ["t_step = 10e-9"])),
+    "half_second_step": ("step", lambda d: _edit(d / "step.par", lambda ls: [x for x in ls if not x.startswith("span2")])),
+    "short_record": ("mod", lambda d: _edit(d / "mod.dat", lambda ls: ls[:-12])),
+    "negative_power": ("mod", lambda d: _edit(d / "mod.dat", lambda ls: [ls[0]] + [
+        " ".join(x.split()[:7] + ["-" + x.split()[7]]) for x in ls[1:]])),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLE))
+def test_post_garbled_fails_and_prints_nothing(tmp_path, case):
+    kind, spoil = GARBLE[case]
+    d = _copy(tmp_path, kind)
+    spoil(d)
+    rc, f, err = run_post(kind, d)
+    assert rc != 0
+    assert f == {}
+    assert "error" in err
+
+
+def test_post_unknown_kind():
+    rc, f, _ = run_post("fft", os.path.join(CASES, "mod"))
+    assert rc != 0 and f == {}
+
+
+def test_post_step_window_end_ignores_glitch_after_phase(tmp_path):
+    # a 50 mV glitch at 55 ns, after the P2 phase ends (t_end 50 ns) and before the P1 step at 60 ns:
+    # with t_end it is outside the window and the answer stays 4 ns x ln(1000); without, the step
+    # counts as settled only after the glitch (56 ns - 10 ns)
+    d = _copy(tmp_path, "step")
+
+    def glitch(ls):
+        out = [ls[0]]
+        for ln in ls[1:]:
+            t, v = map(float, ln.split())
+            if 54e-9 <= t <= 56e-9:
+                v += 0.05
+            out.append(f"{t:.6e} {v:.7e}")
+        return out
+    _edit(d / "step.dat", glitch)
+    rc, f, err = run_post("step", d)
+    assert rc == 0, err
+    assert f["settle_ns"] == pytest.approx(46.5, abs=0.6)
+    _edit(d / "step.par", lambda ls: ls + ["t_end 50e-9"])
+    rc, f, err = run_post("step", d)
+    assert rc == 0, err
+    assert f["settle_ns"] == pytest.approx(4 * math.log(1000), abs=0.02)
+
+
+def test_post_step_window_end_out_of_order_fails(tmp_path):
+    d = _copy(tmp_path, "step")
+    _edit(d / "step.par", lambda ls: ls + ["t_end 70e-9"])
+    rc, f, err = run_post("step", d)
+    assert rc != 0 and not f

@@ -1,0 +1,45 @@
+# Levsum switch table
+
+On-resistance of every switch kind of the modulator over the levels it passes, from the bench
+`ron_switches` (schematic, DC sweep, 5 mV across the switch, NMOS gate at VDDD, PMOS gate at 0, NMOS
+body at VSSA, PMOS n-well at VDDA). tau is the worst Ron over the pass range times the capacitor the
+switch charges; the target is tau <= 2 ns at slow_1p08V_0C (design review F3), 1 ns for the DAC.
+
+In SG13G2's sg13_lv devices the NMOS threshold falls as the channel gets longer (reverse short-channel
+effect): at slow_1p08V_0C, 0.6 V passed, a 10 um NMOS conducts 20 kohm at L = 0.13 um, 3.7 kohm at
+0.2 um, 1.9 kohm at 0.3 um and 1.6 kohm at 0.5 um. The PMOS is best at L = 0.13 um. Every mid-rail
+transmission gate (TG) is therefore an NMOS at L = 0.5 um beside a PMOS at L = 0.13 um, equal widths.
+No switch needs the bootstrapped cell: each TG below meets 2 ns at slow_1p08V_0C.
+
+| switch | where | passes (V) | size (NMOS / PMOS, W/L um, fingers) | Ron max slow_1p08V_0C | cap | tau slow_1p08V_0C |
+|---|---|---|---|---|---|---|
+| refsw PMOS | DAC plate to VREFP | 0.85 | P 6/0.13 ng=2 | 814 ohm | 0.5 pF | 0.41 ns |
+| refsw NMOS | DAC plate to VREFN | 0.35 | N 4/0.2 ng=2 | 740 ohm | 0.5 pF | 0.37 ns |
+| (a) TG | int1 input sampling (Cs bottom plate) | 0.475-0.725 | N 5/0.5 ng=1, P 5/0.13 ng=1 | 2.96 kohm | 0.5 pF | 1.48 ns |
+| (b) NMOS | summing-node (top-plate) switches | 0.30-0.40 | N 10/0.2 ng=2 | 326 ohm | 4 pF | 1.31 ns |
+| (c) TG | output-side switches (x1 taps) | 0.30-0.80 | N 32/0.5 ng=8, P 32/0.13 ng=8 | 481 ohm | 4 pF | 1.93 ns |
+| (d) TG | int2 Cs2 bottom plate to x1 and to VCMO | 0.30-0.80 | N 6/0.5 ng=2, P 6/0.13 ng=2 | 2.70 kohm | 0.6 pF | 1.62 ns |
+| (e) TG | reset across Cint1 / Cint2 (RST only) | 0.30-0.80 | N 4/0.5 ng=1, P 4/0.13 ng=1 | 3.85 kohm | 4 pF | 15.4 ns |
+
+The reset switch (e) acts only while RST is held (many clock periods), so its tau is not a per-cycle
+figure; 15 ns clears Cint1 to 1e-6 in under 0.25 us.
+
+Worst Ron over the pass range at the other corners (same bench):
+
+| switch | typ_1p20V_27C | slow_1p08V_105C | fast_1p32V_0C |
+|---|---|---|---|
+| refsw PMOS (0.85 V) | 669 ohm | 803 ohm | 541 ohm |
+| refsw NMOS (0.35 V) | 401 ohm | 806 ohm | 265 ohm |
+| (a) | 930 ohm | 1.89 kohm | 503 ohm |
+| (b) | 167 ohm | 346 ohm | 108 ohm |
+| (c) | 148 ohm | 302 ohm | 80 ohm |
+| (d) | 804 ohm | 1.66 kohm | 431 ohm |
+| (e) | 1.18 kohm | 2.42 kohm | 638 ohm |
+
+Gate loads on the phases (gate area W x L; about 10 fF per um2 plus overlap, an estimate): (a) 3.2 um2,
+(b) 2.0 um2, (c) 20 um2 (the largest clock load per switch, about 0.2 pF with both gates), (d) 3.8 um2.
+The TG halves take the phase and its complement (NMOS on P, PMOS on PB).
+
+Charge injection: the L = 0.5 um NMOS of (a), (c) and (d) carries about four times the channel charge of
+a minimum-length device of equal width; bottom-plate switches open after the summing-node switch (P
+before PD), which leaves that charge signal-independent to first order.
