@@ -1,9 +1,13 @@
-# Levsum build plumbing (first cut).
+# Levsum build.
+#   make run        the main job: the modulator at typical with a 1/8 DC input (ones-density, CM error,
+#                   power), from the xschem netlists
+#   make test       everything CI runs: check-sch, netlist, pytest, then `signoff run` on each
+#                   configuration in signoff/, and the list of open items (signoff/pending)
 #   make sch        regenerate xschem/NAME.sch and NAME.sym from every cells/NAME.spice
 #   make netlist    netlist each xschem/NAME.sch into build/xschem/NAME.spice, compare with cells/
 #   make check-sch  fail if the committed xschem/ files differ from a fresh generation
 #   make pytest     the Python tests (tests/)
-#   make test       pytest, then the signoff run (placeholder: the lead completes it)
+#   make ron        the switch on-resistance deck at slow_1p08V_0C (design review F3; outside CI)
 
 SHELL      := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -15,7 +19,7 @@ BUILD      := build
 CELLS      := $(sort $(wildcard cells/*.spice))
 NAMES      := $(notdir $(basename $(CELLS)))
 
-.PHONY: all sch netlist check-sch pytest test clean
+.PHONY: all sch netlist check-sch pytest test signoff run ron clean
 
 all: check-sch netlist pytest
 
@@ -56,8 +60,21 @@ check-sch:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest
-	signoff run signoff/levsum.toml
+CONFIGS    := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
+
+test: check-sch netlist pytest signoff
+
+# every configuration in signoff/, whole; the open items are printed whatever the verdict
+signoff: netlist
+	@test -n "$(CONFIGS)" || { echo "signoff: no configuration in signoff/"; exit 1; }
+	@fail=0; for c in $(CONFIGS); do signoff run $$c || fail=1; done; \
+	echo "---- open items (signoff/pending) ----"; cat signoff/pending; exit $$fail
+
+run: netlist
+	signoff sim signoff/levsum.toml mod_eighth --corner typ_1p20V_27C
+
+ron: netlist
+	signoff sim signoff/levsum.toml ron_switches --corner slow_1p08V_0C
 
 clean:
 	rm -rf $(BUILD)/xschem

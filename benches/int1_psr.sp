@@ -63,14 +63,15 @@ echo "op_vout_diff_mv = $&vod"
 echo "op_cm_err_mv = $&vcm"
 ac lin 1 100k 100k
 let g1 = db(mag(v(x1p) - v(x1n)))
-let psrr = -g1[0]
+let psrr = -g1
+set g1v = "$&g1"
+echo "psrr_100k_db = $&psrr"
 alter ldca 1e12
 alter ldcb 1e12
 alter ldcc 1e12
 ac lin 1 100k 100k
 let g10 = db(mag(v(x1p) - v(x1n)))
-let dd = abs(g10[0] - g1[0])
-echo "psrr_100k_db = $&psrr"
+let dd = abs(g10 - $g1v)
 echo "dcpath_x10_delta_db = $&dd"
 .endc
 .end

@@ -12,11 +12,22 @@ XDUT VDDA 0 VDDD 0 VINP VINN VREFP VREFN CLK RST_N BIT levsum_mod
 * BIT drives 20 fF and the decimator's first flip-flop input (a kit cell)
 CBIT BIT 0 20f
 XLOAD bitq bitqn VDDD BIT RST_N VDDD 0 sg13g2_dfrbp_1
-.option method=gear reltol=1e-4
+* Starting guesses for the operating point (convergence aids only): the summing nodes, CMC nodes and
+* latches have no DC path, so ngspice falls back to a transient operating point, which these guide.
+.nodeset v(xdut.vbp)={vdd-0.55} v(xdut.vbpc)={vdd-0.72} v(xdut.vbn)=0.35 v(xdut.vbnc)=0.52 v(xdut.vbx)=0.37
+.nodeset v(xdut.vcmo)={0.47*vdd} v(xdut.vcmi)={0.25*vdd}
+.nodeset v(xdut.x1p)={0.47*vdd} v(xdut.x1n)={0.47*vdd} v(xdut.x2p)={0.47*vdd} v(xdut.x2n)={0.47*vdd}
+.nodeset v(xdut.xi1.sa)={0.25*vdd} v(xdut.xi1.sb)={0.25*vdd} v(xdut.xi2.ta)={0.25*vdd} v(xdut.xi2.tb)={0.25*vdd}
+.nodeset v(xdut.xi1.cmc)=0.37 v(xdut.xi2.cmc)=0.37
+.option method=gear reltol=1e-3 rshunt=1e12 klu
+* reltol 1e-3 keeps one 288-cycle run near 18 minutes on one core (design review F10). rshunt (1 Tohm
+* from every node to ground in the simulator, 0.3 pA at a summing node) lets the operating point
+* converge at slow_1p08V_0C; the KLU solver avoids the 'timestep too small' stops that the default
+* sparse solver met at clock edges (docs/failures.md).
 .control
 set num_threads=1
 save v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmo) v(xdut.p1) v(xdut.p2) v(xdut.p2d) v(vdda_src) v(vddd_src) vdda_s#branch vddd_s#branch
-tran 0.1n 29.1u
+tran 1n 29.1u
 let half = v(vddd_src)[0]/2
 * the first P2D rise after reset: cycle 0's bit is sampled 20 ns after it, when BIT is still
 meas tran tp2d when v(xdut.p2d)=$&half rise=1 td=200n

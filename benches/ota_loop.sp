@@ -2,14 +2,14 @@ Levsum ota_loop: differential and common-mode loop gain of ota_fc with cmfb_sc a
 * The loops are broken at the OTA's ports by bench-only 1 MH inductors (a short at DC, open above
 * 1 kHz): INP/INN from the summing nodes SNP/SNN (differential) and CMC from the CMFB's CMC node CMCF
 * (common mode). The network side of each break carries a replica of the port's load (OTA input
-* 0.25 pF per side, CMC sinks' gates 0.37 pF; from .op, typ_1p20V_27C, schematic). Test signals go in
+* 0.33 pF per side, CMC sinks' gates 1.53 pF; from .op, typ_1p20V_27C, schematic). Test signals go in
 * through 1 F; T = -(returned)/(injected). Networks, per side, with 500 ohm per switch in series:
 *   int1p2: feedback Cint1 4 pF; summing Cs 0.5 + Cr 1 pF; load C3 2 pF to VCMI + CMFB (P2D high)
 *   int1p1: feedback C3 2 pF; summing Cs + Cr + C4s + C4r = 3 pF; load Cs2 0.6 pF to VCMI + CMFB (P1D)
 *   int2p2: feedback Cint2 1.5 pF; summing Cs2 0.6 + Cr2 0.3 pF; load comparator 20 fF + CMFB (P2D)
 *   int2p1: feedback Cint2 1.5 pF; summing OTA input only; load comparator 20 fF + CMFB (P1D)
-*   int2 carries a fixed 1.5 pF per side on its outputs (design review F6: its own load is too light
-*   for the OTA's non-dominant pole), so both int2 networks load 1.52 pF.
+*   int2 carries a fixed 3 pF per side on its outputs (design review F6: its own load is too light
+*   for the OTA's non-dominant pole), so both int2 networks load 3.02 pF.
 * The summing nodes and CMCF have bench-only DC paths (1e11 H, open at the measured frequencies, x10
 * checked) that hold the differential output at 0 and CMCF at the level the SC CMFB settles to.
 .param cfb=4p csum=1.5p cload=2p p2on=1 ldc=1e11
@@ -46,9 +46,9 @@ VCM vcm 0 dc 0 ac 0
 RIC vcm vcm2 1
 CIC vcm2 CMC 1
 * replicas of the port loads on the network side
-CRP SNP 0 0.25p
-CRN SNN 0 0.25p
-CRC CMCF 0 0.37p
+CRP SNP 0 0.33p
+CRN SNN 0 0.33p
+CRC CMCF 0 1.53p
 * the feedback network (negative feedback: OUTN to SNP, OUTP to SNN)
 CFP OUTN FBP {cfb}
 RFP FBP SNP 500
@@ -176,7 +176,7 @@ end
 * ---- int2p2 ----
 alterparam cfb=1.5p
 alterparam csum=0.9p
-alterparam cload=1.52p
+alterparam cload=3.02p
 alterparam p2on=1
 reset
 op
@@ -225,7 +225,7 @@ end
 * ---- int2p1 ----
 alterparam cfb=1.5p
 alterparam csum=1f
-alterparam cload=1.52p
+alterparam cload=3.02p
 alterparam p2on=0
 reset
 op
@@ -279,7 +279,7 @@ end
 alterparam ldc=1e12
 alterparam cfb=1.5p
 alterparam csum=1f
-alterparam cload=1.52p
+alterparam cload=3.02p
 alterparam p2on=0
 reset
 op

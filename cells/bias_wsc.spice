@@ -2,7 +2,8 @@
 * A PMOS beta multiplier (K = 8, rppd in the source of the wide device) sets Iref ~5 uA with
 * gm of its unit PMOS ~ 1/R, at the input pair's length and current density, so the OTA input
 * gm tracks 1/R over corners. Mirrors give VBP/VBPC (PMOS current sources and cascodes) and
-* VBN/VBNC (NMOS sinks and cascodes) by low-voltage cascode replicas; VBX is a replica of the
+* VBN/VBNC (NMOS sinks and cascodes) by low-voltage cascode replicas (VBNC from a cascode unit on
+* a triode device, so the folding node tracks the sinks' saturation over temperature); VBX is a replica of the
 * OTA's CM-control sink (its nominal CMC level). VCMO = 0.47 VDDA and VCMI = 0.25 VDDA come from one
 * rppd divider, each decoupled on chip. A start-up pulls the core on and turns off once biased.
 * Unclocked. Ports: VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI
@@ -20,23 +21,24 @@ XMS3  NA SU VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1 m=1          ; kicks the PMO
 * ---- VBP, VBPC: PMOS source and cascode gates ----
 XMN3  VBP NB VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1           ; 5 uA into the VBP replica
 XMPBC VBP VBPC YP VDDA sg13_lv_pmos w=2u l=0.3u ng=1 m=1         ; cascode replica: sets the source's Vds as in OTA
-XMPB  YP VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1           ; source replica: unit of OTA tail (60) and loads (20)
+XMPB  YP VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1           ; source replica: unit of OTA tail (60) and loads (14)
 XMN4  VBPC NB VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1          ; 5 uA into the VBPC diode
 XMPCD VBPC VBPC VDDA VDDA sg13_lv_pmos w=1u l=1.5u ng=1 m=1      ; low W/L diode: sources ~0.2 V in saturation
 * ---- VBN, VBNC, VBX: NMOS sink, cascode and CM-control gates ----
 XMP3  VBN VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1          ; 5 uA into the VBN replica
 XMNNC VBN VBNC YN VSSA sg13_lv_nmos w=4u l=0.6u ng=1 m=1         ; cascode replica: unit of the OTA cascodes
-XMNN  YN VBN VSSA VSSA sg13_lv_nmos w=4u l=2u ng=1 m=1           ; fixed-sink replica: unit of the OTA fixed sinks
+XMNN  YN VBN VSSA VSSA sg13_lv_nmos w=6u l=3u ng=1 m=1           ; fixed-sink replica: unit of the OTA fixed sinks
 XMP4  VBNC VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1         ; 5 uA into the VBNC diode
-XMNCD VBNC VBNC VSSA VSSA sg13_lv_nmos w=0.5u l=1.5u ng=1 m=1    ; low W/L diode: sinks ~0.15 V in saturation
+XMNCD VBNC VBNC NC1 VSSA sg13_lv_nmos w=2u l=0.6u ng=1 m=1      ; VBNC = Vgs of a cascode unit + Vds of XMNCB
+XMNCB NC1 VBNC VSSA VSSA sg13_lv_nmos w=1.2u l=2u ng=1 m=1      ; triode: sets the sinks' Vds ~0.2-0.26 V
 XMP5  VBX VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1          ; 5 uA into the VBX replica
 XMNXC VBX VBNC YX VSSA sg13_lv_nmos w=4u l=0.6u ng=1 m=1         ; cascode replica: unit of the OTA cascodes
-XMNX  YX VBX VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1           ; CM-control replica: unit of the OTA CMC sinks
+XMNX  YX VBX VSSA VSSA sg13_lv_nmos w=4u l=2u ng=1 m=1           ; CM-control replica: unit of the OTA CMC sinks
 * ---- decoupling of the gate lines (supply-referred: Vgs held under supply ripple) ----
 XCBP  VDDA VBP cap_cmim w=20u l=20u m=1                          ; 0.6 pF: VBP follows VDDA ripple
 XCBPC VDDA VBPC cap_cmim w=20u l=20u m=1                         ; 0.6 pF: VBPC follows VDDA ripple
 XCBN  VBN VSSA cap_cmim w=20u l=20u m=1                          ; 0.6 pF: holds VBN against Cgd kicks
-XCBNC VBNC VSSA cap_cmim w=20u l=20u m=1                         ; 0.6 pF
+XCBNC VBNC VSSA cap_cmim w=20u l=20u m=1                         ; 0.6 pF: holds VBNC against Cgs kicks
 XCBX  VBX VSSA cap_cmim w=25u l=25u m=1                          ; 0.9 pF: CMFB precharge draws from VBX
 * ---- VCMO = 0.47 VDDA, VCMI = 0.25 VDDA: rppd divider, ~235 kohm, ~5 uA ----
 XRD1  VDDA RD1 sub! rppd w=0.5u l=122.5u m=1 b=0                 ; top, 2 x 122.5 um = 0.531 of the string

@@ -3,10 +3,11 @@
 * P1D P2D delayed copies (P falls and rises before PD); P1B P2B P1DB P2DB true complements.
 * A cross-coupled NOR loop: each phase's NOR takes the clock and the other phase's delayed output PD,
 * so a phase rises only after the other's PD (the last copy to fall) is down. Per phase: NOR, two
-* sizing inverters, then a P path (inverter + driver) and a PD path (long-channel delay pair +
-* inverter + driver). Each complement comes from the same node through an always-on transmission
-* gate that matches the inverter's delay, so P and PB cross together. Feedback PD -> other NOR
-* passes a second long-channel pair that sets P1D-fall to P2D-rise >= 1 ns at the fast corner.
+* sizing inverters, then a P path (pre-driver + driver) and a PD path (long-channel delay pair,
+* restoring inverters, pre-driver, driver). Each complement comes from the same node through an
+* always-on transmission gate that matches the pre-driver's delay, so P and PB cross together.
+* Feedback PD -> other NOR passes a long-channel stage and a restoring inverter, which set
+* P1D-fall to P2D-rise >= 1 ns at the fast corner.
 .subckt clkgen VDDD VSSD CLK P1 P1B P1D P1DB P2 P2B P2D P2DB
 * ---- clock input: ck (true) through two inverters, ckb through one inverter and a TG
 XMI0N ckb0 CLK VSSD VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1    ; small input load on the 50 ohm source

@@ -13,7 +13,8 @@
 *   phases (autozeroed).
 * Summing-node switches run on P1/P2, bottom-plate switches on P1D/P2D, so the summing node opens first.
 * Capacitors are 0.25 pF cap_cmim units (the common-centroid array of the layout), repeated, never m=.
-* RST (with RSTB) shorts Cint1 and C3 at start-up.
+* RST (with RSTB) shorts Cint1 in each P1 while it is held, when Cint1 floats, so that x1 starts from
+* zero; the integrator otherwise runs normally (no follower state that would pump VCMI).
 .subckt int1 VDDA VSSA VINP VINN CRPA CRPB CRNA CRNB C4RPA C4RPB C4RNA C4RNB OUTP OUTN VCMI VCMO VBP VBPC
 + VBN VBNC VBX P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
 XOTA VDDA VSSA SB SA OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc                ; the shared folded-cascode OTA
@@ -51,8 +52,10 @@ XCIA16 IA1 IA2 cap_cmim w=12.86u l=12.86u m=1            ; Cint1 unit 16
 XMIA1 IA1 P2 SA VSSA sg13_lv_nmos w=10u l=0.2u ng=2 m=1     ; Cint1 to SA in P2: ~0.35 V, NMOS, 170-350 ohm
 XMIA2 IA2 P2D OUTP VSSA sg13_lv_nmos w=32u l=0.5u ng=8 m=1 ; Cint1 to output after SA opens: TG, ~480 ohm worst
 XMIA3 IA2 P2DB OUTP VDDA sg13_lv_pmos w=32u l=0.13u ng=8 m=1 ; PMOS half: x1 0.3-0.8 V, tau 1.9 ns with 4 pF
-XMIA4 IA1 RST IA2 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1    ; reset: shorts Cint1 at start-up
-XMIA5 IA1 RSTB IA2 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1   ; PMOS half of the reset TG
+XMIA4 IA1 RST IAR1 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1    ; reset, in series with P1: Cint1 is cleared only
+XMIA6 IAR1 P1 IA2 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1     ; while it floats, so P2 never sees a follower
+XMIA5 IA1 RSTB IAR2 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1  ; PMOS half of the reset TG
+XMIA7 IAR2 P1B IA2 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1   ; PMOS half, in series with P1B
 * C3 (8 units, 2 pF: P1 feedback factor ~0.37), C4s (2 units) and C4r (two halves of 2 units) share the
 * inner node QA: on VCMI in P2, on SA in P1
 XC3A1 OUTP QA cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 1 of 8: 2 pF holds x1 in P1
@@ -71,8 +74,6 @@ XC4RAB1 QA C4RPB cap_cmim w=12.86u l=12.86u m=1          ; C4r half B unit 1
 XC4RAB2 QA C4RPB cap_cmim w=12.86u l=12.86u m=1          ; C4r half B unit 2
 XMQA1 QA P2 VCMI VSSA sg13_lv_nmos w=10u l=0.2u ng=2 m=1    ; QA to VCMI in P2: 3.5 pF, 170-350 ohm
 XMQA2 QA P1 SA VSSA sg13_lv_nmos w=10u l=0.2u ng=2 m=1      ; QA to SA in P1: in the C3 loop, 170-350 ohm
-XMQA3 QA RST VCMI VSSA sg13_lv_nmos w=1u l=0.2u ng=1 m=1    ; reset: QA to VCMI
-XMQA4 SA RST VCMI VSSA sg13_lv_nmos w=1u l=0.2u ng=1 m=1    ; reset: SA to VCMI
 XM4A1 B4A P2D VINP VSSA sg13_lv_nmos w=5u l=0.5u ng=1 m=1     ; TG NMOS: L 0.5 conducts best at 0.6 V (Vth falls with L)
 XM4A2 B4A P2DB VINP VDDA sg13_lv_pmos w=5u l=0.13u ng=1 m=1    ; TG PMOS: tau 1.5 ns with Cs at slow_1p08V_0C
 XM4A3 B4A P1D VINN VSSA sg13_lv_nmos w=5u l=0.5u ng=1 m=1     ; TG NMOS: L 0.5 conducts best at 0.6 V (Vth falls with L)
@@ -110,8 +111,10 @@ XCIB16 IB1 IB2 cap_cmim w=12.86u l=12.86u m=1            ; Cint1 unit 16
 XMIB1 IB1 P2 SB VSSA sg13_lv_nmos w=10u l=0.2u ng=2 m=1     ; Cint1 to SB in P2
 XMIB2 IB2 P2D OUTN VSSA sg13_lv_nmos w=32u l=0.5u ng=8 m=1 ; Cint1 to output after SB opens: TG, ~480 ohm worst
 XMIB3 IB2 P2DB OUTN VDDA sg13_lv_pmos w=32u l=0.13u ng=8 m=1 ; PMOS half: x1 0.3-0.8 V, tau 1.9 ns with 4 pF
-XMIB4 IB1 RST IB2 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1    ; reset TG
-XMIB5 IB1 RSTB IB2 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1   ; PMOS half of the reset TG
+XMIB4 IB1 RST IBR1 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1    ; reset, in series with P1: Cint1 is cleared only
+XMIB6 IBR1 P1 IB2 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1     ; while it floats, so P2 never sees a follower
+XMIB5 IB1 RSTB IBR2 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1  ; PMOS half of the reset TG
+XMIB7 IBR2 P1B IB2 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1   ; PMOS half, in series with P1B
 XC3B1 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 1 of 8
 XC3B2 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 2
 XC3B3 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 3
@@ -128,8 +131,6 @@ XC4RBB1 QB C4RNB cap_cmim w=12.86u l=12.86u m=1          ; C4r half B unit 1
 XC4RBB2 QB C4RNB cap_cmim w=12.86u l=12.86u m=1          ; C4r half B unit 2
 XMQB1 QB P2 VCMI VSSA sg13_lv_nmos w=10u l=0.2u ng=2 m=1    ; QB to VCMI in P2
 XMQB2 QB P1 SB VSSA sg13_lv_nmos w=10u l=0.2u ng=2 m=1      ; QB to SB in P1
-XMQB3 QB RST VCMI VSSA sg13_lv_nmos w=1u l=0.2u ng=1 m=1    ; reset: QB to VCMI
-XMQB4 SB RST VCMI VSSA sg13_lv_nmos w=1u l=0.2u ng=1 m=1    ; reset: SB to VCMI
 XM4B1 B4B P2D VINN VSSA sg13_lv_nmos w=5u l=0.5u ng=1 m=1     ; TG NMOS: L 0.5 conducts best at 0.6 V (Vth falls with L)
 XM4B2 B4B P2DB VINN VDDA sg13_lv_pmos w=5u l=0.13u ng=1 m=1    ; TG PMOS: tau 1.5 ns with Cs at slow_1p08V_0C
 XM4B3 B4B P1D VINP VSSA sg13_lv_nmos w=5u l=0.5u ng=1 m=1     ; TG NMOS: L 0.5 conducts best at 0.6 V (Vth falls with L)

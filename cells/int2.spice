@@ -5,7 +5,8 @@
 * P2: UA joins TA, Cs2's bottom plate goes to VCMO (int1's output CM): Cs2 x1 enters, and Cr2's DAC adds
 *   y Cr2 Vref (P plates on side A: y = 1 lowers x2). x2 += (Cs2/Cint2) x1 - (Cr2/Cint2) y Vref:
 *   s2/s1 = 0.4 and 2 s2 = 0.2 of the plan's scaled MOD2.
-* Cint2 stays in the loop in both phases; in P1 the OTA holds x2 for the comparator.
+* Cint2 stays in the loop in both phases; in P1 the OTA holds x2 for the comparator. A fixed 3 pF
+* per output keeps the P1 hold loop (feedback ~0.8, light load) at 60 deg at the fast corner.
 * Not a listed cell: .included by the benches, so its ota_fc is that cell's.
 .subckt int2 VDDA VSSA X1P X1N CR2PA CR2PB CR2NA CR2NB OUTP OUTN VCMI VCMO VBP VBPC VBN VBNC VBX
 + P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
@@ -24,6 +25,7 @@ XMUA1 UA P1 VCMI VSSA sg13_lv_nmos w=4u l=0.2u ng=1 m=1       ; top plates to VC
 XMUA2 UA P2 TA VSSA sg13_lv_nmos w=4u l=0.2u ng=1 m=1         ; top plates to TA in P2
 XMRA1 TA RST OUTP VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1      ; reset: shorts Cint2
 XMRA2 TA RSTB OUTP VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1     ; PMOS half of the reset TG
+XCLA OUTP VSSA cap_cmim w=44.67u l=44.67u m=1              ; fixed 3 pF load: PM of the P1 hold loop (F6)
 XCWA1 TA VSSA cparasitic C=10f                             ; estimated wire load: summing node
 XCWA2 OUTP VSSA cparasitic C=20f                           ; estimated wire load: output to comp
 * ---- side B ----
@@ -39,6 +41,7 @@ XMUB1 UB P1 VCMI VSSA sg13_lv_nmos w=4u l=0.2u ng=1 m=1       ; top plates to VC
 XMUB2 UB P2 TB VSSA sg13_lv_nmos w=4u l=0.2u ng=1 m=1         ; top plates to TB in P2
 XMRB1 TB RST OUTN VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1      ; reset: shorts Cint2
 XMRB2 TB RSTB OUTN VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1     ; PMOS half of the reset TG
+XCLB OUTN VSSA cap_cmim w=44.67u l=44.67u m=1              ; fixed 3 pF load: PM of the P1 hold loop (F6)
 XCWB1 TB VSSA cparasitic C=10f                             ; estimated wire load: summing node
 XCWB2 OUTN VSSA cparasitic C=20f                           ; estimated wire load: output to comp
 .ends int2

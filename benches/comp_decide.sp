@@ -1,0 +1,129 @@
+* comp_decide: Levsum comparator decision time, kickback, power and decisions at +-1 mV
+* CLK = P2D and CLKD = P1D from the clkgen (CLK 10 MHz through 50 ohm, 0.2 ns edges), its phases
+* loaded as in the modulator. The inputs look like int2's outputs: CM 0.55 V sources through 2 kohm
+* with 1.5 pF at each comparator pin; the difference alternates +1 mV / -1 mV every period, changed
+* at CLK's fall (comparator in reset) so it settles 50 ns before the decision. VBN from a
+* diode-connected NMOS fed by 150 kohm from its own copy of VDDA (as the bias block's VBN). Outputs load 10 fF (the
+* output DFF's D pin and wire). The comparator's own VDDD is a separate supply for its power figure.
+* decide_ns: P2D fall to OUTP (+1 mV) or OUTN (-1 mV) crossing VDDD/2, worse of both signs.
+* kickback_mv: worst excursion of either input pin from its pre-decision value, 2 ns before to 20 ns
+* after the decision (kickback_diff_mv: the same on the difference).
+
+VDDA vdda_src 0 {vdd}
+RDDA vdda_src VDDA 0.5
+VDDD vddd_src 0 {vddd}
+RDDD vddd_src VDDD 0.5
+VDDC vddc_src 0 {vddd}
+RDDC vddc_src VDDC 0.5
+VCLK clk_src 0 PULSE(0 {vddd} 10n 0.2n 0.2n 49.8n 100n)
+RCLK clk_src CLK 50
+XCG VDDD 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen
+XL1 P1 0 cparasitic C=300f
+XL2 P1B 0 cparasitic C=300f
+XL3 P2 0 cparasitic C=300f
+XL4 P2B 0 cparasitic C=300f
+XL5 P1D 0 cparasitic C=380f
+XL6 P1DB 0 cparasitic C=400f
+XL7 P2D 0 cparasitic C=380f
+XL8 P2DB 0 cparasitic C=400f
+
+* VBN: diode-connected NMOS from VDDA through 150 kohm (~4 uA)
+VDDB vddb_src 0 {vdd}
+RB vddb_src VBN 150k
+XMB VBN VBN 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+CB VBN 0 1p
+
+* inputs: +-0.5 mV per side about 0.55 V, flipping at 60 ns + k 100 ns (CLK falls)
+VIP inp_src 0 PULSE(0.5505 0.5495 60n 1n 1n 99n 200n)
+VIN inn_src 0 PULSE(0.5495 0.5505 60n 1n 1n 99n 200n)
+RIP inp_src INP 2k
+RIN inn_src INN 2k
+CIP INP 0 1.5p
+CIN INN 0 1.5p
+
+XDUT VDDA 0 VDDC INP INN P2D P1D OUTP OUTN VBN comp
+XLO1 OUTP 0 cparasitic C=10f
+XLO2 OUTN 0 cparasitic C=10f
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(VDDA) v(P2D) v(P1D) v(INP) v(INN) v(OUTP) v(OUTN) v(VDDC) v(VBN) i(VDDA) i(VDDC) v(xdut.a) v(xdut.b)
+tran 5p 520n
+meas tran vd avg v(VDDC) from=300n to=500n
+meas tran vbn avg v(VBN) from=300n to=500n
+let vh = 0.5*vd
+* P2D falls near 110, 210, 310, 410 ns; the difference is -1 mV at 110 and 310 ns, +1 mV at 210
+* and 410 ns
+meas tran td1 when v(P2D)=$&vh fall=1 from=300n
+meas tran td2 when v(P2D)=$&vh fall=1 from=400n
+meas tran tn1 when v(OUTN)=$&vh rise=1 from=$&td1
+meas tran tp2 when v(OUTP)=$&vh rise=1 from=$&td2
+let dn = tn1 - td1
+let dp = tp2 - td2
+compose dd values $&dp $&dn
+let decide_ns = 1e9*vecmax(dd)
+* decisions: sample both outputs 20 ns after each P2D fall, 2 to 5 periods
+let wrong = 0
+foreach k 1 2 3 4
+  let tk = 10n + $k*100n + 1.5n + 20n
+  meas tran op find v(OUTP) at=$&tk
+  meas tran on find v(OUTN) at=$&tk
+  meas tran ip find v(INP) at=$&tk
+  meas tran in find v(INN) at=$&tk
+  if ip > in
+    if op < vh
+      let wrong = wrong + 1
+    end
+    if on > vh
+      let wrong = wrong + 1
+    end
+  else
+    if on < vh
+      let wrong = wrong + 1
+    end
+    if op > vh
+      let wrong = wrong + 1
+    end
+  end
+end
+let wrong_decisions = wrong
+* kickback
+let kb0 = td1 - 2n
+let kb1 = td1 + 20n
+meas tran p0 find v(INP) at=$&kb0
+meas tran n0 find v(INN) at=$&kb0
+meas tran pmax max v(INP) from=$&kb0 to=$&kb1
+meas tran pmin min v(INP) from=$&kb0 to=$&kb1
+meas tran nmax max v(INN) from=$&kb0 to=$&kb1
+meas tran nmin min v(INN) from=$&kb0 to=$&kb1
+let dif = v(INP) - v(INN)
+meas tran dmax max dif from=$&kb0 to=$&kb1
+meas tran dmin min dif from=$&kb0 to=$&kb1
+let k1 = pmax - p0
+let k2 = p0 - pmin
+let k3 = nmax - n0
+let k4 = n0 - nmin
+compose kbs values $&k1 $&k2 $&k3 $&k4
+let kickback_mv = 1e3*vecmax(kbs)
+let d0 = p0 - n0
+let k5 = dmax - d0
+let k6 = d0 - dmin
+compose kbd values $&k5 $&k6
+let kickback_diff_mv = 1e3*vecmax(kbd)
+* power of the comparator: VDDA and its own VDDD over two periods
+meas tran ia avg i(VDDA) from=300n to=500n
+meas tran ic avg i(VDDC) from=300n to=500n
+meas tran va avg v(VDDA) from=300n to=500n
+let power_uw = -1e6*(ia*va + ic*vd)
+echo "vbn_v = $&vbn"
+echo "decide_ns = $&decide_ns"
+echo "wrong_decisions = $&wrong_decisions"
+echo "kickback_mv = $&kickback_mv"
+echo "kickback_diff_mv = $&kickback_diff_mv"
+echo "power_uw = $&power_uw"
+set wr_singlescale
+set wr_vecnames
+wrdata comp.dat v(P2D) v(P1D) v(INP) v(INN) v(OUTP) v(OUTN) v(xdut.a) v(xdut.b)
+.endc
+.end

@@ -43,3 +43,12 @@ The TG halves take the phase and its complement (NMOS on P, PMOS on PB).
 Charge injection: the L = 0.5 um NMOS of (a), (c) and (d) carries about four times the channel charge of
 a minimum-length device of equal width; bottom-plate switches open after the summing-node switch (P
 before PD), which leaves that charge signal-independent to first order.
+
+The refsw cell in its own bench (`refsw_tau`, schematic, int1's Cr pair on the clock generator's
+P1D/P2D, 0.5 pF half-plates, references through 50 ohm with 100 pF): worst plate tau 0.40 ns at
+typ_1p20V_27C, 0.54 ns at slow_1p08V_0C, 0.53 ns at slow_1p08V_105C, 0.29 ns at fast_1p32V_0C, against
+the 1 ns target; the charge drawn from VREFP per cycle (0.52 pC) is the same for Y=1 and Y=0 to the
+printed precision at all four corners (nominal devices, no mismatch run).
+
+Gate loads of one refsw cell (estimate from gate area): SH, SHB, DR, DRB about 20 fF each; Y, YB
+about 20 fF each.

@@ -1,0 +1,43 @@
+# Design failures
+
+Each failure met while building the first cut: what failed, its cause, and the fix. Figures are
+schematic simulations; the bench and corner are named.
+
+1. **Floating rppd bodies.** The bias and every bench that held it stopped on a singular matrix: the
+   rppd body `sub!` is local to each subcircuit in plain ngspice. Fix: every bench declares
+   `.global sub!` and ties it to ground (`VSUB sub! 0 0`).
+2. **1 Tohm DC paths on the OTA's inputs** (ota_ac, first version). The input pair's gate leakage
+   through 1 Tohm pulled the input CM to 0.76 V and shut the tail off. Fix: the bench-only DC paths are
+   1e11 H inductors (a short at DC, open at the measuring frequency); the x10 check uses 1e12 H.
+3. **Narrow bias replicas** (ota_ac). Replicas of 1.6 um against 10 um OTA fingers gave 1.8 times the
+   sink current and a -440 mV CM error. Fix: each replica is one OTA finger, repeated in the OTA by ng.
+4. **Heavy NMOS cascode** (ota_loop). A 160u/1u cascode put about 1.6 pF on the folding node and int2's
+   hold-phase margin fell to -22 deg. Fix: 80u/0.6u cascode, and a fixed 3 pF load on each int2 output.
+5. **Folding node at 105 C** (ota_ac, slow_1p08V_105C). A long-L diode for VBNC put the folding node at
+   0.32 V and the cascode left saturation. Fix: VBNC from a cascode unit over a triode device.
+6. **Output caps for int1's P1 margin** (ota_loop). 0.6 pF per output did not raise the margin: the
+   folding-node pole sets it. Fix: removed; the cascode was narrowed instead.
+7. **clkgen complement gates** (clkgen_gaps). The NMOS halves of the always-on transmission gates were
+   wired as pull-downs; ckb0 sat at 0.92 V and no complement switched. Fix: gate on VDDD, source on the
+   signal.
+8. **A net named gnd in refsw** (refsw_tau). ngspice took it for ground: BNB never reached VREFN and the
+   reference charge differed by 50% between the bits. Fix: renamed.
+9. **Comparator kickback from the common source** (comp_decide). A clocked tail let the pair's common
+   source drop 0.2 V at each decision, about 1.8 mV at the inputs. Fix: an always-on tail, no precharge of
+   the pair's drains, a narrower and longer pair (0.93 mV at typical; 1.27 mV at fast_1p32V_0C is open).
+10. **int1's reset fought the OTA** (int1_step, typ_1p20V_27C). The first reset tied the summing nodes to
+    VCMI while P2 closed Cint1 across the OTA, shorted by the reset: the OTA became a follower driving
+    its output into the reset switch, and VCMI and VCMO were pulled from 0.30/0.56 V to 0.66/0.82 V.
+    Fix: the reset only shorts Cint1, through a switch in series with P1, while Cint1 floats.
+11. **A 20 ps print step** (int1 rig). ngspice takes the print step as the largest time step: 4 us of
+    the int1 rig took ten minutes. Fix: the transient benches use a 1 ns print step (0.1 ns where a
+    settling time is read).
+12. **Operating point of the whole modulator** (mod_eighth and int1_step, slow_1p08V_0C). The summing
+    nodes, the CMC nodes and the latches have no DC path in any frozen phase, so the operating point
+    failed and the transient operating point that ngspice falls back on failed too at slow-cold. Fix:
+    starting guesses (.nodeset) for the bias lines, summing nodes, outputs and CMC nodes, and rshunt
+    (1 Tohm from each node to ground in the simulator, 0.3 pA at a summing node, 3e-20 C a cycle)
+    so that the operating point converges.
+13. **'Timestep too small' in the 288-cycle runs** (mod_zero, mod_quarter at typ_1p20V_27C, reltol 1e-3).
+    See the record in docs/ci-time.md: the tolerances that let one run fit the CI budget stopped the
+    time step at a P2 edge.
