@@ -2,7 +2,7 @@
 * uin (a fraction of the reference), from reset. Needs .param uin trst before it.
 * Prints ones_density (256 bits after 32 settling cycles), cm_err_mv (worst output CM error of both
 * integrators at the end of every phase of those cycles) and power_mw (VDDA and VDDD supplies, mean over
-* those cycles), through python/levsum/post.py mod.
+* those cycles), through python/levsum/post.py mod, and sum_cm_mv (int1's summing-node CM minus VCMI).
 .include benches/fixture.inc
 .include spice/levsum_mod.spice
 .include cells/int2.spice
@@ -19,14 +19,14 @@ XLOAD bitq bitqn VDDD BIT RST_N VDDD 0 sg13g2_dfrbp_1
 .nodeset v(xdut.x1p)={0.47*vdd} v(xdut.x1n)={0.47*vdd} v(xdut.x2p)={0.47*vdd} v(xdut.x2n)={0.47*vdd}
 .nodeset v(xdut.xi1.sa)={0.25*vdd} v(xdut.xi1.sb)={0.25*vdd} v(xdut.xi2.ta)={0.25*vdd} v(xdut.xi2.tb)={0.25*vdd}
 .nodeset v(xdut.xi1.cmc)=0.37 v(xdut.xi2.cmc)=0.37
-.option method=gear reltol=1e-3 rshunt=1e12 klu
-* reltol 1e-3 keeps one 288-cycle run near 18 minutes on one core (design review F10). rshunt (1 Tohm
-* from every node to ground in the simulator, 0.3 pA at a summing node) lets the operating point
-* converge at slow_1p08V_0C; the KLU solver avoids the 'timestep too small' stops that the default
-* sparse solver met at clock edges (docs/failures.md).
+.option method=gear reltol=1e-4 rshunt=1e12 itl4=100
+* reltol 1e-4: with 1e-3 (half the run time) the time step collapsed at clock edges ('timestep too
+* small'). rshunt (1 Tohm from every node to ground in the simulator, 0.3 pA at a summing node) lets the
+* operating point converge at slow_1p08V_0C; itl4 allows 100 Newton iterations a time point
+* (docs/failures.md).
 .control
 set num_threads=1
-save v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmo) v(xdut.p1) v(xdut.p2) v(xdut.p2d) v(vdda_src) v(vddd_src) vdda_s#branch vddd_s#branch
+save v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmo) v(xdut.p1) v(xdut.p2) v(xdut.p2d) v(xdut.xi1.sa) v(xdut.xi1.sb) v(xdut.vcmi) v(vdda_src) v(vddd_src) vdda_s#branch vddd_s#branch
 tran 1n 29.1u
 let half = v(vddd_src)[0]/2
 * the first P2D rise after reset: cycle 0's bit is sampled 20 ns after it, when BIT is still
@@ -44,6 +44,14 @@ echo "count 256" >> mod.par
 echo "vddd $&vd" >> mod.par
 echo "t_p1_end_first $&tp1e" >> mod.par
 echo "t_p2_end_first $&tp2e" >> mod.par
+* second review, case 1: the DAC's common-mode charge would lift int1's summing nodes above VCMI;
+* sum_cm_mv is their mean CM minus VCMI over the counted cycles
+let scm = (v(xdut.xi1.sa) + v(xdut.xi1.sb))/2 - v(xdut.vcmi)
+let tc0 = tfirst + 32*100n
+let tc1 = tfirst + 287*100n
+meas tran scmavg avg scm from=$&tc0 to=$&tc1
+let scmmv = 1000*scmavg
+echo "sum_cm_mv = $&scmmv"
 let bit = v(bit)
 let x1p = v(xdut.x1p)
 let x1n = v(xdut.x1n)

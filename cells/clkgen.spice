@@ -95,4 +95,36 @@ XM2GN n2g P2D VSSD VSSD sg13_lv_nmos w=0.5u l=1u ng=1 m=1       ; loop delay sta
 XM2GP n2g P2D VDDD VDDD sg13_lv_pmos w=1u l=1u ng=1 m=1         ; loop delay stage, long L
 XM2HN fb2 n2g VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 m=1      ; restores the edge into the NOR
 XM2HP fb2 n2g VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1      ; restores the edge into the NOR
+* ---- estimated wire loads (schematic; the layout's extraction replaces them) ----
+XCW1 n17 VSSD cparasitic C=5f                      ; estimated wire load, delay stage output
+XCW2 n18 VSSD cparasitic C=5f                      ; estimated wire load, delay stage output
+XCW3 n1g VSSD cparasitic C=5f                      ; estimated wire load, delay stage output
+XCW4 n27 VSSD cparasitic C=5f                      ; estimated wire load, delay stage output
+XCW5 n28 VSSD cparasitic C=5f                      ; estimated wire load, delay stage output
+XCW6 n2g VSSD cparasitic C=5f                      ; estimated wire load, delay stage output
+XCW7 ckb0 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW8 ck VSSD cparasitic C=2f                       ; estimated wire load, local net
+XCW9 ckbd VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW10 n10 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW11 fb2 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW12 n1s VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW13 n11 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW14 n12 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW15 n13 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW16 n14 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW17 n19 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW18 n1a VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW19 n1c VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW20 n1d VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW21 fb1 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW22 n20 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW23 n2s VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW24 n21 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW25 n22 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW26 n23 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW27 n24 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW28 n29 VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW29 n2a VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW30 n2c VSSD cparasitic C=2f                     ; estimated wire load, local net
+XCW31 n2d VSSD cparasitic C=2f                     ; estimated wire load, local net
 .ends clkgen

@@ -74,4 +74,29 @@ XMD9 xd3 SHB VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 m=1      ; as XMB9
 XMD10 yd1 DRB VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1     ; as XMB10
 XMD11 gnbb YB yd1 VDDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1       ; as XMB11
 XMD12 gnbb SHB VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1     ; as XMB12
+* ---- estimated wire loads (schematic; the layout's extraction replaces them) ----
+XCW1 gpa VSSA cparasitic C=2f                      ; estimated wire load, local net
+XCW2 gna VSSA cparasitic C=2f                      ; estimated wire load, local net
+XCW3 gpb VSSA cparasitic C=2f                      ; estimated wire load, local net
+XCW4 gnb VSSA cparasitic C=2f                      ; estimated wire load, local net
+XCW5 gpc VSSA cparasitic C=2f                      ; estimated wire load, local net
+XCW6 gnc VSSA cparasitic C=2f                      ; estimated wire load, local net
+XCW7 gpd VSSA cparasitic C=2f                      ; estimated wire load, local net
+XCW8 gnbb VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW9 xa1 VSSA cparasitic C=2f                      ; estimated wire load, local net
+XCW10 ya1 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW11 za1 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW12 za2 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW13 xb1 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW14 xb2 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW15 xb3 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW16 yb1 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW17 xc1 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW18 yc1 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW19 zc1 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW20 zc2 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW21 xd1 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW22 xd2 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW23 xd3 VSSA cparasitic C=2f                     ; estimated wire load, local net
+XCW24 yd1 VSSA cparasitic C=2f                     ; estimated wire load, local net
 .ends refsw

@@ -22,6 +22,15 @@ XDAC4 VDDD VSSA VREFP VREFN C4RPA C4RPB C4RNA C4RNB Y YB P2D P2DB P1D P1DB refsw
 XDAC2 VDDD VSSA VREFP VREFN CR2PA CR2PB CR2NA CR2NB Y YB P1D P1DB P2D P2DB refsw
 XCMP VDDA VSSA VDDD X2P X2N P2D P1D CMPP CMPN VBN comp
 XLOG VDDD VSSD CMPP P1DB RST_N Y YB BIT levsum_logic
+* estimated wire loads of the phase lines, which run across the modulator to every switch
+XCWP1 P1 VSSD cparasitic C=30f                           
+XCWP1B P1B VSSD cparasitic C=30f
+XCWP1D P1D VSSD cparasitic C=30f
+XCWP1DB P1DB VSSD cparasitic C=30f
+XCWP2 P2 VSSD cparasitic C=30f
+XCWP2B P2B VSSD cparasitic C=30f
+XCWP2D P2D VSSD cparasitic C=30f
+XCWP2DB P2DB VSSD cparasitic C=30f
 * integrator reset: RST high while RST_N is low
 XRST1 RST RST_N VDDD VSSD sg13g2_inv_1
 XRST2 RSTB RST VDDD VSSD sg13g2_inv_1

@@ -38,6 +38,20 @@ schematic simulations; the bench and corner are named.
     starting guesses (.nodeset) for the bias lines, summing nodes, outputs and CMC nodes, and rshunt
     (1 Tohm from each node to ground in the simulator, 0.3 pA at a summing node, 3e-20 C a cycle)
     so that the operating point converges.
-13. **'Timestep too small' in the 288-cycle runs** (mod_zero, mod_quarter at typ_1p20V_27C, reltol 1e-3).
-    See the record in docs/ci-time.md: the tolerances that let one run fit the CI budget stopped the
-    time step at a P2 edge.
+13. **'Timestep too small' in the 288-cycle runs** (mod_eighth, mod_zero, mod_quarter; every corner,
+    at 0.3 to 20.8 us). With reltol 1e-3 (chosen to halve the run time for CI) the runs stopped with the
+    time step at 1e-21 s, about a nanosecond after a clock edge, most often around P1D's fall, while the
+    clock generator's long-channel delay stages swing (their outputs overshoot VDDD by 0.1 to 0.4 V by
+    Miller coupling); ngspice named the first supply node behind its 0.5 ohm source (vdda, or vddd once
+    VDDA was made ideal in a test). Tried on runs that failed at the same instant every time, and not a
+    cure: 10 pF of decoupling on both supplies, ideal resistors for the rppd ones, the comparator on
+    VDDD, a 0.5 or 0.25 ns largest step, gmin 1e-11, rshunt down to 1e10, vntol 1e-5, abstol 1e-10,
+    trapezoidal integration, the KLU solver, 100 Newton iterations a time point (itl4), and estimated
+    wire loads on the clock generator's and the DAC's inner nets (which the schematics lacked and now
+    carry). Each moved the failure to another instant. Fix: reltol 1e-4 (as every block bench uses),
+    at about twice the run time; the CI time record has the cost.
+14. **int1's P2 step at slow_1p08V_0C** (int1_step) read 44.5 ns against the 40 ns row in a run with the
+    KLU solver, with a 68 mV overshoot that rang out slowly, and 34.4 ns in the run with the default
+    solver and the settings the benches keep. The figure depends on the solver by more than the
+    margin: the step is asymmetric in slew (+70 uA / -150 uA per side) and the common-mode loop is slow
+    (5 to 13 MHz), so this corner is the one to watch when the OTA is next revised.
