@@ -19,9 +19,9 @@ XLOAD bitq bitqn VDDD BIT RST_N VDDD 0 sg13g2_dfrbp_1
 .nodeset v(xdut.x1p)={0.47*vdd} v(xdut.x1n)={0.47*vdd} v(xdut.x2p)={0.47*vdd} v(xdut.x2n)={0.47*vdd}
 .nodeset v(xdut.xi1.sa)={0.25*vdd} v(xdut.xi1.sb)={0.25*vdd} v(xdut.xi2.ta)={0.25*vdd} v(xdut.xi2.tb)={0.25*vdd}
 .nodeset v(xdut.xi1.cmc)=0.37 v(xdut.xi2.cmc)=0.37
-.option method=gear reltol=1e-4 rshunt=1e12 itl4=100
+.option method=gear reltol=1e-4 rshunt=1e11 itl4=100
 * reltol 1e-4: with 1e-3 (half the run time) the time step collapsed at clock edges ('timestep too
-* small'). rshunt (1 Tohm from every node to ground in the simulator, 0.3 pA at a summing node) lets the
+* small'). rshunt (100 Gohm from every node to ground in the simulator, 3 pA at a summing node, 0.6 uV on 0.5 pF in a cycle) lets the
 * operating point converge at slow_1p08V_0C; itl4 allows 100 Newton iterations a time point
 * (docs/failures.md).
 .control

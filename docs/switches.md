@@ -52,3 +52,20 @@ printed precision at all four corners (nominal devices, no mismatch run).
 
 Gate loads of one refsw cell (estimate from gate area): SH, SHB, DR, DRB about 20 fF each; Y, YB
 about 20 fF each.
+
+## Every switch of the modulator, by kind
+
+Each switch instance in the cells, with the kind above whose figures it takes, or its own figure where
+it has no kind. Figures at slow_1p08V_0C, schematic.
+
+| cell | switches | kind | tau at slow_1p08V_0C |
+|---|---|---|---|
+| int1 | Cs and C4s bottom plates to VINP/VINN (XMSA1-4, XMSB1-4, XM4A1-4, XM4B1-4) | (a) | 1.48 ns with 0.5 pF |
+| int1 | Cint1 to the summing node, QA to VCMI and to the summing node (XMIA1, XMIB1, XMQA1-2, XMQB1-2) | (b) | 1.31 ns with 4 pF; QA carries 3.5 pF |
+| int1 | Cint1 to the output (XMIA2-3, XMIB2-3) | (c) | 1.93 ns with 4 pF |
+| int1 | reset across Cint1, in series with P1 (XMIA4-7, XMIB4-7) | (e), two in series | acts only while RST is held |
+| int2 | Cs2 bottom plate to x1 and to VCMO (XMBA1-4, XMBB1-4) | (d) | 1.62 ns with 0.6 pF |
+| int2 | top plates of Cs2 and Cr2 to VCMI and to the summing node (XMUA1-2, XMUB1-2), NMOS 4u/0.2u | (b) at 4/20 of the width | about 0.7 ns with 0.9 pF (326 ohm x 20/4 = 1.6 kohm, scaled from (b), not simulated apart) |
+| int2 | reset across Cint2 (XMRA1-2, XMRB1-2) | (e) | acts only while RST is held |
+| refsw (three) | plates to VREFP and VREFN | refsw PMOS, refsw NMOS | 0.41 and 0.37 ns with 0.5 pF |
+| cmfb_sc (two) | 16 transmission gates of 0.5u/1u at L = 0.13 um | own: a Ron sweep run while cmfb_sc was designed (that deck is not in the project; ron_switches does not cover it yet) | Ron 4 kohm at 0.2 V, 19 kohm at 0.4 V, 99 kohm at 0.5 V, 43 kohm at 0.6 V, 6 kohm at 0.8 V: about 5 ns with 49 fF, over the plan's 2 ns; the CM error stays within 10.4 mV (cmfb_cm) because the charge moved per phase is small, but the 2 ns budget is open |
