@@ -26,7 +26,26 @@ reference), so a bit moves no common-mode charge into a summing node.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from a schematic simulation (xschem netlists of the leaf cells with junction areas and
+estimated wire loads; the modulator top in SPICE with kit standard cells as transistors), made by
+`signoff run signoff/levsum.toml` (CI, the run of this landing) at typ = typ_1p20V_27C, slow-hot =
+slow_1p08V_105C, slow-cold = slow_1p08V_0C, fast = fast_1p32V_0C. Nothing is drawn or extracted yet:
+no row is signed off on an extracted layout. Worst over the corners unless a corner is named.
+
+| row | limit | figure (schematic) | bench |
+|---|---|---|---|
+MOD_ROWS| OTA DC gain | >= 48 dB | 49.8 dB (slow-hot); 52.4 typ | ota_ac |
+| int1 full-scale step to 0.1%, driving int2's sampling network | <= 40 ns | 34.4 ns (slow-cold); 20.2 typ | int1_step |
+| differential loop phase margin, four networks | >= 55 deg | 58.5 deg (slow-hot) | ota_loop |
+| common-mode loop phase margin | >= 55 deg | 88.5 deg (slow-cold) | ota_loop |
+| supply rejection at 100 kHz, 12 mismatch samples | >= 50 dB | 67.4 dB (typ, worst sample) | int1_psr |
+| bias start-up after 1 us and 100 us ramps | <= 5 us | 4.74 us (slow-hot) | bias_start |
+| bias reference current after start-up | >= 1 uA | 3.42 uA (slow-cold) | bias_start |
+| stretch: offset after autozeroing, 12 samples | <= 1 mV | 0.36 mV (typ, worst sample) | int1_offset |
+| SNDR at -6 dBFS (model), model agreement, sinc3 rows | | not built yet: open items | |
+
+The project's own rows (design review findings and block budgets) are in `signoff/levsum.toml`; their
+figures, and every open item, are in docs/review.md and `signoff/pending`.
 
 ## What the project needs, and how to run it
 

@@ -36,7 +36,7 @@ schematic simulations; the bench and corner are named.
     nodes, the CMC nodes and the latches have no DC path in any frozen phase, so the operating point
     failed and the transient operating point that ngspice falls back on failed too at slow-cold. Fix:
     starting guesses (.nodeset) for the bias lines, summing nodes, outputs and CMC nodes, and rshunt
-    from each node to ground in the simulator (1 Tohm in the int1 benches; 100 Gohm in the modulator
+    from each node to ground in the simulator (100 Gohm in the int1 benches and the modulator
     runs, whose operating point at slow_1p08V_0C needed it once reltol was 1e-4: 3 pA at a summing
     node, 3e-19 C or 0.6 uV on 0.5 pF in a cycle) so that the operating point converges.
 13. **'Timestep too small' in the 288-cycle runs** (mod_eighth, mod_zero, mod_quarter; every corner,
