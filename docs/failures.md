@@ -36,9 +36,9 @@ schematic simulations; the bench and corner are named.
     nodes, the CMC nodes and the latches have no DC path in any frozen phase, so the operating point
     failed and the transient operating point that ngspice falls back on failed too at slow-cold. Fix:
     starting guesses (.nodeset) for the bias lines, summing nodes, outputs and CMC nodes, and rshunt
-    from each node to ground in the simulator (100 Gohm in the int1 benches and the modulator
-    runs, whose operating point at slow_1p08V_0C needed it once reltol was 1e-4: 3 pA at a summing
-    node, 3e-19 C or 0.6 uV on 0.5 pF in a cycle) so that the operating point converges.
+    from each node to ground in the simulator: 100 Gohm in the int1 benches and the modulator runs
+    (1 Tohm was enough at reltol 1e-3 but not at 1e-4), 3 pA at a summing node, 3e-19 C or 0.6 uV
+    on 0.5 pF in a cycle, so that the operating point converges.
 13. **'Timestep too small' in the 288-cycle runs** (mod_eighth, mod_zero, mod_quarter; every corner,
     at 0.3 to 20.8 us). With reltol 1e-3 (chosen to halve the run time for CI) the runs stopped with the
     time step at 1e-21 s, about a nanosecond after a clock edge, most often around P1D's fall, while the
@@ -50,9 +50,10 @@ schematic simulations; the bench and corner are named.
     trapezoidal integration, the KLU solver, 100 Newton iterations a time point (itl4), and estimated
     wire loads on the clock generator's and the DAC's inner nets (which the schematics lacked and now
     carry). Each moved the failure to another instant. Fix: reltol 1e-4 (as every block bench uses),
-    at about twice the run time; the CI time record has the cost.
+    at about twice the run time; the CI time record has the cost. int1_offset, first run at reltol
+    1e-3 for its twelve samples, stopped the same way in two of them, and runs at 1e-4 too.
 14. **int1's P2 step at slow_1p08V_0C** (int1_step) read 44.5 ns against the 40 ns row in a run with the
-    KLU solver, with a 68 mV overshoot that rang out slowly, and 34.4 ns in the run with the default
-    solver and the settings the benches keep. The figure depends on the solver by more than the
+    KLU solver, with a 68 mV overshoot that rang out slowly, 34.4 ns with the default solver and 1 Tohm
+    rshunt, and 46.5 ns with the 100 Gohm rshunt that the landing keeps. Open, attempt 1 of 3. The figure depends on the solver by more than the
     margin: the step is asymmetric in slew (+70 uA / -150 uA per side) and the common-mode loop is slow
     (5 to 13 MHz), so this corner is the one to watch when the OTA is next revised.
