@@ -17,8 +17,8 @@ CX2N X2N 0 20f
 XRST1 RST RST_N VDDD 0 sg13g2_inv_1
 XRST2 RSTB RST VDDD 0 sg13g2_inv_1
 .include cells/int2.spice
-* convergence aids (docs/failures.md): starting guesses for nodes with no DC path, 1 Tohm from each
-* node to ground in the simulator (100 Gohm), and up to 100 Newton iterations a time point
+* convergence aids (docs/failures.md): starting guesses for nodes with no DC path, 100 Gohm from each
+* node to ground in the simulator, and up to 100 Newton iterations a time point
 .nodeset v(VBP)={vdd-0.55} v(VBPC)={vdd-0.72} v(VBN)=0.35 v(VBNC)=0.52 v(VBX)=0.37
 .nodeset v(VCMO)={0.47*vdd} v(VCMI)={0.25*vdd} v(X1P)={0.47*vdd} v(X1N)={0.47*vdd}
 .nodeset v(xi1.sa)={0.25*vdd} v(xi1.sb)={0.25*vdd} v(xi1.cmc)=0.37 v(xi2.cmc)=0.37
