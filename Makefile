@@ -8,10 +8,14 @@
 #   make check-sch  fail if the committed xschem/ files differ from a fresh generation
 #   make pytest     the Python tests (tests/)
 #   make ron        the switch on-resistance deck at slow_1p08V_0C (design review F3; outside CI)
+#   make venv       the project's Python environment (build/venv: numpy, pytest); every target that
+#                   runs Python makes it first, so a fresh machine needs only make, python3 and its venv
 
 SHELL      := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
-PYTHON     ?= python3
+HOSTPY     ?= python3
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM     ?= xschem
@@ -19,18 +23,28 @@ BUILD      := build
 CELLS      := $(sort $(wildcard cells/*.spice))
 NAMES      := $(notdir $(basename $(CELLS)))
 
-.PHONY: all sch netlist check-sch pytest test signoff run ron clean
+.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv
 
 all: check-sch netlist pytest
 
-sch:
+# Debian's python3 refuses pip outside a virtual environment: the project keeps its own
+PYPKGS     := numpy pytest
+$(VENV)/.ready:
+	rm -rf $(VENV)
+	$(HOSTPY) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PYPKGS)
+	touch $@
+
+venv: $(VENV)/.ready
+
+sch: $(VENV)/.ready
 	@test -n "$(CELLS)" || { echo "sch: no cells/*.spice"; exit 1; }
 	$(PYTHON) tools/spice2sch.py -o xschem $(CELLS)
 
 # xschem writes the top as a plain .subckt with top_is_subckt set; the kit rc appends
 # XSCHEM_USER_LIBRARY_PATH, which finds the generated symbols of other cells; an empty HOME keeps
 # the user's xschem settings out and lets several runs start at once.
-netlist:
+netlist: $(VENV)/.ready
 	@test -n "$(CELLS)" || { echo "netlist: no cells/*.spice"; exit 1; }
 	@mkdir -p $(BUILD)/xschem
 	@home=$$(mktemp -d); trap 'rm -rf "$$home"' EXIT; fail=0; \
@@ -44,7 +58,7 @@ netlist:
 	  $(PYTHON) tools/netcompare.py $(BUILD)/xschem/$$n.spice cells/$$n.spice || fail=1; \
 	done; exit $$fail
 
-check-sch:
+check-sch: $(VENV)/.ready
 	@test -n "$(CELLS)" || { echo "check-sch: no cells/*.spice"; exit 1; }
 	@tmp=$$(mktemp -d); trap 'rm -rf "$$tmp"' EXIT; \
 	$(PYTHON) tools/spice2sch.py -o $$tmp $(CELLS) > /dev/null; fail=0; \
@@ -57,7 +71,7 @@ check-sch:
 	  test -e $$tmp/$$(basename $$f) || { echo "check-sch: $$f has no cell in cells/"; fail=1; }; \
 	done; exit $$fail
 
-pytest:
+pytest: $(VENV)/.ready
 	$(PYTHON) -m pytest -q tests
 
 CONFIGS    := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))

@@ -21,8 +21,6 @@ C1N O1N 0 2p
 C2P O2P 0 2p
 C2N O2N 0 2p
 .control
-set num_threads=1
-option method=gear reltol=1e-4
 save v(VBP) v(VBPC) v(VBN) v(VBNC) v(VBX) v(VCMO) v(VCMI) i(VDDA) v(vdda_src)
 set worst = 0
 set fail = 0

@@ -46,8 +46,6 @@ XLO1 OUTP 0 cparasitic C=10f
 XLO2 OUTN 0 cparasitic C=10f
 
 .control
-set num_threads=1
-option method=gear reltol=1e-4
 save v(VDDA) v(P2D) v(P1D) v(INP) v(INN) v(OUTP) v(OUTN) v(VDDC) v(VBN) i(VDDA) i(VDDC) v(xdut.a) v(xdut.b)
 tran 5p 520n
 meas tran vd avg v(VDDC) from=300n to=500n

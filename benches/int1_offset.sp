@@ -8,9 +8,7 @@ Levsum int1_offset: input-referred offset of the first integrator after autozero
 .include benches/fixture.inc
 .include benches/int1_rig.inc
 XTOG Y YB P1DB YB RST_N VDDD 0 sg13g2_dfrbp_1
-.option method=gear reltol=1e-4
 .control
-set num_threads=1
 save v(x1p) v(x1n) v(p1) v(vddd_src)
 tran 1n 4.1u
 let outd = v(x1p) - v(x1n)

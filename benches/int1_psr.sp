@@ -55,7 +55,6 @@ LDCB dcb xi1.sb 1e11
 ECM dcc 0 VALUE={0.5*V(X1P) + 0.5*V(X1N) - V(VCMO) + V(VBX)}
 LDCC dcc xi1.cmc 1e11
 .control
-set num_threads=1
 op
 let vod = 1000*(v(x1p) - v(x1n))
 let vcm = 1000*((v(x1p) + v(x1n))/2 - v(vcmo))

@@ -16,8 +16,7 @@ CX2N X2N 0 20f
 * reset from RST_N by kit inverters, as in the modulator top
 XRST1 RST RST_N VDDD 0 sg13g2_inv_1
 XRST2 RSTB RST VDDD 0 sg13g2_inv_1
-.include cells/int2.spice
-* convergence aids (docs/failures.md): starting guesses for nodes with no DC path, 100 Gohm from each
+* convergence aids (doc/failures.md): starting guesses for nodes with no DC path, 100 Gohm from each
 * node to ground in the simulator, and up to 100 Newton iterations a time point
 .nodeset v(VBP)={vdd-0.55} v(VBPC)={vdd-0.72} v(VBN)=0.35 v(VBNC)=0.52 v(VBX)=0.37
 .nodeset v(VCMO)={0.47*vdd} v(VCMI)={0.25*vdd} v(X1P)={0.47*vdd} v(X1N)={0.47*vdd}

@@ -14,9 +14,7 @@ Levsum int1_step: full-scale step on the first integrator, driving int2's real s
 VD_S d_src 0 PWL(0 {vddd} 1030n {vddd} 1030.2n 0)
 RD d_src DBIT 1k
 XBIT Y YB P1DB DBIT VDDD VDDD 0 sg13g2_dfrbp_1
-.option method=gear reltol=1e-4
 .control
-set num_threads=1
 save v(x1p) v(x1n) v(p1) v(p2) v(vddd_src)
 tran 0.1n 1200n
 let outd = v(x1p) - v(x1n)

@@ -68,8 +68,6 @@ XC3C TOP C3 cap_cmim w=9.8u l=9.8u m=1
 XC3D TOP D3 cap_cmim w=9.8u l=9.8u m=1
 
 .control
-set num_threads=1
-option method=gear reltol=1e-4
 save v(P1D) v(P2D) v(OUTP) v(Y) v(YB) v(BIT) v(VDDD) v(A1) v(B1)
 tran 5p 430n
 meas tran vd avg v(VDDD) from=200n to=400n

@@ -5,7 +5,6 @@
 * those cycles), through python/levsum/post.py mod, and sum_cm_mv (int1's summing-node CM minus VCMI).
 .include benches/fixture.inc
 .include spice/levsum_mod.spice
-.include cells/int2.spice
 .include spice/levsum_logic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 XDUT VDDA 0 VDDD 0 VINP VINN VREFP VREFN CLK RST_N BIT levsum_mod
@@ -23,7 +22,7 @@ XLOAD bitq bitqn VDDD BIT RST_N VDDD 0 sg13g2_dfrbp_1
 * reltol 1e-4: with 1e-3 (half the run time) the time step collapsed at clock edges ('timestep too
 * small'). rshunt (100 Gohm from every node to ground in the simulator, 3 pA at a summing node, 0.6 uV on 0.5 pF in a cycle) lets the
 * operating point converge at slow_1p08V_0C; itl4 allows 100 Newton iterations a time point
-* (docs/failures.md).
+* (doc/failures.md).
 .control
 set num_threads=1
 save v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmo) v(xdut.p1) v(xdut.p2) v(xdut.p2d) v(xdut.xi1.sa) v(xdut.xi1.sb) v(xdut.vcmi) v(vdda_src) v(vddd_src) vdda_s#branch vddd_s#branch

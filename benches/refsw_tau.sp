@@ -60,8 +60,6 @@ XC0C TOP BNA0 cap_cmim w=18.15u l=18.15u m=1
 XC0D TOP BNB0 cap_cmim w=18.15u l=18.15u m=1
 
 .control
-set num_threads=1
-option method=gear reltol=1e-4
 save v(P1D) v(P2D) v(VDDD) v(BPA1) v(BPB1) v(BNA1) v(BNB1) v(BPA0) v(BPB0) v(BNA0) v(BNB0) i(VAP1) i(VAP0)
 tran 5p 420n
 meas tran vd avg v(VDDD) from=300n to=400n

@@ -37,7 +37,6 @@ XTE1 te VDDD a 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 XTE2 te 0 a VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 
 .control
-set num_threads=1
 dc VSW 0 1.32 0.01
 let r_pr = 5m/abs(i(VPR))
 let r_nr = 5m/abs(i(VNR))

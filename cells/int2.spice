@@ -7,7 +7,7 @@
 *   s2/s1 = 0.4 and 2 s2 = 0.2 of the plan's scaled MOD2.
 * Cint2 stays in the loop in both phases; in P1 the OTA holds x2 for the comparator. A fixed 3 pF
 * per output keeps the P1 hold loop (feedback ~0.8, light load) at 60 deg at the fast corner.
-* Not a listed cell: .included by the benches, so its ota_fc is that cell's.
+* A listed leaf cell of its own (simulated from its schematic); its ota_fc and cmfb_sc are those cells.
 .subckt int2 VDDA VSSA X1P X1N CR2PA CR2PB CR2NA CR2NB OUTP OUTN VCMI VCMO VBP VBPC VBN VBNC VBX
 + P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
 XOTA VDDA VSSA TB TA OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc                ; the same OTA as int1

@@ -50,7 +50,7 @@ no row is signed off on an extracted layout. Worst over the corners unless a cor
 | SNDR at -6 dBFS (model), model agreement, sinc3 rows | | not built yet: open items | |
 
 The project's own rows (design review findings and block budgets) are in `signoff/levsum.toml`; their
-figures, and every open item, are in docs/review.md and `signoff/pending`.
+figures, and every open item, are in doc/review.md and `signoff/pending`.
 
 ## What the project needs, and how to run it
 
@@ -81,4 +81,4 @@ GNU make. On a fresh machine of the project's kind, two commands do the whole se
 - `python/levsum/`: measurement code (ones-density, settling, CM error, power) with its tests in `tests/`.
 - `signoff/levsum.toml`: the configuration; `signoff/levsum.limits.toml`: the locked copy of the
   specification's rows; `signoff/pending`: the open items.
-- `docs/`: the switch table, the design review record, the failure notes, the CI time record.
+- `doc/`: the switch table, the design review record, the failure notes, the CI time record.

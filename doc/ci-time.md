@@ -12,5 +12,5 @@ with one thread an ngspice run and signoff running up to eight benches at once.
 
 The plan's budget is 8 minutes a deck and 30 minutes for CI; both are missed (open item f10_deck_time).
 The decks run at once, so the wall time is set by the slowest deck plus the benches that share its cores.
-The way down is fewer time points per cycle (the clock generator's delay stages, docs/failures.md
+The way down is fewer time points per cycle (the clock generator's delay stages, doc/failures.md
 entry 13) rather than looser tolerances.
