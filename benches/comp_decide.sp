@@ -1,9 +1,10 @@
 * comp_decide: Levsum comparator decision time, kickback, power and decisions at +-1 mV
 * CLK = P2D and CLKD = P1D from the clkgen (CLK 10 MHz through 50 ohm, 0.2 ns edges), its phases
-* loaded as in the modulator. The inputs look like int2's outputs: CM 0.55 V sources through 2 kohm
-* with 1.5 pF at each comparator pin; the difference alternates +1 mV / -1 mV every period, changed
-* at CLK's fall (comparator in reset) so it settles 50 ns before the decision. VBN from a
-* diode-connected NMOS fed by 150 kohm from its own copy of VDDA (as the bias block's VBN). Outputs load 10 fF (the
+* loaded as in the modulator. The inputs look like int2's outputs: sources at VCMO (the modulator's
+* output CM, from bias_wsc) through 2 kohm with 3.02 pF at each comparator pin (int2's fixed 3 pF output load and its
+* 20 fF wire, cells/int2.spice; 2 kohm is above the OTA's closed-loop output resistance); the difference
+* alternates +1 mV / -1 mV every period, changed at CLK's fall (comparator in reset) so it settles 50 ns
+* before the decision. VBN from bias_wsc, on its own copy of VDDA. Outputs load 10 fF (the
 * output DFF's D pin and wire). The comparator's own VDDD is a separate supply for its power figure.
 * decide_ns: P2D fall to OUTP (+1 mV) or OUTN (-1 mV) crossing VDDD/2, worse of both signs.
 * kickback_mv: worst excursion of either input pin from its pre-decision value, 2 ns before to 20 ns
@@ -27,26 +28,31 @@ XL6 P1DB 0 cparasitic C=400f
 XL7 P2D 0 cparasitic C=380f
 XL8 P2DB 0 cparasitic C=400f
 
-* VBN: diode-connected NMOS from VDDA through 150 kohm (~4 uA)
+* VBN and the input CM from the modulator's bias (bias_wsc on its own copy of VDDA): the comparator
+* sits at int2's output CM, VCMO, with the bias's own VBN
 VDDB vddb_src 0 {vdd}
-RB vddb_src VBN 150k
-XMB VBN VBN 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
-CB VBN 0 1p
+RDDB vddb_src VDDB 0.5
+.global sub!
+VSUB sub! 0 0
+XBIAS VDDB 0 VBP VBPC VBN VBNC VBX VCMO VCMI bias_wsc
 
-* inputs: +-0.5 mV per side about 0.55 V, flipping at 60 ns + k 100 ns (CLK falls)
-VIP inp_src 0 PULSE(0.5505 0.5495 60n 1n 1n 99n 200n)
-VIN inn_src 0 PULSE(0.5495 0.5505 60n 1n 1n 99n 200n)
+* inputs: +-0.5 mV per side about VCMO (bench-only followers of the bias's VCMO), flipping at
+* 60 ns + k 100 ns (CLK falls)
+EIP inp_cm 0 VCMO 0 1
+EIN inn_cm 0 VCMO 0 1
+VIP inp_src inp_cm PULSE(0.5m -0.5m 60n 1n 1n 99n 200n)
+VIN inn_src inn_cm PULSE(-0.5m 0.5m 60n 1n 1n 99n 200n)
 RIP inp_src INP 2k
 RIN inn_src INN 2k
-CIP INP 0 1.5p
-CIN INN 0 1.5p
+CIP INP 0 3.02p
+CIN INN 0 3.02p
 
 XDUT VDDA 0 VDDC INP INN P2D P1D OUTP OUTN VBN comp
 XLO1 OUTP 0 cparasitic C=10f
 XLO2 OUTN 0 cparasitic C=10f
 
 .control
-save v(VDDA) v(P2D) v(P1D) v(INP) v(INN) v(OUTP) v(OUTN) v(VDDC) v(VBN) i(VDDA) i(VDDC) v(xdut.a) v(xdut.b)
+save v(VCMO) v(VDDA) v(P2D) v(P1D) v(INP) v(INN) v(OUTP) v(OUTN) v(VDDC) v(VBN) i(VDDA) i(VDDC) v(xdut.a) v(xdut.b)
 tran 5p 520n
 meas tran vd avg v(VDDC) from=300n to=500n
 meas tran vbn avg v(VBN) from=300n to=500n
@@ -114,7 +120,9 @@ meas tran ia avg i(VDDA) from=300n to=500n
 meas tran ic avg i(VDDC) from=300n to=500n
 meas tran va avg v(VDDA) from=300n to=500n
 let power_uw = -1e6*(ia*va + ic*vd)
+meas tran vcmo avg v(VCMO) from=300n to=500n
 echo "vbn_v = $&vbn"
+echo "in_cm_v = $&vcmo"
 echo "decide_ns = $&decide_ns"
 echo "wrong_decisions = $&wrong_decisions"
 echo "kickback_mv = $&kickback_mv"

@@ -1,6 +1,6 @@
-* Levsum bench fixture: supplies, references, clock, reset and input through their source impedances
-* (the plan's Interfaces). Needs .param uin (input as a fraction of the reference, VINP - VINN =
-* uin * 0.5 V) and trst (time RST_N rises). The corner sets {vdd} (VDDA) and {vddd} (VDDD).
+* Levsum bench fixture: supplies, references, reset and input through their source impedances (the
+* plan's Interfaces); the clock is benches/clock.inc or the bench's own. Needs .param uin (input as a
+* fraction of the reference, VINP - VINN = uin * 0.5 V) and trst (time RST_N rises). The corner sets {vdd} (VDDA) and {vddd} (VDDD).
 * rppd bodies (sub!) to the substrate at ground
 .global sub!
 VSUB sub! 0 0
@@ -14,9 +14,6 @@ CREFP VREFP 0 100p
 VREFN_S vrefn_src 0 0.35
 RREFN vrefn_src VREFN 50
 CREFN VREFN 0 100p
-* 10 MHz clock, 0.2 ns edges, from 50 ohm; P1 follows CLK high
-VCLK_S clk_src 0 PULSE(0 {vddd} 10n 0.2n 0.2n 49.8n 100n)
-RCLK clk_src CLK 50
 * reset, active low, from 50 ohm with 0.2 ns edges
 VRST_S rst_src 0 PULSE(0 {vddd} {trst} 0.2n 0.2n 1 2)
 RRST rst_src RST_N 50

@@ -1,25 +1,51 @@
 Levsum int1_offset: input-referred offset of the first integrator after autozeroing, no trim
-* int1 alone in its rig, zero differential input, y alternating every cycle (a kit flip-flop toggling
-* on P1D's fall, as the output DFF would): the DAC's charge cancels over each pair of cycles, so x1's
-* drift over 32 cycles is s1 x 32 times the input-referred offset (2 Cs/Cint1 = 0.25 per cycle).
+* int1 in its rig, from its operating state (benches/opstate.inc), zero differential input, y
+* alternating every cycle (a kit flip-flop toggling on P1D's fall, as the output DFF would): the DAC's
+* charge cancels over each pair of cycles, so x1's drift over 32 cycles is s1 x 32 times the
+* input-referred offset (2 Cs/Cint1 = 0.25 per cycle).
 * offset_mv = |x1(end of P1, cycle 40) - x1(end of P1, cycle 8)| / (0.25 x 32). Noiseless (devices are
 * silent in transient); mismatch samples carry the offset.
+* So that a dead or railed integrator cannot pass with a zero drift, the bench also prints toggle_mv,
+* |x1(end of P1, cycle 41) - x1(end of P1, cycle 40)|, one bit's step s1 Vref = 125 mV, and x1_cm_err_mv,
+* x1's CM minus VCMO at the end of P1 of cycle 40.
 .param uin=0 trst=150n
 .include benches/fixture.inc
+.include benches/clock.inc
+XDUT VDDA VDDD VINP VINN VREFP VREFN CLK Y YB RST_N int1_rig
 .include benches/int1_rig.inc
-XTOG Y YB P1DB YB RST_N VDDD 0 sg13g2_dfrbp_1
+.include benches/opstate.inc
+XTOG Y YB xdut.p1db YB RST_N VDDD 0 sg13g2_dfrbp_1
 .control
-save v(x1p) v(x1n) v(p1) v(vddd_src)
-tran 1n 4.1u
-let outd = v(x1p) - v(x1n)
+save v(xdut.x1p) v(xdut.x1n) v(xdut.p1) v(vddd_src) v(xdut.vcmo) v(xdut.vcmi) v(xdut.vbx)
+* first point (the operating point of a 10 ps transient, from the starting guesses): the bias's VCMO,
+* VCMI and VBX, for the start state
+tran 10p 10p
+let a_vcmo = v(xdut.vcmo)
+let a_vcmi = v(xdut.vcmi)
+let a_vbx = v(xdut.vbx)
+alterparam ic_vcmo = $&a_vcmo
+alterparam ic_vcmi = $&a_vcmi
+alterparam ic_vbx = $&a_vbx
+reset
+tran 1n 4.2u
+let outd = v(xdut.x1p) - v(xdut.x1n)
+let x1cm = (v(xdut.x1p) + v(xdut.x1n))/2 - v(xdut.vcmo)
 let half = v(vddd_src)[0]/2
-meas tran ta when v(p1)=$&half fall=8
-meas tran tb when v(p1)=$&half fall=40
+meas tran ta when v(xdut.p1)=$&half fall=8
+meas tran tb when v(xdut.p1)=$&half fall=40
+meas tran tc when v(xdut.p1)=$&half fall=41
 let tae = ta - 0.1n
 let tbe = tb - 0.1n
+let tce = tc - 0.1n
 meas tran va find outd at=$&tae
 meas tran vb find outd at=$&tbe
+meas tran vc find outd at=$&tce
+meas tran cmb find x1cm at=$&tbe
 let off = 1000*abs(vb - va)/(0.25*32)
+let tog = 1000*abs(vc - vb)
+let cme = 1000*cmb
 echo "offset_mv = $&off"
+echo "toggle_mv = $&tog"
+echo "x1_cm_err_mv = $&cme"
 .endc
 .end

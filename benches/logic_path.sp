@@ -1,6 +1,6 @@
 * logic_path: Levsum decision path, clkgen + comp + levsum_logic + three refsw (design review F4)
 * CLK 10 MHz through 50 ohm, 0.2 ns edges. The comparator's inputs are int2's outputs as in
-* comp_decide (2 kohm, 1.5 pF, CM 0.55 V), the difference alternating +-10 mV each period so that Y
+* comp_decide (2 kohm, 3.02 pF: int2's output load, CM at VCMO from bias_wsc, which also gives VBN), the difference alternating +-10 mV each period so that Y
 * toggles every period. The register takes OUTP at P1D's fall; Y and YB drive the three refsw cells
 * of the modulator: int1's Cr (SH = P1D, DR = P2D) and its replica C4r (SH = P2D, DR = P1D), 0.5 pF
 * half-plates, and int2's Cr2 (SH = P1D, DR = P2D), 0.15 pF half-plates, all to a 0.35 V summing node.
@@ -27,16 +27,21 @@ XL6 P1DB 0 cparasitic C=320f
 XL7 P2D 0 cparasitic C=300f
 XL8 P2DB 0 cparasitic C=320f
 
+* VBN and the input CM from the modulator's bias (bias_wsc on its own copy of VDDA): the comparator
+* sits at int2's output CM, VCMO, with the bias's own VBN
 VDDB vddb_src 0 {vdd}
-RB vddb_src VBN 150k
-XMB VBN VBN 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
-CB VBN 0 1p
-VIP inp_src 0 PULSE(0.555 0.545 60n 1n 1n 99n 200n)
-VIN inn_src 0 PULSE(0.545 0.555 60n 1n 1n 99n 200n)
+RDDB vddb_src VDDB 0.5
+.global sub!
+VSUB sub! 0 0
+XBIAS VDDB 0 VBP VBPC VBN VBNC VBX VCMO VCMI bias_wsc
+EIP inp_cm 0 VCMO 0 1
+EIN inn_cm 0 VCMO 0 1
+VIP inp_src inp_cm PULSE(5m -5m 60n 1n 1n 99n 200n)
+VIN inn_src inn_cm PULSE(-5m 5m 60n 1n 1n 99n 200n)
 RIP inp_src INP 2k
 RIN inn_src INN 2k
-CIP INP 0 1.5p
-CIN INN 0 1.5p
+CIP INP 0 3.02p
+CIN INN 0 3.02p
 XCMP VDDA 0 VDDD INP INN P2D P1D OUTP OUTN VBN comp
 XCWO OUTN 0 cparasitic C=5f
 

@@ -16,7 +16,7 @@ XMK1P ckb CLK VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1        ; 2:1 for equa
 XMK2N cdb CLKD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1     ; drives the pull-up header
 XMK2P cdb CLKD VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1       ; 2:1 for equal edges
 * ---- tail: VBN mirror, always on
-XMT1 ts VBN VSSA VSSA sg13_lv_nmos w=4u l=1u ng=2 m=1             ; ~16 uA from VBN ~0.43 V, long L
+XMT1 ts VBN VSSA VSSA sg13_lv_nmos w=18u l=3u ng=3 m=1            ; 3 x the 6u/3u sink unit of VBN: ~17 uA, tracks the bias
 * ---- input pair: W.L = 1 um2 each for Vth matching; INP up pulls P, then A, down first
 XM1 P INP ts VSSA sg13_lv_nmos w=1.5u l=0.7u ng=1 m=1             ; narrow W, long L: less kickback
 XM2 Q INN ts VSSA sg13_lv_nmos w=1.5u l=0.7u ng=1 m=1             ; matched to XM1

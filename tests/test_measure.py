@@ -13,7 +13,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from levsum.measure import (MeasureError, cm_error, mean_power, ones_density,  # noqa: E402
+from levsum.measure import (MeasureError, cm_error, deviation, mean_power, ones_density, peak_to_peak,  # noqa: E402
                             settle_time, time_average, worst)
 
 POST = os.path.join(ROOT, "python", "levsum", "post.py")
@@ -252,6 +252,48 @@ def test_mean_power_garbled(bad):
         mean_power(t, v, i, t0, t1)
 
 
+def test_deviation_known_both_signs():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    ref = np.full(4, 0.5)
+    assert deviation(t, np.array([0.5, 0.53, 0.5, 0.48]), ref, [1.0, 3.0]) == pytest.approx(0.03)
+    assert deviation(t, np.array([0.5, 0.48, 0.5, 0.53]), ref, [1.0, 3.0]) == pytest.approx(0.03)
+    # interpolated between samples, and instants elsewhere ignored
+    assert deviation(t, np.array([0.5, 0.6, 0.5, 0.9]), ref, [0.5, 2.0]) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("bad", ["nan_x", "short_ref", "outside", "no_instants"])
+def test_deviation_garbled(bad):
+    t = np.array([0.0, 1.0, 2.0])
+    x, ref, ts = np.array([0.1, 0.2, 0.3]), np.zeros(3), [1.0]
+    if bad == "nan_x":
+        x = np.array([0.1, np.nan, 0.3])
+    if bad == "short_ref":
+        ref = np.zeros(2)
+    if bad == "outside":
+        ts = [3.0]
+    if bad == "no_instants":
+        ts = []
+    with pytest.raises(MeasureError):
+        deviation(t, x, ref, ts)
+
+
+def test_peak_to_peak_window():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    x = np.array([0.0, 1.0, 0.2, -0.4, 5.0])
+    assert peak_to_peak(t, x, 1.0, 3.0) == pytest.approx(1.4)
+    # ends interpolated: [0.5, 3.5] reaches 2.3 at 3.5 and -0.4 at 3
+    assert peak_to_peak(t, x, 0.5, 3.5) == pytest.approx(2.7)
+
+
+@pytest.mark.parametrize("bad", ["empty", "outside", "nan"])
+def test_peak_to_peak_garbled(bad):
+    t = np.array([0.0, 1.0, 2.0])
+    x = np.array([0.0, 1.0, np.nan]) if bad == "nan" else np.array([0.0, 1.0, 2.0])
+    t0, t1 = {"empty": (1.0, 1.0), "outside": (0.5, 2.5), "nan": (0.0, 2.0)}[bad]
+    with pytest.raises(MeasureError):
+        peak_to_peak(t, x, t0, t1)
+
+
 def test_time_average_constant():
     t = np.array([0.0, 1.0, 3.0])
     assert time_average(t, np.array([2.0, 2.0, 2.0]), 0.5, 2.5) == pytest.approx(2.0)
@@ -293,6 +335,29 @@ def test_post_mod_case():
     assert f["ones_density"] == 0.5625
     assert f["cm_err_mv"] == pytest.approx(12.0, abs=1e-3)
     assert f["power_mw"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_post_mod_references_case():
+    # VCMO 4 mV under 0.47 VDDA throughout; VCMI +5 mV at the release, -2 mV at one phase end and a
+    # +6 mV spike between phase ends (ripple, not error)
+    rc, f, err = run_post("mod", os.path.join(CASES, "mod"))
+    assert rc == 0, err
+    assert f["vcmo_err_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert f["vcmo_rel_err_mv"] == pytest.approx(-4.0, abs=1e-6)
+    assert f["vcmo_ripple_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert f["vcmi_err_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert f["vcmi_rel_err_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert f["vcmi_ripple_mv"] == pytest.approx(8.0, abs=1e-6)
+
+
+def test_post_mod_reference_ratio_is_used(tmp_path):
+    # a target ratio twice as large moves VCMI's error to 0.30 - 0.60 = -300 mV: a factor of 2 is caught
+    d = _copy(tmp_path, "mod")
+    _edit(d / "mod.par", lambda ls: ["vcmi_ratio 0.5" if x.startswith("vcmi_ratio") else x for x in ls])
+    rc, f, err = run_post("mod", d)
+    assert rc == 0, err
+    assert f["vcmi_rel_err_mv"] == pytest.approx(-295.0, abs=1e-6)
+    assert f["vcmi_err_mv"] == pytest.approx(302.0, abs=1e-6)
 
 
 def test_post_step_case():
@@ -361,7 +426,11 @@ GARBLE = {
     "half_second_step": ("step", lambda d: _edit(d / "step.par", lambda ls: [x for x in ls if not x.startswith("span2")])),
     "short_record": ("mod", lambda d: _edit(d / "mod.dat", lambda ls: ls[:-12])),
     "negative_power": ("mod", lambda d: _edit(d / "mod.dat", lambda ls: [ls[0]] + [
-        " ".join(x.split()[:7] + ["-" + x.split()[7]]) for x in ls[1:]])),
+        " ".join(x.split()[:9] + ["-" + x.split()[9]]) for x in ls[1:]])),
+    "missing_vcmi": ("mod", lambda d: _edit(d / "mod.dat", lambda ls: [ls[0].replace("vcmi", "vcmx")] + ls[1:])),
+    "missing_release": ("mod", lambda d: _edit(d / "mod.par", lambda ls: [x for x in ls if not x.startswith("t_release")])),
+    "release_outside": ("mod", lambda d: _edit(d / "mod.par", lambda ls: [
+        "t_release 5e-6" if x.startswith("t_release") else x for x in ls])),
 }
 
 

@@ -177,3 +177,32 @@ def worst(values, mode):
     if not np.all(np.isfinite(a)):
         raise MeasureError("values hold NaN or inf")
     return float(a.max() if mode == "max" else a.min())
+
+
+def deviation(t, x, ref, t_samples):
+    """Worst |x - ref| at the instants t_samples (both interpolated), either sign."""
+    t = _time(t)
+    x, ref = _wave("x", x, t), _wave("ref", ref, t)
+    ts = np.asarray(t_samples, dtype=float).ravel()
+    if ts.size == 0:
+        raise MeasureError("no sample instants")
+    if not np.all(np.isfinite(ts)):
+        raise MeasureError("sample instants hold NaN or inf")
+    if ts.min() < t[0] or ts.max() > t[-1]:
+        raise MeasureError(f"sample instants [{ts.min():.6g}, {ts.max():.6g}] s fall outside the "
+                           f"record [{t[0]:.6g}, {t[-1]:.6g}] s")
+    return float(np.max(np.abs(np.interp(ts, t, x) - np.interp(ts, t, ref))))
+
+
+def peak_to_peak(t, x, t0, t1):
+    """max - min of x over [t0, t1], the ends interpolated."""
+    t = _time(t)
+    x = _wave("x", x, t)
+    t0, t1 = _scalar("t0", t0), _scalar("t1", t1)
+    if t1 <= t0:
+        raise MeasureError(f"empty window: t1 {t1:.6g} s <= t0 {t0:.6g} s")
+    _inside("t0", t0, t)
+    _inside("t1", t1, t)
+    inner = (t > t0) & (t < t1)
+    xw = np.concatenate(([np.interp(t0, t, x)], x[inner], [np.interp(t1, t, x)]))
+    return float(xw.max() - xw.min())

@@ -7,14 +7,20 @@ Files are read from $SIGNOFF_DIR (else the current folder). Waveforms come from 
 `set wr_singlescale; set wr_vecnames; wrdata FILE vec ...`: a header row `time a b ...`, then
 numeric rows. Parameters come from FILE.par, lines `key value` (blank lines and # comments allowed).
 
-mod   mod.dat (time bit x1p x1n x2p x2n vcmo ptot), mod.par (period t_first skip count vddd
-      t_p1_end_first t_p2_end_first). Prints
+mod   mod.dat (time bit x1p x1n x2p x2n vcmo vcmi vdda ptot), mod.par (period t_first skip count
+      vddd t_p1_end_first t_p2_end_first t_release vcmo_ratio vcmi_ratio). Prints
         ones_density  ones among `count` bits sampled at t_first + k*period, k = skip ..,
                       a one above vddd/2;
         cm_err_mv     worst |(p + n)/2 - vcmo| of both integrators at every end of P1 and of P2,
                       t_pX_end_first + k*period for the same k;
         power_mw      mean of ptot (total power the supplies deliver, W, positive) over the
-                      `count` periods that end at the last counted bit sample.
+                      `count` periods that end at the last counted bit sample;
+        vcmo_err_mv, vcmi_err_mv
+                      worst |vcmo - vcmo_ratio*vdda|, |vcmi - vcmi_ratio*vdda| at the same phase ends;
+        vcmo_rel_err_mv, vcmi_rel_err_mv
+                      the same at t_release (the reset's release), signed;
+        vcmo_ripple_mv, vcmi_ripple_mv
+                      their peak-to-peak over those `count` periods.
 step  step.dat (time outd), step.par (t_step final span tol_rel, optional t_step2 final2 span2,
       optional window ends t_end, t_end2). Prints settle_ns, the worse of the steps, each to
       tol_rel*|span| of its final value within its window; without t_end the first step's window
@@ -32,8 +38,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import numpy as np  # noqa: E402
 
-from levsum.measure import (MeasureError, cm_error, ones_density, settle_time,  # noqa: E402
-                            time_average, worst)
+from levsum.measure import (MeasureError, cm_error, deviation, ones_density,  # noqa: E402
+                            peak_to_peak, settle_time, time_average, worst)
 
 
 class PostError(Exception):
@@ -106,10 +112,11 @@ def read_par(path, required, optional=()):
 
 
 def post_mod(d):
-    cols = ("time", "bit", "x1p", "x1n", "x2p", "x2n", "vcmo", "ptot")
+    cols = ("time", "bit", "x1p", "x1n", "x2p", "x2n", "vcmo", "vcmi", "vdda", "ptot")
     w = read_dat(os.path.join(d, "mod.dat"), cols)
     p = read_par(os.path.join(d, "mod.par"),
-                 ("period", "t_first", "skip", "count", "vddd", "t_p1_end_first", "t_p2_end_first"))
+                 ("period", "t_first", "skip", "count", "vddd", "t_p1_end_first", "t_p2_end_first",
+                  "t_release", "vcmo_ratio", "vcmi_ratio"))
     t, period = w["time"], p["period"]
     density = ones_density(t, w["bit"], period, p["t_first"], p["skip"], p["count"], p["vddd"] / 2)
     k = np.arange(int(p["skip"]), int(p["skip"]) + int(p["count"]))
@@ -120,8 +127,18 @@ def post_mod(d):
     power = time_average(t, w["ptot"], t_last - p["count"] * period, t_last)
     if power <= 0:
         raise PostError(f"mean ptot is {power:.4g} W: ptot must be the power the supplies deliver (> 0)")
-    return [("ones_density", density), ("cm_err_mv", 1e3 * worst([e1, e2], "max")),
-            ("power_mw", 1e3 * power)]
+    figures = [("ones_density", density), ("cm_err_mv", 1e3 * worst([e1, e2], "max")),
+               ("power_mw", 1e3 * power)]
+    t0 = t_last - p["count"] * period
+    for name in ("vcmo", "vcmi"):
+        ref = p[name + "_ratio"] * w["vdda"]
+        err = w[name] - ref
+        figures.append((name + "_err_mv", 1e3 * deviation(t, w[name], ref, ts)))
+        if not t[0] <= p["t_release"] <= t[-1]:
+            raise PostError(f"t_release {p['t_release']:.6g} s is outside the record")
+        figures.append((name + "_rel_err_mv", 1e3 * float(np.interp(p["t_release"], t, err))))
+        figures.append((name + "_ripple_mv", 1e3 * peak_to_peak(t, w[name], t0, t_last)))
+    return figures
 
 
 def post_step(d):
