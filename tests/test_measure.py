@@ -13,8 +13,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
-from levsum.measure import (MeasureError, cm_error, deviation, mean_power, ones_density, peak_to_peak,  # noqa: E402
-                            settle_time, time_average, worst)
+from levsum.measure import (MeasureError, cm_error, deviation, mean_power, ones_density,  # noqa: E402
+                            peak_to_peak, settle_time, time_average, trip_point, worst)
 
 POST = os.path.join(ROOT, "python", "levsum", "post.py")
 CASES = os.path.join(ROOT, "tests", "cases", "post")
@@ -479,3 +479,72 @@ def test_post_step_window_end_out_of_order_fails(tmp_path):
     _edit(d / "step.par", lambda ls: ls + ["t_end 70e-9"])
     rc, f, err = run_post("step", d)
     assert rc != 0 and not f
+
+
+# ---- trip_point: the comparator offset from a rising ramp of decisions ----
+
+def _ramp_record(trip, n=48, step=1.5e-3, start=-36e-3, period=100e-9, t_first=30e-9, flips=()):
+    """A record sampled every 1 ns: vin rises linearly, out is 1.2 V after the trip (0 before),
+    with the decisions at the indices in flips inverted."""
+    t = np.arange(0, t_first + n * period, 1e-9)
+    vin = start + step * (t - t_first) / period
+    k = np.clip(np.round((t - t_first) / period).astype(int), 0, n - 1)
+    x_dec = start + step * k
+    bit = x_dec > trip
+    for f in flips:
+        bit = np.where(k == f, ~bit, bit)
+    return t, vin, np.where(bit, 1.2, 0.0)
+
+
+def test_trip_known_offset_both_signs():
+    for trip in (4.2e-3, -6.9e-3):
+        t, vin, out = _ramp_record(trip)
+        x, band = trip_point(t, vin, out, 30e-9, 100e-9, 48, 0.6)
+        assert abs(x - trip) <= 0.75e-3
+        assert band == pytest.approx(1.5e-3, rel=1e-6)
+        # a factor of 2 in the offset is caught
+        assert abs(x - 2 * trip) > 1e-3
+
+
+def test_trip_interleaved_decisions_widen_the_band():
+    # the clean turn lies between decisions 24 (0 mV) and 25 (1.5 mV); decision 23 (-1.5 mV) reads 1
+    # and 26 (3 mV) reads 0: trip midway between the first 1 and the last 0, band their distance
+    t, vin, out = _ramp_record(0.1e-3, flips=(23, 26))
+    x, band = trip_point(t, vin, out, 30e-9, 100e-9, 48, 0.6)
+    assert band == pytest.approx(4.5e-3, rel=1e-6)
+    assert x == pytest.approx(0.75e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("bad", ["never_trips", "wrong_sense", "falling_input", "outside", "nan", "short"])
+def test_trip_garbled(bad):
+    t, vin, out = _ramp_record(0.0)
+    if bad == "never_trips":
+        out = np.zeros_like(out)
+    if bad == "wrong_sense":
+        out = 1.2 - out
+    if bad == "falling_input":
+        vin = -vin
+    if bad == "nan":
+        vin = vin.copy()
+        vin[100] = np.nan
+    count = 60 if bad == "outside" else 48
+    if bad == "short":
+        count = 1
+    with pytest.raises(MeasureError):
+        trip_point(t, vin, out, 30e-9, 100e-9, count, 0.6)
+
+
+def test_post_trip_case(tmp_path):
+    t, vin, out = _ramp_record(3.3e-3)
+    d = tmp_path / "trip"
+    d.mkdir()
+    rows = ["time vin out"] + [f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(t, vin, out)]
+    (d / "trip.dat").write_text("\n".join(rows) + "\n")
+    (d / "trip.par").write_text("t_first 30e-9\nperiod 100e-9\ncount 48\nvddd 1.2\n")
+    rc, f, err = run_post("trip", d)
+    assert rc == 0, err
+    assert abs(f["offset_mv"] - 3.3) <= 0.75
+    assert f["offset_band_mv"] == pytest.approx(1.5, rel=1e-4)
+    (d / "trip.par").write_text("t_first 30e-9\nperiod 100e-9\ncount 48\n")
+    rc, f, err = run_post("trip", d)
+    assert rc != 0 and f == {} and "error" in err

@@ -206,3 +206,34 @@ def peak_to_peak(t, x, t0, t1):
     inner = (t > t0) & (t < t1)
     xw = np.concatenate(([np.interp(t0, t, x)], x[inner], [np.interp(t1, t, x)]))
     return float(xw.max() - xw.min())
+
+
+def trip_point(t, vin, out, t_first, period, count, threshold):
+    """Input at which a comparator's decisions turn from 0 to 1 on a rising input ramp.
+
+    Decisions are `out` sampled at t_first + k*period, k = 0 .. count-1 (a one above threshold), with
+    the input `vin` sampled at the same instants. Returns (trip, band): trip is midway between the
+    input of the last 0 and that of the first 1; band is their distance (one ramp step for a clean
+    turn, more where the decisions interleave). Raises unless the ramp starts with a 0 and ends with
+    a 1 (a range that misses the trip, or a comparator of the wrong sense) and the input rises.
+    """
+    t = _time(t)
+    vin, out = _wave("vin", vin, t), _wave("out", out, t)
+    period = _scalar("period", period, positive=True)
+    t_first = _scalar("t_first", t_first)
+    count = _count("count", count, 2)
+    threshold = _scalar("threshold", threshold)
+    ts = t_first + period * np.arange(count)
+    if ts[0] < t[0] or ts[-1] > t[-1]:
+        raise MeasureError(f"decision instants [{ts[0]:.6g}, {ts[-1]:.6g}] s fall outside the record "
+                           f"[{t[0]:.6g}, {t[-1]:.6g}] s")
+    x = np.interp(ts, t, vin)
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("the input does not rise from one decision to the next")
+    bits = np.interp(ts, t, out) > threshold
+    if bits[0] or not bits[-1]:
+        raise MeasureError(f"decisions go from {int(bits[0])} to {int(bits[-1])}: the ramp must start "
+                           "below the trip point (a 0) and end above it (a 1)")
+    last0 = int(np.nonzero(~bits)[0][-1])
+    first1 = int(np.nonzero(bits)[0][0])
+    return float(0.5 * (x[last0] + x[first1])), float(abs(x[last0] - x[first1]))

@@ -25,6 +25,9 @@ step  step.dat (time outd), step.par (t_step final span tol_rel, optional t_step
       optional window ends t_end, t_end2). Prints settle_ns, the worse of the steps, each to
       tol_rel*|span| of its final value within its window; without t_end the first step's window
       ends where the second starts, and the last one's at the end of the record.
+trip  trip.dat (time vin out), trip.par (t_first period count vddd). Prints offset_mv, the input
+      (vin, V) at which the decisions `out` (sampled at t_first + k*period, a one above vddd/2) turn
+      from 0 to 1 on a rising ramp, and offset_band_mv, the width of that turn.
 
 Any missing file, column or key, a line not understood, or NaN: exit 1 with a message on stderr
 and no figure printed.
@@ -39,7 +42,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np  # noqa: E402
 
 from levsum.measure import (MeasureError, cm_error, deviation, ones_density,  # noqa: E402
-                            peak_to_peak, settle_time, time_average, worst)
+                            peak_to_peak, settle_time, time_average, trip_point, worst)
 
 
 class PostError(Exception):
@@ -166,7 +169,15 @@ def post_step(d):
     return [("settle_ns", 1e9 * s)]
 
 
-KINDS = {"mod": post_mod, "step": post_step}
+def post_trip(d):
+    w = read_dat(os.path.join(d, "trip.dat"), ("time", "vin", "out"))
+    p = read_par(os.path.join(d, "trip.par"), ("t_first", "period", "count", "vddd"))
+    trip, band = trip_point(w["time"], w["vin"], w["out"], p["t_first"], p["period"], p["count"],
+                            p["vddd"] / 2)
+    return [("offset_mv", 1e3 * trip), ("offset_band_mv", 1e3 * band)]
+
+
+KINDS = {"mod": post_mod, "step": post_step, "trip": post_trip}
 
 
 def main(argv=None):
