@@ -8,6 +8,8 @@
 #   make check-sch  fail if the committed xschem/ files differ from a fresh generation
 #   make pytest     the Python tests (tests/)
 #   make ron        the switch on-resistance deck at slow_1p08V_0C (design review F3; outside CI)
+#   make crossings  each block's shortest bench at the crossings of the specification's ranges, written
+#                   to doc/crossings.md (outside CI; tools/crossings.sh)
 #   make venv       the project's Python environment (build/venv: numpy, pytest); every target that
 #                   runs Python makes it first, so a fresh machine needs only make, python3 and its venv
 
@@ -23,7 +25,7 @@ BUILD      := build
 CELLS      := $(sort $(wildcard cells/*.spice))
 NAMES      := $(notdir $(basename $(CELLS)))
 
-.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv
+.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings
 
 all: check-sch netlist pytest
 
@@ -89,6 +91,9 @@ run: netlist
 
 ron: netlist
 	signoff sim signoff/levsum.toml ron_switches --corner slow_1p08V_0C
+
+crossings: netlist
+	tools/crossings.sh
 
 clean:
 	rm -rf $(BUILD)/xschem
