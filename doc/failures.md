@@ -57,3 +57,27 @@ schematic simulations; the bench and corner are named.
     rshunt, and 46.5 ns with the 100 Gohm rshunt that the landing keeps. Open, attempt 1 of 3. The figure depends on the solver by more than the
     margin: the step is asymmetric in slew (+70 uA / -150 uA per side) and the common-mode loop is slow
     (5 to 13 MHz), so this corner is the one to watch when the OTA is next revised.
+15. **Transients started from a railed point** (every transient bench, every corner). The simulator
+    shunt of entry 12 decided where the capacitor-only nodes sat: the CMC nodes went to ground at DC,
+    the CM-control sinks were off and the integrator outputs started at VDDA, so int1_step, int1_offset
+    and the modulator runs measured during a recovery. Fix: no shunt; each transient first takes the
+    bias's VCMO, VCMI and VBX from a 10 ps run and then starts from .ic on the outputs (VCMO), summing
+    nodes (VCMI) and CMC nodes (VBX) (benches/opstate.inc), and prints that state where it measures.
+    A plain operating point of the whole modulator without the shunt failed at slow_1p08V_0C (NaN on the
+    supplies), which is why the first point is a short transient from the starting guesses.
+16. **int1_step read its settling against the output 0.1 ns before the phase ended**, so it could never
+    report 'not settled'. Fix: the bench clock stretches the measured P2 and the P1 after it to 300 ns,
+    the final value is read at their ends, and the bench prints the error 40 ns after each phase's rise
+    and the step itself (own row, 250 mV within 5%).
+17. **The comparator's decision at slow_1p08V_0C with the bias's own VBN** (comp_decide): 7.33 ns against
+    5 ns. Its tail (4u/1u) had been sized on a bench VBN of 0.43 V; bias_wsc gives 0.31 to 0.35 V, and the
+    tail carried 3 uA instead of 16. Fix: the tail is three of VBN's own 6u/3u sink units (about 17 uA,
+    tracking the bias): 1.00 to 2.51 ns over the corners, 11.4 uW at typ.
+18. **Comparator kickback at fast_1p32V_0C** (comp_decide): 1.35 mV against 1 mV with the bench's
+    1.5 pF at each input. int2's outputs carry a fixed 3 pF (and 20 fF of wire), which the bench now
+    loads: 0.84 mV, met.
+19. **bias_start could not see a missing start-up.** On a supply ramp the beta multiplier leaves its
+    zero-current state by leakage alone, so a copy with the start-up disabled passed both ramps. Fix: a
+    third run holds the core in its dead state (NA at VDDA, NB at ground) with the supply up and releases
+    it; without the start-up it settles in 6.1 to 8.0 us or not at all (typ, fast, slow_1p08V_0C), with it
+    in 2.1 to 4.7 us. A planted fault (start-up disabled) now fails bias_startup_time.
