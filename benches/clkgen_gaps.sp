@@ -1,8 +1,20 @@
-* clkgen_gaps: Levsum clock generator phases, gaps, edges and power
-* CLK (10 MHz) through 50 ohm with 0.2 ns edges on VDDD. Loads as the phases see them in the
-* modulator: P1 P2 P1B P2B 300 fF each (summing-node switches), P1D P2D P1DB P2DB 400 fF each
-* (bottom-plate switches, three refsw, the CMFB and the comparator), as wire-load capacitors.
+* clkgen_gaps: Levsum clock generator phases, gaps, edges, rails and power
+* CLK (10 MHz) through 50 ohm with 0.2 ns edges on VDDD (printed as vddd_v). Each phase is loaded with
+* what it drives in the modulator (spice/levsum_mod.spice): int1, int2 (cells/int2.spice), the two
+* cmfb_sc inside them, three refsw, comp and the output register of spice/levsum_logic.spice, plus the
+* 30 fF phase-line wire of levsum_mod. The cells' part was measured, not summed by hand: a deck of the
+* modulator's cells without the clock generator (bias running, 1/8 input, from reset) drove each of the
+* eight lines from a bench source with 0.2 ns edges in the clock's timing, and the charge into each
+* line over its rising and its falling edge in the fourth cycle, divided by VDDD, is its load (larger
+* of typ_1p20V_27C and slow_1p08V_0C, fF):
+*   P1 55, P1B 9, P1D 137, P1DB 112, P2 67, P2B 0 (no cell uses it), P2D 237, P2DB 180.
+* Hand sums of W L Cox over the same gates give about three times more on the NMOS-switch lines
+* (P2D: 49 um2 of gate, ~0.7 pF): a switch gate takes channel charge only above its source plus Vth,
+* so the large-signal charge, which sets the edges and the power, is the measured one. Bench loads
+* = measured + 30 fF wire, rounded up to 5 fF.
 * Thresholds at VDDD/2; edges 10-90 %; the window is the third period (after start-up).
+* rail_excursion_mv: worst excursion of any internal node or output above the instantaneous VDDD or
+* below ground over the window (the delay and feedback nodes must stay within the rails).
 
 VDDD vddd_src 0 {vddd}
 RDDD vddd_src VDDD 0.5
@@ -11,19 +23,20 @@ RCLK clk_src CLK 50
 
 XCG VDDD 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen
 
-XL1 P1 0 cparasitic C=300f
-XL2 P1B 0 cparasitic C=300f
-XL3 P2 0 cparasitic C=300f
-XL4 P2B 0 cparasitic C=300f
-XL5 P1D 0 cparasitic C=400f
-XL6 P1DB 0 cparasitic C=400f
-XL7 P2D 0 cparasitic C=400f
-XL8 P2DB 0 cparasitic C=400f
+XL1 P1 0 cparasitic C=85f
+XL2 P1B 0 cparasitic C=40f
+XL3 P2 0 cparasitic C=100f
+XL4 P2B 0 cparasitic C=30f
+XL5 P1D 0 cparasitic C=170f
+XL6 P1DB 0 cparasitic C=145f
+XL7 P2D 0 cparasitic C=270f
+XL8 P2DB 0 cparasitic C=210f
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 save v(CLK) v(P1) v(P1B) v(P1D) v(P1DB) v(P2) v(P2B) v(P2D) v(P2DB) v(VDDD) i(VDDD)
+save v(xcg.ckb0) v(xcg.ck) v(xcg.ckbd) v(xcg.n10) v(xcg.n1s) v(xcg.n11) v(xcg.n12) v(xcg.n13) v(xcg.n14) v(xcg.n1r) v(xcg.n18) v(xcg.n19) v(xcg.n1c) v(xcg.n1d) v(xcg.n1g) v(xcg.n1f) v(xcg.n1h) v(xcg.fb1) v(xcg.n20) v(xcg.n2s) v(xcg.n21) v(xcg.n22) v(xcg.n23) v(xcg.n24) v(xcg.n2r) v(xcg.n28) v(xcg.n29) v(xcg.n2c) v(xcg.n2d) v(xcg.n2g) v(xcg.n2f) v(xcg.n2h) v(xcg.fb2)
 tran 5p 330n
 meas tran vd avg v(VDDD) from=200n to=300n
 let vh = 0.5*vd
@@ -69,6 +82,26 @@ meas tran e1dbf trig v(P1DB) val=$&vhi fall=1 from=200n targ v(P1DB) val=$&vlo f
 meas tran e2dbr trig v(P2DB) val=$&vlo rise=1 from=200n targ v(P2DB) val=$&vhi rise=1 from=200n
 meas tran e2dbf trig v(P2DB) val=$&vhi fall=1 from=200n targ v(P2DB) val=$&vlo fall=1 from=200n
 meas tran ivdd avg i(VDDD) from=200n to=300n
+* every internal node and output stays within the rails: worst excursion above the instantaneous
+* VDDD or below ground over the window, and the node where it occurs
+let over = 0
+set railnode = none
+foreach nd xcg.ckb0 xcg.ck xcg.ckbd xcg.n10 xcg.n1s xcg.n11 xcg.n12 xcg.n13 xcg.n14 xcg.n1r xcg.n18 xcg.n19 xcg.n1c xcg.n1d xcg.n1g xcg.n1f xcg.n1h xcg.fb1 xcg.n20 xcg.n2s xcg.n21 xcg.n22 xcg.n23 xcg.n24 xcg.n2r xcg.n28 xcg.n29 xcg.n2c xcg.n2d xcg.n2g xcg.n2f xcg.n2h xcg.fb2 P1 P1B P1D P1DB P2 P2B P2D P2DB
+  let exh = v($nd) - v(VDDD)
+  let exl = -v($nd)
+  meas tran vmx max exh from=150n to=330n
+  meas tran vmn max exl from=150n to=330n
+  if vmx > over
+    let over = vmx
+    set railnode = $nd
+  end
+  if vmn > over
+    let over = vmn
+    set railnode = $nd
+  end
+  unlet vmx vmn exh exl
+end
+let rail_excursion_mv = 1000*over
 * figures
 let gap_a = p2r - p1f
 let gap_b = p1r2 - p2f
@@ -109,6 +142,10 @@ echo "lost_ns = $&lost_ns"
 echo "edge_ns = $&edge_ns"
 echo "complement_skew_ns = $&complement_skew_ns"
 echo "power_uw = $&power_uw"
+echo "rail_excursion_mv = $&rail_excursion_mv"
+echo "rail_excursion_node: $railnode"
+let vddd_v = vd
+echo "vddd_v = $&vddd_v"
 set wr_singlescale
 set wr_vecnames
 wrdata clkgen.dat v(CLK) v(P1) v(P1B) v(P1D) v(P1DB) v(P2) v(P2B) v(P2D) v(P2DB)
