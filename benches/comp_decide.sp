@@ -19,14 +19,15 @@ RDDC vddc_src VDDC 0.5
 VCLK clk_src 0 PULSE(0 {vddd} 10n 0.2n 0.2n 49.8n 100n)
 RCLK clk_src CLK 50
 XCG VDDD 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen
-XL1 P1 0 cparasitic C=300f
-XL2 P1B 0 cparasitic C=300f
-XL3 P2 0 cparasitic C=300f
-XL4 P2B 0 cparasitic C=300f
-XL5 P1D 0 cparasitic C=380f
-XL6 P1DB 0 cparasitic C=400f
-XL7 P2D 0 cparasitic C=380f
-XL8 P2DB 0 cparasitic C=400f
+* phase loads: the whole modulator's, as measured for clkgen_gaps (the comparator counted twice)
+XL1 P1 0 cparasitic C=85f
+XL2 P1B 0 cparasitic C=40f
+XL3 P2 0 cparasitic C=100f
+XL4 P2B 0 cparasitic C=30f
+XL5 P1D 0 cparasitic C=170f
+XL6 P1DB 0 cparasitic C=145f
+XL7 P2D 0 cparasitic C=270f
+XL8 P2DB 0 cparasitic C=210f
 
 * VBN and the input CM from the modulator's bias (bias_wsc on its own copy of VDDA): the comparator
 * sits at int2's output CM, VCMO, with the bias's own VBN

@@ -17,15 +17,16 @@ RCLK clk_src CLK 50
 VRST rst_src 0 PWL(0 0 30n 0 30.2n {vddd})
 RRST rst_src RST_N 1k
 XCG VDDD 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen
-* phase loads besides the cells here (the integrators' switches and the CMFB)
-XL1 P1 0 cparasitic C=300f
-XL2 P1B 0 cparasitic C=300f
-XL3 P2 0 cparasitic C=300f
-XL4 P2B 0 cparasitic C=300f
-XL5 P1D 0 cparasitic C=300f
-XL6 P1DB 0 cparasitic C=320f
-XL7 P2D 0 cparasitic C=300f
-XL8 P2DB 0 cparasitic C=320f
+* phase loads: the whole modulator's, as measured for clkgen_gaps (the cells here counted twice:
+* a little heavier than the modulator)
+XL1 P1 0 cparasitic C=85f
+XL2 P1B 0 cparasitic C=40f
+XL3 P2 0 cparasitic C=100f
+XL4 P2B 0 cparasitic C=30f
+XL5 P1D 0 cparasitic C=170f
+XL6 P1DB 0 cparasitic C=145f
+XL7 P2D 0 cparasitic C=270f
+XL8 P2DB 0 cparasitic C=210f
 
 * VBN and the input CM from the modulator's bias (bias_wsc on its own copy of VDDA): the comparator
 * sits at int2's output CM, VCMO, with the bias's own VBN

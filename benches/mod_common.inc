@@ -26,8 +26,9 @@ XLOAD bitq bitqn VDDL BIT RST_N VDDL 0 sg13g2_dfrbp_1
 .nodeset v(xdut.vbp)={vdd-0.55} v(xdut.vbpc)={vdd-0.72} v(xdut.vbn)=0.35 v(xdut.vbnc)=0.52
 .option itl4=100
 * itl4 allows 100 Newton iterations a time point (doc/failures.md)
-* 288 cycles after the release, and 50 ns
-.tran 1n {trst + 28.95u}
+* 288 cycles after the release, and 50 ns; the largest step 5 ns (the print step of 1 ns would cap it
+* at 1 ns in the quiet part of every phase)
+.tran 1n {trst + 28.95u} 0 5n
 .control
 save v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmo) v(xdut.vcmi) v(xdut.vbx)
 + v(xdut.p1) v(xdut.p2) v(xdut.p2d) v(xdut.xi1.sa) v(xdut.xi1.sb) v(xdut.xi2.ta) v(xdut.xi2.tb)
@@ -43,6 +44,10 @@ alterparam ic_vcmo = $&a_vcmo
 alterparam ic_vcmi = $&a_vcmi
 alterparam ic_vbx = $&a_vbx
 reset
+* reltol 1e-3 for the 288-cycle run: with the clock generator's RC delay stages it no longer stops on
+* 'timestep too small' (doc/failures.md, entry 13), and it is checked against a reltol 1e-4 reference
+* run of the same deck (the CI time record)
+option reltol=1e-3
 run
 let half = v(vddd_src)[0]/2
 meas tran trel when v(RST_N)=$&half rise=1
