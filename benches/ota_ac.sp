@@ -24,7 +24,9 @@ RP2D  p2d_s P2D 50
 VP2DB p2db_s 0 0
 RP2DB p2db_s P2DB 50
 XB  VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI bias_wsc
-XA  VDDA VSSA INP INN OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc
+* the OTA's supply through a 0 V sense: ota_power_mw is the OTA's own power at the CM operating point
+VSO VDDA VDDAO 0
+XA  VDDAO VSSA INP INN OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc
 XF  VDDA VSSA OUTP OUTN CMC VBX VCMO P1D P1DB P2D P2DB cmfb_sc
 * differential test source, 1 kohm per side, AC-coupled through 1 F (bench-only)
 VID vid 0 dc 0 ac 1
@@ -60,6 +62,8 @@ let vod0 = (v(OUTP)-v(OUTN))*1000
 let cme0 = (0.5*(v(OUTP)+v(OUTN))-v(VCMO))*1000
 set vod0v = "$&vod0"
 set cme0v = "$&cme0"
+let pota = v(VDDA)*i(VSO)*1000
+set potav = "$&pota"
 ac dec 5 1 10
 let g = db((v(OUTP)-v(OUTN))/(v(INP)-v(INN)))
 meas ac g0 find g at=10
@@ -93,6 +97,7 @@ echo "dc_gain_hi_db = $ghiv"
 echo "dc_gain_lo_db = $glov"
 echo "op_vout_diff_mv = $vod0v"
 echo "op_cm_err_mv = $cme0v"
+echo "ota_power_mw = $potav"
 echo "dcpath_x10_delta_db = $&dd"
 .endc
 .end

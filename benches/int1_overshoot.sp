@@ -1,0 +1,132 @@
+Levsum int1_overshoot: small-step overshoot of the first integrator against its measured phase margin
+* The int1 rig (int1 with its bias, clock generator, both DACs, int2's real switched sampling network and
+* the comparator's load) integrates a small step in each P2: u = 1/8 of the reference (62.5 mV
+* differential) with the DACs' bit lines Y and YB both held low by the bench (through 100 ohm), so that
+* the DAC plates rest on the references in SH and float in DR: no reference charge, and the only charge
+* in each P2 is the input's, 2 Cs Vin. x1 moves by (2 Cs/Cint1) Vin = 0.25 x 62.5 mV = +15.625 mV
+* differential a cycle, 1/16 of the largest one-cycle step (int1_step's 0.25 V): far from slewing, a
+* clean small-signal closed-loop step (with y = +-1 the reference and input packets, 0.5 pC each, enter
+* at different rates and their difference, not the loop, shapes the first nanoseconds).
+* Start state: the same deck holds the frozen loop networks (benches/int_loop_net.inc, no node shared
+* with the rig); their .op gives this corner's VCMO, VCMI and CMC levels, which are set as .ic on the
+* rig's outputs, summing nodes and CMC nodes before the transient, so the run starts at the operating
+* state (the rig's 100 Gohm rshunt only helps the start point converge). The third full P2 is measured.
+* Figures:
+*   os_meas_pct   overshoot of x1 past its true final value, in % of the step, between P2D's rise and
+*                 P2's fall; the true final value is the charge balance: x1 at the end of the previous
+*                 P2 (Cint1 floats and keeps it through P1) plus the ideal step +15.625 mV (finite-gain
+*                 and wire-load errors, under 2% of the step, are the reading's tolerance)
+*   pm_int1p2_deg the differential phase margin of int1's integration-phase loop (ota_loop's method:
+*                 Tian's probe at the OTA's inputs, the same network frozen in P2)
+*   os_pred_pct   the overshoot that margin predicts for a second-order loop: damping zeta from
+*                 tan(PM) = 2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2), i.e.
+*                 zeta^2 = 1 / sqrt((4/tan(PM)^2 + 2)^2 - 4), overshoot 100 exp(-pi zeta / sqrt(1 - zeta^2))
+*                 for zeta < 1, else 0
+*   os_agree_pct  os_meas_pct - os_pred_pct: they agree when within +-5 points (own row)
+*   step_mv       the measured step (x1 at this P2's fall minus the previous P2's), against the ideal
+*                 +15.625 mV
+*   vcmo_v, vcmi_v, x1_cm_err_mv, sum_cm_err_mv, cmc_v  the state at the measured P2's rise
+.param uin=0.125 trst=0
+.param x1cm0=0.55 sacm0=0.3 cmc0=0.37
+.include benches/fixture.inc
+.include benches/int1_rig.inc
+.include benches/int_loop_net.inc
+* the bit lines both low: the DAC plates float in DR (no reference charge)
+VY_S y_src 0 0
+RY y_src Y 100
+VYB_S yb_src 0 0
+RYB yb_src YB 100
+* the start state, from the loop networks' .op at this corner (set in .control)
+.ic v(X1P)={x1cm0} v(X1N)={x1cm0} v(xi1.sa)={sacm0} v(xi1.sb)={sacm0} v(xi1.cmc)={cmc0}
+.ic v(X2P)={x1cm0} v(X2N)={x1cm0} v(xi2.ta)={sacm0} v(xi2.tb)={sacm0} v(xi2.cmc)={cmc0}
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+* ---- the loop: int1 in P2, Tian's two injections at the OTA's inputs ----
+alterparam p2on=1
+reset
+op
+let x1cm = 0.5*(v(l1outp)+v(l1outn))
+let sacm = 0.5*(v(l1sa)+v(l1sb))
+let cmcl = v(l1cmx)
+set x1cmv = "$&x1cm"
+set sacmv = "$&sacm"
+set cmclv = "$&cmcl"
+alter @VI1P[acmag] = 1
+alter @VI1N[acmag] = 1
+ac dec 20 1k 10g
+let tv = -(v(l1sb)-v(l1sa))/(v(l1xp)-v(l1xn))
+alter @VI1P[acmag] = 0
+alter @VI1N[acmag] = 0
+alter @II1P[acmag] = 1
+alter @II1N[acmag] = 1
+ac dec 20 1k 10g
+let ti = (i(VI1P)-i(VI1N))/(i(VS1P)-i(VS1N))
+alter @II1P[acmag] = 0
+alter @II1N[acmag] = 0
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fu when tdb=0 fall=1
+set fuv = "$&fu"
+meas ac phu find tph at=$fuv
+set phuv = "$&phu"
+let pm = 180 + $phuv
+set pmv = "$&pm"
+let tpm = tan(pm*pi/180)
+let z2 = 1/sqrt((4/(tpm*tpm) + 2)^2 - 4)
+let zeta = sqrt(z2)
+let ospred = 0
+if zeta < 1
+  let ospred = 100*exp(-pi*zeta/sqrt(1 - z2))
+end
+set ospredv = "$&ospred"
+* ---- the step, from the operating state ----
+alterparam x1cm0 = $x1cmv
+alterparam sacm0 = $sacmv
+alterparam cmc0 = $cmclv
+reset
+save v(x1p) v(x1n) v(xi1.sa) v(xi1.sb) v(xi1.cmc) v(p2) v(p2d) v(vcmo) v(vcmi) v(vddd_src)
+tran 0.1n 330n
+let outd = v(x1p) - v(x1n)
+let half = v(vddd_src)[0]/2
+meas tran tp2r when v(p2)=$&half rise=1 td=250n
+set tp2rv = "$&tp2r"
+meas tran tp2dr when v(p2d)=$&half rise=1 td=$tp2rv
+set tp2drv = "$&tp2dr"
+meas tran tp2f when v(p2)=$&half fall=1 td=$tp2rv
+set tp2fv = "$&tp2f"
+meas tran tprev when v(p2)=$&half fall=1 td=150n
+set tprevv = "$&tprev"
+meas tran v0 find outd at=$tprevv
+set v0v = "$&v0"
+meas tran vend find outd at=$tp2fv
+set vendv = "$&vend"
+meas tran vmax max outd from=$tp2drv to=$tp2fv
+set vmaxv = "$&vmax"
+meas tran vcmo0 find v(vcmo) at=$tp2rv
+meas tran vcmi0 find v(vcmi) at=$tp2rv
+let x1cmt = 0.5*(v(x1p)+v(x1n)) - v(vcmo)
+let sacmt = 0.5*(v(xi1.sa)+v(xi1.sb)) - v(vcmi)
+meas tran x1cme find x1cmt at=$tp2rv
+meas tran sacme find sacmt at=$tp2rv
+meas tran cmc find v(xi1.cmc) at=$tp2rv
+let ideal = 15.625e-3
+let vfin = $v0v + ideal
+let osm = 100*($vmaxv - vfin)/ideal
+let agree = osm - $ospredv
+let stepmv = ($vendv - $v0v)*1000
+let x1cmemv = x1cme*1000
+let sacmemv = sacme*1000
+echo "pm_int1p2_deg = $pmv"
+echo "os_pred_pct = $ospredv"
+echo "os_meas_pct = $&osm"
+echo "os_agree_pct = $&agree"
+echo "step_mv = $&stepmv"
+echo "vcmo_v = $&vcmo0"
+echo "vcmi_v = $&vcmi0"
+echo "x1_cm_err_mv = $&x1cmemv"
+echo "sum_cm_err_mv = $&sacmemv"
+echo "cmc_v = $&cmc"
+.endc
+.end
