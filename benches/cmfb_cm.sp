@@ -30,6 +30,9 @@ C3P OUTP VCMI 2p
 C3N OUTN VCMI 2p
 RDP SNP VCMI 1g
 RDN SNN VCMI 1g
+* starting guesses for the operating point (it does not converge from zero at slow_1p08V_0C)
+.nodeset v(VBP)={vdd-0.55} v(VBPC)={vdd-0.72} v(VBN)=0.32 v(VBNC)=0.52 v(VBX)=0.35
+.nodeset v(VCMO)={0.47*vdd} v(VCMI)={0.25*vdd} v(OUTP)={0.47*vdd} v(OUTN)={0.47*vdd} v(CMC)=0.35
 ECM cmdc 0 vol='V(VBX) + 0.5*(V(OUTP)+V(OUTN)) - V(VCMO)'
 RCM cmdc CMC 1g
 .control

@@ -91,6 +91,11 @@ II2N 0 l2xn dc 0 ac {i2d} 180
 VS2C l2cmx l2cmo 0
 VI2C l2cmx l2cmf dc 0 ac {v2c} 0
 II2C 0 l2cmx dc 0 ac {i2c} 0
+* starting guesses for the operating point (the P1 networks need them at slow_1p08V_0C)
+.nodeset v(lvbp)={vdd-0.55} v(lvbpc)={vdd-0.72} v(lvbn)=0.32 v(lvbnc)=0.52 v(lvbx)=0.35
+.nodeset v(lvcmo)={0.47*vdd} v(lvcmi)={0.25*vdd} v(l1outp)={0.47*vdd} v(l1outn)={0.47*vdd}
+.nodeset v(l2outp)={0.47*vdd} v(l2outn)={0.47*vdd} v(l1sa)={0.25*vdd} v(l1sb)={0.25*vdd}
+.nodeset v(l2ta)={0.25*vdd} v(l2tb)={0.25*vdd} v(l1cmf)=0.35 v(l2cmf)=0.35
 * the comparator's input load on int2
 CL2P l2outp 0 20f
 CL2N l2outn 0 20f

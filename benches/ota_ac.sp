@@ -44,6 +44,9 @@ LFN fbn INN {ldc}
 * bench-only DC path of CMC: the level the switched-capacitor CMFB settles to
 ECM cmdc 0 vol='V(VBX) + 0.5*(V(OUTP)+V(OUTN)) - V(VCMO)'
 LCM cmdc CMC {ldc}
+* starting guesses for the operating point (it does not converge from zero at slow_1p08V_0C)
+.nodeset v(VBP)={vdd-0.55} v(VBPC)={vdd-0.72} v(VBN)=0.32 v(VBNC)=0.52 v(VBX)=0.35
+.nodeset v(VCMO)={0.47*vdd} v(VCMI)={0.25*vdd} v(OUTP)={0.47*vdd} v(OUTN)={0.47*vdd} v(CMC)=0.35
 * int1 P2 load
 C3P OUTP VCMI 2p
 C3N OUTN VCMI 2p

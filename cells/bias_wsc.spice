@@ -27,13 +27,13 @@ XMPCD VBPC VBPC VDDA VDDA sg13_lv_pmos w=1u l=1.5u ng=1 m=1      ; low W/L diode
 * ---- VBN, VBNC, VBX: NMOS sink, cascode and CM-control gates ----
 XMP3  VBN VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1          ; 5 uA into the VBN replica
 XMNNC VBN VBNC YN VSSA sg13_lv_nmos w=4u l=0.6u ng=1 m=1         ; cascode replica: unit of the OTA cascodes
-XMNN  YN VBN VSSA VSSA sg13_lv_nmos w=6u l=3u ng=1 m=1           ; fixed-sink replica: unit of the OTA fixed sinks
+XMNN  YN VBN VSSA VSSA sg13_lv_nmos w=12u l=6u ng=1 m=1          ; fixed-sink replica: unit of the OTA fixed sinks, L 6 for ro
 XMP4  VBNC VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1         ; 5 uA into the VBNC diode
 XMNCD VBNC VBNC NC1 VSSA sg13_lv_nmos w=2u l=0.6u ng=1 m=1      ; VBNC = Vgs of a cascode unit + Vds of XMNCB
 XMNCB NC1 VBNC VSSA VSSA sg13_lv_nmos w=1.2u l=2u ng=1 m=1      ; triode: sets the sinks' Vds ~0.2-0.26 V
 XMP5  VBX VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1          ; 5 uA into the VBX replica
 XMNXC VBX VBNC YX VSSA sg13_lv_nmos w=4u l=0.6u ng=1 m=1         ; cascode replica: unit of the OTA cascodes
-XMNX  YX VBX VSSA VSSA sg13_lv_nmos w=4u l=1u ng=1 m=1           ; CM-control replica: unit of the OTA CMC sinks
+XMNX  YX VBX VSSA VSSA sg13_lv_nmos w=4u l=1u ng=1 m=1           ; CM-control replica: unit of the OTA CMC sinks, L 1 for CM speed
 * ---- decoupling of the gate lines (supply-referred: Vgs held under supply ripple) ----
 XCBP  VDDA VBP cap_cmim w=20u l=20u m=1                          ; 0.6 pF: VBP follows VDDA ripple
 XCBPC VDDA VBPC cap_cmim w=20u l=20u m=1                         ; 0.6 pF: VBPC follows VDDA ripple

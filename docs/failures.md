@@ -57,3 +57,41 @@ schematic simulations; the bench and corner are named.
     rshunt, and 46.5 ns with the 100 Gohm rshunt that the landing keeps. Open, attempt 1 of 3. The figure depends on the solver by more than the
     margin: the step is asymmetric in slew (+70 uA / -150 uA per side) and the common-mode loop is slow
     (5 to 13 MHz), so this corner is the one to watch when the OTA is next revised.
+15. **The CM loop 8 to 25 times slower than the differential loop** (ota_loop, every corner). The CMFB's
+    0.15 pF sense caps against 1.5 pF of CMC-sink gates (15 x 4u/2u per side) gave CMC/out_cm ~0.2 and a
+    CM unity-gain frequency 0.10 to 0.19 of the differential one in the four real networks. Fix: CMC
+    sinks of 12 x 4u/1u per side (the VBX replica to 4u/1u as well), sense caps 0.4 pF and switched caps
+    0.1 pF: 0.35 to 0.75 of the differential unity-gain frequency, margins 91 to 95 deg.
+16. **The CMFB's transmission gates at mid-rail** (switch table, slow_1p08V_0C). 0.5u/1u gates at
+    L = 0.13 um reached 131 kohm over 0.2 to 0.8 V (99 kohm at 0.5 V): about 5 ns with their 49 fF. Fix:
+    NMOS 1.5u at L = 0.5 um (the kit's NMOS threshold falls with length), PMOS 1.5u/0.13u: 12 kohm
+    worst, 1.2 ns with the 0.1 pF switched caps (cmfb_tau).
+17. **A loop bench of ideal networks** (ota_loop of the first cut: ideal C, 500 ohm, controlled sources,
+    inductor breaks) read 58.5 deg where the integrators' own networks give 80 to 93 deg (real switch
+    resistance in series with Cint1 and C3 adds a zero near crossover). Fix: ota_loop built from the
+    integrators' devices, switches frozen in phase, Tian's two-injection probe; a known-answer test
+    of the combination (tests/test_tian.py).
+18. **The loop phase read at 1 kHz** (ota_loop, fast_1p32V_0C): +12 to +30 deg. The off switches on
+    the summing nodes and CMC leak (subthreshold at Vgs = 0), a zero of some 100 Hz. Fix: the
+    low-frequency phase is read at 10 kHz (within 3 deg of 0 at every corner), still 180 off for a
+    sign slip.
+19. **A small step made of two large charges** (int1_overshoot, first version: u = 7/8, y = +1). The
+    input (0.44 pC) and reference (0.5 pC) packets enter at different rates; their difference, not the
+    loop, shaped the first nanoseconds (x1 dipped 25 mV past a 15.6 mV step, read as 59% overshoot).
+    Fix: the DAC bit lines both low (its plates float in DR), u = 1/8: the step is the input's charge
+    alone, read against the previous P2's end plus the ideal step.
+20. **Balanced output branches cost gain** (ota_ac, slow_1p08V_105C). Output branches at Itail/2
+    (140 uA) with the first cut's sinks gave 46.1 dB (49.8 before): the output resistance falls with
+    the branch current and the folding node's (sinks at 0.22 V, near their 0.2 V saturation) limits it.
+    Fix: fixed-sink unit 12u/6u (and its replica in bias_wsc), NMOS cascodes at L = 1 um and 3.8 uA a
+    unit (folding node ~15 mV higher): 48.8 dB at 130 uA a branch.
+21. **Operating point of the larger OTA** (ota_loop's P1 networks and ota_ac at slow_1p08V_0C): gmin
+    and source stepping failed, and the transient operating point ngspice falls back on took minutes.
+    Fix: starting guesses (.nodeset) on the bias lines, outputs, summing nodes and CMC in ota_ac,
+    cmfb_cm and the loop networks.
+22. **int1_step's large step rings 25% at slow_1p08V_0C while the small step does not ring**
+    (int1_step, int1_overshoot). At the step, the rig's VCMI and VCMO have been pumped to about 0.55
+    and 0.68 V by the ten reset cycles before it (the reset and CM-reference findings of the first
+    cut's review), so the summing nodes sit at 0.51 to 0.58 V and the OTA's tail node at 0.96 to
+    1.02 V: the PMOS tail source is out of saturation at 1.08 V. Open: the OTA cannot hold that input
+    CM; int1_settling 41.6 ns there (46.5 with the first cut's OTA).

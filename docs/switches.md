@@ -68,4 +68,4 @@ it has no kind. Figures at slow_1p08V_0C, schematic.
 | int2 | top plates of Cs2 and Cr2 to VCMI and to the summing node (XMUA1-2, XMUB1-2), NMOS 4u/0.2u | (b) at 4/20 of the width | about 0.7 ns with 0.9 pF (326 ohm x 20/4 = 1.6 kohm, scaled from (b), not simulated apart) |
 | int2 | reset across Cint2 (XMRA1-2, XMRB1-2) | (e) | acts only while RST is held |
 | refsw (three) | plates to VREFP and VREFN | refsw PMOS, refsw NMOS | 0.41 and 0.37 ns with 0.5 pF |
-| cmfb_sc (two) | 16 transmission gates of 0.5u/1u at L = 0.13 um | own: a Ron sweep run while cmfb_sc was designed (that deck is not in the project; ron_switches does not cover it yet) | Ron 4 kohm at 0.2 V, 19 kohm at 0.4 V, 99 kohm at 0.5 V, 43 kohm at 0.6 V, 6 kohm at 0.8 V: about 5 ns with 49 fF, over the plan's 2 ns; the CM error stays within 10.4 mV (cmfb_cm) because the charge moved per phase is small, but the 2 ns budget is open |
+| cmfb_sc (two) | 16 transmission gates, NMOS 1.5u/0.5u and PMOS 1.5u/0.13u | own bench `cmfb_tau` (same method as ron_switches) | Ron 12.0 kohm worst over 0.2 to 0.8 V, 6.4 kohm at VCMO: 1.20 ns with the 0.1 pF switched caps (0.70 ns slow_1p08V_105C, 0.33 typ, 0.18 fast); the first cut's 0.5u/1u at L = 0.13 um reached 131 kohm (99 kohm at 0.5 V), about 5 ns |
