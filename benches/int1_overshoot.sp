@@ -39,7 +39,9 @@ RYB yb_src YB 100
 * the start state, from the loop networks' .op at this corner (set in .control)
 .ic v(X1P)={x1cm0} v(X1N)={x1cm0} v(xi1.sa)={sacm0} v(xi1.sb)={sacm0} v(xi1.cmc)={cmc0}
 .ic v(X2P)={x1cm0} v(X2N)={x1cm0} v(xi2.ta)={sacm0} v(xi2.tb)={sacm0} v(xi2.cmc)={cmc0}
-.option method=gear reltol=1e-4
+* convergence aid: the operating point of rig and loop networks together fails at typ_1p20V_27C with
+* the rig's 100 Gohm shunt; 10 Gohm (30 pA at a summing node, 0.75 uV a cycle on Cint1) converges
+.option method=gear reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 * ---- the loop: int1 in P2, Tian's two injections at the OTA's inputs ----

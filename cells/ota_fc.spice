@@ -2,8 +2,8 @@
 * PMOS input pair (flicker, low input CM at VCMI), NMOS folding sinks split into a fixed part (VBN)
 * and a common-mode control part (CMC, driven by cmfb_sc), NMOS cascodes (VBNC), PMOS cascode
 * loads (sources on VBP, cascodes on VBPC). Unclocked. OUTP rises when INP rises.
-* Currents (set by bias_wsc, 5 uA reference): tail 260 uA, pair 130 uA per side, sinks 245 uA per
-* side (185 fixed + 60 CMC; the CMFB adds the rest), output branches 130 uA per side = Itail/2:
+* Currents (set by bias_wsc, 5 uA reference): tail 260 uA, pair 130 uA per side, sinks 240 uA per
+* side (180 fixed + 60 CMC; the CMFB adds the rest), output branches 130 uA per side = Itail/2:
 * 0.52 mA from VDDA. Slew +-Itail/2 per side, even, so a step leaves the output CM where it was and
 * the folding node does not charge up when the pair is fully steered.
 * Gain at the balanced currents: the fixed sinks are long (L = 6 um) and the NMOS cascodes L = 1 um
@@ -17,8 +17,8 @@
 XMT   TAIL VBP VDDA VDDA sg13_lv_pmos w=208u l=1u ng=52 m=1    ; tail 260 uA: 52 x 4u/1u bias unit, ro for CMRR
 XMIP  FN INP TAIL TAIL sg13_lv_pmos w=240u l=0.3u ng=24 m=1     ; input p, 130 uA near weak inv., gm ~2.9 mS typ
 XMIN  FP INN TAIL TAIL sg13_lv_pmos w=240u l=0.3u ng=24 m=1     ; input n, bulk at source: lower |Vth|, headroom
-XMSFP FP VBN VSSA VSSA sg13_lv_nmos w=444u l=6u ng=37 m=1       ; fixed sink 185 uA: 37 x 12u/6u unit (CM trim), L = 6 um for ro
-XMSFN FN VBN VSSA VSSA sg13_lv_nmos w=444u l=6u ng=37 m=1       ; fixed sink 185 uA: 37 x 12u/6u unit (CM trim), L = 6 um for ro
+XMSFP FP VBN VSSA VSSA sg13_lv_nmos w=432u l=6u ng=36 m=1       ; fixed sink 180 uA: 36 x 12u/6u unit (CM trim), L = 6 um for ro
+XMSFN FN VBN VSSA VSSA sg13_lv_nmos w=432u l=6u ng=36 m=1       ; fixed sink 180 uA: 36 x 12u/6u unit (CM trim), L = 6 um for ro
 XMSCP FP CMC VSSA VSSA sg13_lv_nmos w=48u l=1u ng=12 m=1        ; CM control sink 60 uA: 12 x VBX unit 4u/1u, high gm/Cgg, ro
 XMSCN FN CMC VSSA VSSA sg13_lv_nmos w=48u l=1u ng=12 m=1        ; CM control sink 60 uA: 12 x VBX unit 4u/1u, high gm/Cgg, ro
 XMCNP OUTP VBNC FP VSSA sg13_lv_nmos w=136u l=1u ng=34 m=1      ; NMOS cascode 130 uA: 34 x 4u/1u, long: gm ro, fold node up

@@ -39,10 +39,10 @@ no row is signed off on an extracted layout. Worst over the corners unless a cor
 | ones-density at 1/4 of the reference | 0.615 to 0.635 | 0.6250 (typ) | mod_quarter |
 | integrators' output CM error, end of every phase | <= 30 mV | 9.0 mV (fast); 5.1 mV and up elsewhere | mod_eighth |
 | power, all supplies | <= 2.8 mW | 1.25 mW (typ) | mod_eighth |
-| OTA DC gain | >= 48 dB | 49.8 dB (slow-hot); 52.4 typ | ota_ac |
+| OTA DC gain | >= 48 dB | 48.8 dB (slow-hot); 51.4 typ | ota_ac |
 | int1 full-scale step to 0.1%, driving int2's sampling network | <= 40 ns | 46.5 ns at slow-cold: unmet, open; 15.4 to 34 ns at the other corners | int1_step |
-| differential loop phase margin, four networks | >= 55 deg | 58.5 deg (slow-hot) | ota_loop |
-| common-mode loop phase margin | >= 55 deg | 88.5 deg (slow-cold) | ota_loop |
+| differential loop phase margin, four networks | >= 55 deg | 78.4 deg (fast, int2 P1) | ota_loop |
+| common-mode loop phase margin | >= 55 deg | 89.4 deg (fast, int1 P1) | ota_loop |
 | supply rejection at 100 kHz, 12 mismatch samples | >= 50 dB | 67.4 dB (typ, worst sample) | int1_psr |
 | bias start-up after 1 us and 100 us ramps | <= 5 us | 4.74 us (slow-hot) | bias_start |
 | bias reference current after start-up | >= 1 uA | 3.42 uA (slow-cold) | bias_start |
