@@ -24,7 +24,9 @@ RP2D  p2d_s P2D 50
 VP2DB p2db_s 0 0
 RP2DB p2db_s P2DB 50
 XB  VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI bias_wsc
-XA  VDDA VSSA INP INN OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc
+* the OTA's supply through a 0 V sense: ota_power_mw is the OTA's own power at the CM operating point
+VSO VDDA VDDAO 0
+XA  VDDAO VSSA INP INN OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc
 XF  VDDA VSSA OUTP OUTN CMC VBX VCMO P1D P1DB P2D P2DB cmfb_sc
 * differential test source, 1 kohm per side, AC-coupled through 1 F (bench-only)
 VID vid 0 dc 0 ac 1
@@ -42,6 +44,9 @@ LFN fbn INN {ldc}
 * bench-only DC path of CMC: the level the switched-capacitor CMFB settles to
 ECM cmdc 0 vol='V(VBX) + 0.5*(V(OUTP)+V(OUTN)) - V(VCMO)'
 LCM cmdc CMC {ldc}
+* starting guesses for the operating point (it does not converge from zero at slow_1p08V_0C)
+.nodeset v(VBP)={vdd-0.55} v(VBPC)={vdd-0.72} v(VBN)=0.32 v(VBNC)=0.52 v(VBX)=0.35
+.nodeset v(VCMO)={0.47*vdd} v(VCMI)={0.25*vdd} v(OUTP)={0.47*vdd} v(OUTN)={0.47*vdd} v(CMC)=0.35
 * int1 P2 load
 C3P OUTP VCMI 2p
 C3N OUTN VCMI 2p
@@ -60,6 +65,8 @@ let vod0 = (v(OUTP)-v(OUTN))*1000
 let cme0 = (0.5*(v(OUTP)+v(OUTN))-v(VCMO))*1000
 set vod0v = "$&vod0"
 set cme0v = "$&cme0"
+let pota = v(VDDA)*i(VSO)*1000
+set potav = "$&pota"
 ac dec 5 1 10
 let g = db((v(OUTP)-v(OUTN))/(v(INP)-v(INN)))
 meas ac g0 find g at=10
@@ -93,6 +100,7 @@ echo "dc_gain_hi_db = $ghiv"
 echo "dc_gain_lo_db = $glov"
 echo "op_vout_diff_mv = $vod0v"
 echo "op_cm_err_mv = $cme0v"
+echo "ota_power_mw = $potav"
 echo "dcpath_x10_delta_db = $&dd"
 .endc
 .end
