@@ -36,8 +36,6 @@ RDN SNN VCMI 1g
 ECM cmdc 0 vol='V(VBX) + 0.5*(V(OUTP)+V(OUTN)) - V(VCMO)'
 RCM cmdc CMC 1g
 .control
-set num_threads=1
-option method=gear reltol=1e-4
 save v(OUTP) v(OUTN) v(VCMO) v(CMC)
 tran 0.1n 2u 0 0.5n
 let cm = (v(OUTP)+v(OUTN))/2 - v(VCMO)

@@ -13,7 +13,6 @@ VT t a 5m
 XN t VDDA a 0 sg13_lv_nmos w=1.5u l=0.5u ng=1 m=1
 XP t 0 a VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 .control
-set num_threads=1
 dc VSW 0 1.0 0.01
 let r = 5m/abs(i(VT))
 let vcmo = 0.47*v(VDDA)[0]

@@ -9,8 +9,8 @@ Levsum int1_overshoot: small-step overshoot of the first integrator against its 
 * at different rates and their difference, not the loop, shapes the first nanoseconds).
 * Start state: the same deck holds the frozen loop networks (benches/int_loop_net.inc, no node shared
 * with the rig); their .op gives this corner's VCMO, VCMI and CMC levels, which are set as .ic on the
-* rig's outputs, summing nodes and CMC nodes before the transient, so the run starts at the operating
-* state (the rig's 100 Gohm rshunt only helps the start point converge). The third full P2 is measured.
+* rig's outputs, summing nodes and CMC nodes (benches/opstate.inc) before the transient, so the run
+* starts at the operating state. The third full P2 is measured.
 * Figures:
 *   os_meas_pct   overshoot of x1 past its true final value, in % of the step, between P2D's rise and
 *                 P2's fall; the true final value is the charge balance: x1 at the end of the previous
@@ -27,23 +27,23 @@ Levsum int1_overshoot: small-step overshoot of the first integrator against its 
 *                 +15.625 mV
 *   vcmo_v, vcmi_v, x1_cm_err_mv, sum_cm_err_mv, cmc_v  the state at the measured P2's rise
 .param uin=0.125 trst=0
-.param x1cm0=0.55 sacm0=0.3 cmc0=0.37
 .include benches/fixture.inc
+.include benches/clock.inc
+XDUT VDDA VDDD VINP VINN VREFP VREFN CLK Y YB RST_N int1_rig
 .include benches/int1_rig.inc
+.include benches/opstate.inc
 .include benches/int_loop_net.inc
 * the bit lines both low: the DAC plates float in DR (no reference charge)
 VY_S y_src 0 0
 RY y_src Y 100
 VYB_S yb_src 0 0
 RYB yb_src YB 100
-* the start state, from the loop networks' .op at this corner (set in .control)
-.ic v(X1P)={x1cm0} v(X1N)={x1cm0} v(xi1.sa)={sacm0} v(xi1.sb)={sacm0} v(xi1.cmc)={cmc0}
-.ic v(X2P)={x1cm0} v(X2N)={x1cm0} v(xi2.ta)={sacm0} v(xi2.tb)={sacm0} v(xi2.cmc)={cmc0}
-* convergence aid: the operating point of rig and loop networks together fails at typ_1p20V_27C with
-* the rig's 100 Gohm shunt; 10 Gohm (30 pA at a summing node, 0.75 uV a cycle on Cint1) converges
-.option method=gear reltol=1e-4 rshunt=1e10
+* convergence aid for the loop networks' .op and .ac only: the rig's summing and CMC nodes see only
+* capacitors and gates in that operating point (the .ic holds them only in the transient's), so the
+* simulator's 10 Gohm shunt from each node (30 pA at a summing node, 0.75 uV a cycle on Cint1) lets it
+* converge; the transient's start state is set by the .ic, not by the shunt
+.option rshunt=1e10
 .control
-set num_threads=1
 * ---- the loop: int1 in P2, Tian's two injections at the OTA's inputs ----
 alterparam p2on=1
 reset
@@ -84,21 +84,22 @@ if zeta < 1
 end
 set ospredv = "$&ospred"
 * ---- the step, from the operating state ----
-alterparam x1cm0 = $x1cmv
-alterparam sacm0 = $sacmv
-alterparam cmc0 = $cmclv
+alterparam ic_vcmo = $x1cmv
+alterparam ic_vcmi = $sacmv
+alterparam ic_vbx = $cmclv
 reset
-save v(x1p) v(x1n) v(xi1.sa) v(xi1.sb) v(xi1.cmc) v(p2) v(p2d) v(vcmo) v(vcmi) v(vddd_src)
+save v(xdut.x1p) v(xdut.x1n) v(xdut.xi1.sa) v(xdut.xi1.sb) v(xdut.xi1.cmc) v(xdut.p2) v(xdut.p2d)
++ v(xdut.vcmo) v(xdut.vcmi) v(vddd_src)
 tran 0.1n 330n
-let outd = v(x1p) - v(x1n)
+let outd = v(xdut.x1p) - v(xdut.x1n)
 let half = v(vddd_src)[0]/2
-meas tran tp2r when v(p2)=$&half rise=1 td=250n
+meas tran tp2r when v(xdut.p2)=$&half rise=1 td=250n
 set tp2rv = "$&tp2r"
-meas tran tp2dr when v(p2d)=$&half rise=1 td=$tp2rv
+meas tran tp2dr when v(xdut.p2d)=$&half rise=1 td=$tp2rv
 set tp2drv = "$&tp2dr"
-meas tran tp2f when v(p2)=$&half fall=1 td=$tp2rv
+meas tran tp2f when v(xdut.p2)=$&half fall=1 td=$tp2rv
 set tp2fv = "$&tp2f"
-meas tran tprev when v(p2)=$&half fall=1 td=150n
+meas tran tprev when v(xdut.p2)=$&half fall=1 td=150n
 set tprevv = "$&tprev"
 meas tran v0 find outd at=$tprevv
 set v0v = "$&v0"
@@ -106,13 +107,13 @@ meas tran vend find outd at=$tp2fv
 set vendv = "$&vend"
 meas tran vmax max outd from=$tp2drv to=$tp2fv
 set vmaxv = "$&vmax"
-meas tran vcmo0 find v(vcmo) at=$tp2rv
-meas tran vcmi0 find v(vcmi) at=$tp2rv
-let x1cmt = 0.5*(v(x1p)+v(x1n)) - v(vcmo)
-let sacmt = 0.5*(v(xi1.sa)+v(xi1.sb)) - v(vcmi)
+meas tran vcmo0 find v(xdut.vcmo) at=$tp2rv
+meas tran vcmi0 find v(xdut.vcmi) at=$tp2rv
+let x1cmt = 0.5*(v(xdut.x1p)+v(xdut.x1n)) - v(xdut.vcmo)
+let sacmt = 0.5*(v(xdut.xi1.sa)+v(xdut.xi1.sb)) - v(xdut.vcmi)
 meas tran x1cme find x1cmt at=$tp2rv
 meas tran sacme find sacmt at=$tp2rv
-meas tran cmc find v(xi1.cmc) at=$tp2rv
+meas tran cmc find v(xdut.xi1.cmc) at=$tp2rv
 let ideal = 15.625e-3
 let vfin = $v0v + ideal
 let osm = 100*($vmaxv - vfin)/ideal

@@ -57,8 +57,6 @@ CSN SDN 0 1.8p
 LSDP SDP VCMI {ldc}
 LSDN SDN VCMI {ldc}
 .control
-set num_threads=1
-option method=gear reltol=1e-4
 * ---- at the CM (VODT = 0) ----
 op
 let vod0 = (v(OUTP)-v(OUTN))*1000

@@ -26,8 +26,6 @@ Levsum ota_loop: differential and common-mode loop gain of ota_fc with cmfb_sc, 
 VSUB sub! 0 0
 .include benches/int_loop_net.inc
 .control
-set num_threads=1
-option method=gear reltol=1e-4
 * ---- P2 (integration) ----
 alterparam p2on=1
 reset
