@@ -13,8 +13,10 @@
 *   phases (autozeroed).
 * Summing-node switches run on P1/P2, bottom-plate switches on P1D/P2D, so the summing node opens first.
 * Capacitors are 0.25 pF cap_cmim units (the common-centroid array of the layout), repeated, never m=.
-* RST (with RSTB) shorts Cint1 in each P1 while it is held, when Cint1 floats, so that x1 starts from
-* zero; the integrator otherwise runs normally (no follower state that would pump VCMI).
+* RST (with RSTB), in series with P1 while Cint1 floats, shorts side A's Cint1 plates to side B's
+* (IA1 to IB1, IA2 to IB2): the two caps share their charge, so the differential charge goes and the
+* common-mode charge stays where it was; no charge enters VCMI or VCMO, and the OTA never becomes a
+* follower. The integrator otherwise runs normally while RST is held.
 .subckt int1 VDDA VSSA VINP VINN CRPA CRPB CRNA CRNB C4RPA C4RPB C4RNA C4RNB OUTP OUTN VCMI VCMO VBP VBPC
 + VBN VBNC VBX P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
 XOTA VDDA VSSA SB SA OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc                ; the shared folded-cascode OTA
@@ -52,10 +54,6 @@ XCIA16 IA1 IA2 cap_cmim w=12.86u l=12.86u m=1            ; Cint1 unit 16
 XMIA1 IA1 P2 SA VSSA sg13_lv_nmos w=10u l=0.2u ng=2 m=1     ; Cint1 to SA in P2: ~0.35 V, NMOS, 170-350 ohm
 XMIA2 IA2 P2D OUTP VSSA sg13_lv_nmos w=32u l=0.5u ng=8 m=1 ; Cint1 to output after SA opens: TG, ~480 ohm worst
 XMIA3 IA2 P2DB OUTP VDDA sg13_lv_pmos w=32u l=0.13u ng=8 m=1 ; PMOS half: x1 0.3-0.8 V, tau 1.9 ns with 4 pF
-XMIA4 IA1 RST IAR1 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1    ; reset, in series with P1: Cint1 is cleared only
-XMIA6 IAR1 P1 IA2 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1     ; while it floats, so P2 never sees a follower
-XMIA5 IA1 RSTB IAR2 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1  ; PMOS half of the reset TG
-XMIA7 IAR2 P1B IA2 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1   ; PMOS half, in series with P1B
 * C3 (8 units, 2 pF: P1 feedback factor ~0.37), C4s (2 units) and C4r (two halves of 2 units) share the
 * inner node QA: on VCMI in P2, on SA in P1
 XC3A1 OUTP QA cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 1 of 8: 2 pF holds x1 in P1
@@ -111,10 +109,6 @@ XCIB16 IB1 IB2 cap_cmim w=12.86u l=12.86u m=1            ; Cint1 unit 16
 XMIB1 IB1 P2 SB VSSA sg13_lv_nmos w=10u l=0.2u ng=2 m=1     ; Cint1 to SB in P2
 XMIB2 IB2 P2D OUTN VSSA sg13_lv_nmos w=32u l=0.5u ng=8 m=1 ; Cint1 to output after SB opens: TG, ~480 ohm worst
 XMIB3 IB2 P2DB OUTN VDDA sg13_lv_pmos w=32u l=0.13u ng=8 m=1 ; PMOS half: x1 0.3-0.8 V, tau 1.9 ns with 4 pF
-XMIB4 IB1 RST IBR1 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1    ; reset, in series with P1: Cint1 is cleared only
-XMIB6 IBR1 P1 IB2 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1     ; while it floats, so P2 never sees a follower
-XMIB5 IB1 RSTB IBR2 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1  ; PMOS half of the reset TG
-XMIB7 IBR2 P1B IB2 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1   ; PMOS half, in series with P1B
 XC3B1 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 1 of 8
 XC3B2 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 2
 XC3B3 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 3
@@ -138,4 +132,11 @@ XM4B4 B4B P1DB VINP VDDA sg13_lv_pmos w=5u l=0.13u ng=1 m=1    ; TG PMOS: tau 1.
 XCWB1 SB VSSA cparasitic C=15f                            ; estimated wire load: summing node
 XCWB2 OUTN VSSA cparasitic C=20f                          ; estimated wire load: output
 XCWB3 QB VSSA cparasitic C=10f                            ; estimated wire load: replica node
+* ---- reset: differential only, each P1 while RST is high (Cint1 floats, both plates free) ----
+XMR1 IA1 RST IR1 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1      ; top plates A to B: ~VCMI (0.3 V), NMOS alone conducts
+XMR2 IR1 P1 IB1 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1       ; in series with P1: never shorts SA to SB in P2
+XMR3 IA2 RST IR2N VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1     ; bottom plates A to B: x1 0.3-0.8 V, TG NMOS half
+XMR4 IR2N P1 IB2 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1      ; in series with P1: never shorts the outputs in P2
+XMR5 IA2 RSTB IR2P VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1   ; PMOS half of the bottom-plate TG
+XMR6 IR2P P1B IB2 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1    ; PMOS half, in series with P1B; tau ~10 ns with 2 x 4 pF
 .ends int1

@@ -7,6 +7,9 @@
 *   s2/s1 = 0.4 and 2 s2 = 0.2 of the plan's scaled MOD2.
 * Cint2 stays in the loop in both phases; in P1 the OTA holds x2 for the comparator. A fixed 3 pF
 * per output keeps the P1 hold loop (feedback ~0.8, light load) at 60 deg at the fast corner.
+* RST (with RSTB) shorts the two summing nodes together and the two outputs together, in both phases:
+* the two Cint2 then hold equal charge (no differential charge), their common-mode charge stays, and the
+* OTA keeps its closed loop at its own input CM (no follower to VCMO, nothing pumped into VCMI or VCMO).
 * Not a listed cell: .included by the benches, so its ota_fc is that cell's.
 .subckt int2 VDDA VSSA X1P X1N CR2PA CR2PB CR2NA CR2NB OUTP OUTN VCMI VCMO VBP VBPC VBN VBNC VBX
 + P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
@@ -23,8 +26,6 @@ XMBA3 BS2A P2D VCMO VSSA sg13_lv_nmos w=6u l=0.5u ng=2 m=1 ; Cs2 to VCMO in P2: 
 XMBA4 BS2A P2DB VCMO VDDA sg13_lv_pmos w=6u l=0.13u ng=2 m=1  ; PMOS half: tau 1.6 ns with Cs2 at slow-cold
 XMUA1 UA P1 VCMI VSSA sg13_lv_nmos w=4u l=0.2u ng=1 m=1       ; top plates to VCMI in P1: NMOS at 0.35 V
 XMUA2 UA P2 TA VSSA sg13_lv_nmos w=4u l=0.2u ng=1 m=1         ; top plates to TA in P2
-XMRA1 TA RST OUTP VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1      ; reset: shorts Cint2
-XMRA2 TA RSTB OUTP VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1     ; PMOS half of the reset TG
 XCLA OUTP VSSA cap_cmim w=44.67u l=44.67u m=1              ; fixed 3 pF load: PM of the P1 hold loop (F6)
 XCWA1 TA VSSA cparasitic C=10f                             ; estimated wire load: summing node
 XCWA2 OUTP VSSA cparasitic C=20f                           ; estimated wire load: output to comp
@@ -39,9 +40,11 @@ XMBB3 BS2B P2D VCMO VSSA sg13_lv_nmos w=6u l=0.5u ng=2 m=1 ; Cs2 to VCMO in P2: 
 XMBB4 BS2B P2DB VCMO VDDA sg13_lv_pmos w=6u l=0.13u ng=2 m=1  ; PMOS half: tau 1.6 ns with Cs2 at slow-cold
 XMUB1 UB P1 VCMI VSSA sg13_lv_nmos w=4u l=0.2u ng=1 m=1       ; top plates to VCMI in P1
 XMUB2 UB P2 TB VSSA sg13_lv_nmos w=4u l=0.2u ng=1 m=1         ; top plates to TB in P2
-XMRB1 TB RST OUTN VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1      ; reset: shorts Cint2
-XMRB2 TB RSTB OUTN VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1     ; PMOS half of the reset TG
 XCLB OUTN VSSA cap_cmim w=44.67u l=44.67u m=1              ; fixed 3 pF load: PM of the P1 hold loop (F6)
 XCWB1 TB VSSA cparasitic C=10f                             ; estimated wire load: summing node
 XCWB2 OUTN VSSA cparasitic C=20f                           ; estimated wire load: output to comp
+* ---- reset: differential only ----
+XMRT TA RST TB VSSA sg13_lv_nmos w=2u l=0.5u ng=1 m=1        ; summing nodes A to B at ~VCMI: NMOS alone conducts
+XMRO1 OUTP RST OUTN VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1   ; outputs A to B, x2 0.3-0.8 V: TG NMOS half
+XMRO2 OUTP RSTB OUTN VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1  ; PMOS half: tau ~15 ns with 4.5 pF a side
 .ends int2
