@@ -5,7 +5,8 @@ Levsum mod_reset: the modulator on transistors held in reset for 5 us, then 20 c
 * Prints, in mV:
 *   vcmo_rel_mv, vcmi_rel_mv      VCMO and VCMI minus their targets at reset release (RST_N's rise)
 *   vcmo_worst_mv, vcmi_worst_mv  the largest |VCMO - target|, |VCMI - target| over the 20 cycles after it
-*   vcmo_ripple_mv, vcmi_ripple_mv  peak to peak of VCMO and VCMI over those cycles
+*   vcmo_ripple_mv, vcmi_ripple_mv  peak to peak of VCMO and VCMI over the counted cycles, the last 12
+*                                   of the 20 (8 cycles after release let the integrators' swing build up)
 *   vcmo_in_reset_mv, vcmi_in_reset_mv  the largest |deviation| over the last 4 us of the reset
 * and the state it measures in, at release: vcmo, vcmi (V), int1's and int2's output CM minus VCMO and
 * int1's summing-node CM minus VCMI (mV).
@@ -39,6 +40,7 @@ let half = v(vddd_src)[0]/2
 meas tran trel when v(rst_n)=$&half rise=1
 let tend = trel + 2.0u
 let trs0 = trel - 4u
+let tcnt = trel + 0.8u
 let dvo = v(xdut.vcmo) - 0.47*v(vdda)
 let dvi = v(xdut.vcmi) - 0.25*v(vdda)
 let cmo1 = (v(xdut.x1p) + v(xdut.x1n))/2 - v(xdut.vcmo)
@@ -55,6 +57,10 @@ meas tran vo_max max dvo from=$&trel to=$&tend
 meas tran vo_min min dvo from=$&trel to=$&tend
 meas tran vi_max max dvi from=$&trel to=$&tend
 meas tran vi_min min dvi from=$&trel to=$&tend
+meas tran vo_cmax max dvo from=$&tcnt to=$&tend
+meas tran vo_cmin min dvo from=$&tcnt to=$&tend
+meas tran vi_cmax max dvi from=$&tcnt to=$&tend
+meas tran vi_cmin min dvi from=$&tcnt to=$&tend
 meas tran vo_rmax max dvo from=$&trs0 to=$&trel
 meas tran vo_rmin min dvo from=$&trs0 to=$&trel
 meas tran vi_rmax max dvi from=$&trs0 to=$&trel
@@ -67,9 +73,9 @@ let a = 1000*(abs(vo_max) + abs(vo_min) + abs(abs(vo_max) - abs(vo_min)))/2
 echo "vcmo_worst_mv = $&a"
 let a = 1000*(abs(vi_max) + abs(vi_min) + abs(abs(vi_max) - abs(vi_min)))/2
 echo "vcmi_worst_mv = $&a"
-let a = 1000*(vo_max - vo_min)
+let a = 1000*(vo_cmax - vo_cmin)
 echo "vcmo_ripple_mv = $&a"
-let a = 1000*(vi_max - vi_min)
+let a = 1000*(vi_cmax - vi_cmin)
 echo "vcmi_ripple_mv = $&a"
 let a = 1000*(abs(vo_rmax) + abs(vo_rmin) + abs(abs(vo_rmax) - abs(vo_rmin)))/2
 echo "vcmo_in_reset_mv = $&a"
