@@ -5,7 +5,7 @@
 * VBN/VBNC (NMOS sinks and cascodes) by low-voltage cascode replicas (VBNC from a cascode unit on
 * a triode device, so the folding node tracks the sinks' saturation over temperature); VBX is a replica of the
 * OTA's CM-control sink (its nominal CMC level). VCMO = 0.47 VDDA and VCMI = 0.25 VDDA come from one
-* rppd divider (~10 uA), decoupled by 20 pF (VCMO) and 30 pF (VCMI). A start-up pulls the core on and turns off once biased.
+* rppd divider (~10 uA), decoupled by 15 pF (VCMO) and 20 pF (VCMI). A start-up pulls the core on and turns off once biased.
 * Unclocked. Ports: VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI
 .subckt bias_wsc VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI
 * ---- beta multiplier core ----
@@ -47,21 +47,19 @@ XCBX  VBX VSSA cap_cmim w=25u l=25u m=1                          ; 0.9 pF: CMFB 
 * VCMO takes Cs2's bottom plates (0.6 pF a side) each P2 and the CMFB precharge caps (49 fF, eight)
 * every phase, at the output-CM error: ~10-20 fC. 10 pF gave 4.3 mV (VCMI) and 1 mV (VCMO) of steady
 * ripple and a 44-58 kohm source shifted both by ~2 mV (average draw): the string draws twice the
-* current (w 1 um: 22 and 29 kohm source, +6 uW) and the decoupling is 30 pF on VCMI, 20 pF on VCMO.
+* current (w 1 um: 22 and 29 kohm source, +6 uW) and the decoupling is 20 pF on VCMI, 15 pF on VCMO:
+* 30/20 pF held the ripple to 4.0/0.6 mV but slowed the start-up to 5.7 us at the slow corners (5 us row).
 XRD1  VDDA RD1 sub! rppd w=1u l=122.5u m=1 b=0                   ; top, 2 x 122.5 um = 0.531 of the string
 XRD2  RD1 VCMO sub! rppd w=1u l=122.5u m=1 b=0                   ; top, second half
 XRD3  VCMO VCMI sub! rppd w=1u l=101.5u m=1 b=0                  ; middle, 0.220 of the string
 XRD4  VCMI VSSA sub! rppd w=1u l=115u m=1 b=0                    ; bottom, 0.249 of the string
 XCO1  VCMO VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF unit: VCMO's kicks (10-20 fC) under 1 mV
 XCO2  VCMO VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF unit 2
-XCO3  VCMO VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF unit 3
-XCO4  VCMO VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF unit 4: total 20 pF on VCMO
+XCO3  VCMO VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF unit 3: total 15 pF on VCMO
 XCI1  VCMI VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF unit: VCMI's P2 kick (60-80 fC) ~2 mV
 XCI2  VCMI VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF unit 2
 XCI3  VCMI VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF unit 3
-XCI4  VCMI VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF unit 4
-XCI5  VCMI VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF unit 5
-XCI6  VCMI VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF unit 6: total 30 pF on VCMI
+XCI4  VCMI VSSA cap_cmim w=58u l=58u m=1                         ; 5 pF unit 4: total 20 pF on VCMI
 XCW1  VCMO VSSA cparasitic C=10f                                 ; estimated wire load, long route
 XCW2  VCMI VSSA cparasitic C=10f                                 ; estimated wire load, long route
 XCW3  VBP VSSA cparasitic C=5f                                   ; estimated wire load
