@@ -13,10 +13,9 @@
 *   phases (autozeroed).
 * Summing-node switches run on P1/P2, bottom-plate switches on P1D/P2D, so the summing node opens first.
 * Capacitors are 0.25 pF cap_cmim units (the common-centroid array of the layout), repeated, never m=.
-* RST (with RSTB), in series with P1 while Cint1 floats, shorts side A's Cint1 plates to side B's
-* (IA1 to IB1, IA2 to IB2): the two caps share their charge, so the differential charge goes and the
-* common-mode charge stays where it was; no charge enters VCMI or VCMO, and the OTA never becomes a
-* follower. The integrator otherwise runs normally while RST is held.
+* RST (with RSTB) shorts side A's Cint1 plates to side B's (IA1 to IB1, IA2 to IB2): the two caps share
+* their charge, so the differential charge goes and the common-mode charge stays where it was; no charge
+* enters VCMI or VCMO, and the OTA never becomes a follower. The integrator otherwise runs while RST is held.
 .subckt int1 VDDA VSSA VINP VINN CRPA CRPB CRNA CRNB C4RPA C4RPB C4RNA C4RNB OUTP OUTN VCMI VCMO VBP VBPC
 + VBN VBNC VBX P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB
 XOTA VDDA VSSA SB SA OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc                ; the shared folded-cascode OTA
@@ -132,11 +131,21 @@ XM4B4 B4B P1DB VINP VDDA sg13_lv_pmos w=5u l=0.13u ng=1 m=1    ; TG PMOS: tau 1.
 XCWB1 SB VSSA cparasitic C=15f                            ; estimated wire load: summing node
 XCWB2 OUTN VSSA cparasitic C=20f                          ; estimated wire load: output
 XCWB3 QB VSSA cparasitic C=10f                            ; estimated wire load: replica node
-* ---- reset: differential only, each P1 while RST is high (Cint1 floats, both plates free) ----
-XMR1 IA1 RST IR1 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1      ; top plates A to B: ~VCMI (0.3 V), NMOS alone conducts
-XMR2 IR1 P1 IB1 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1       ; in series with P1: never shorts SA to SB in P2
-XMR3 IA2 RST IR2N VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1     ; bottom plates A to B: x1 0.3-0.8 V, TG NMOS half
-XMR4 IR2N P1 IB2 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1      ; in series with P1: never shorts the outputs in P2
-XMR5 IA2 RSTB IR2P VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1   ; PMOS half of the bottom-plate TG
-XMR6 IR2P P1B IB2 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1    ; PMOS half, in series with P1B; tau ~10 ns with 2 x 4 pF
+* ---- charge compensation of the output-side switches (Cint1 floats in P1) ----
+* When P2D falls, the channel of the output-side transmission gate (its NMOS holds ~4x the PMOS's
+* charge) lands on IA2 with IA1 already floating: both plates fell ~0.35 V, IA1 went below ground,
+* the summing-node switch (gate low) then conducted in subthreshold from SA into IA1 all through P1,
+* and the charge it moved, which depends on x1, made the integrator grow by 2.5e-3 a cycle at typ.
+* Half-size dummies (source and drain on IA2, gates on the complementary phase) take that charge back.
+XMDA1 IA2 P2DB IA2 VSSA sg13_lv_nmos w=16u l=0.5u ng=4 m=1   ; dummy: half of XMIA2's channel, on P2DB
+XMDA2 IA2 P2D IA2 VDDA sg13_lv_pmos w=16u l=0.13u ng=4 m=1   ; dummy: half of XMIA3's channel, on P2D
+XMDB1 IB2 P2DB IB2 VSSA sg13_lv_nmos w=16u l=0.5u ng=4 m=1   ; dummy: half of XMIB2's channel, on P2DB
+XMDB2 IB2 P2D IB2 VDDA sg13_lv_pmos w=16u l=0.13u ng=4 m=1   ; dummy: half of XMIB3's channel, on P2D
+* ---- reset: differential only (side A's Cint1 plates to side B's while RST is high) ----
+* In P2 it shorts SA to SB and OUTP to OUTN (the OTA then holds zero difference, no CM path); in P1 it
+* makes the two floating Cint1 share their charge. No series P1 switch: its inner nodes shared charge
+* with one side's floating plates every P1.
+XMR1 IA1 RST IB1 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1      ; top plates A to B: ~VCMI (0.3 V), NMOS alone conducts
+XMR3 IA2 RST IB2 VSSA sg13_lv_nmos w=4u l=0.5u ng=1 m=1      ; bottom plates A to B: x1 0.3-0.8 V, TG NMOS half
+XMR5 IA2 RSTB IB2 VDDA sg13_lv_pmos w=4u l=0.13u ng=1 m=1    ; PMOS half: tau ~5 ns with the two 4 pF in series
 .ends int1
