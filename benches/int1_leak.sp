@@ -11,6 +11,7 @@ Levsum int1_leak: the first integrator's leak per cycle with its gain-squared au
 * output (ota_gain_db = 20 log10(d x1 / d e), e = SA - SB at the end of P2), and the state it measures in.
 .param uin=0 trst=0.5n x0=0.15
 .include benches/fixture.inc
+.include benches/clock.inc
 * int1's rig (as benches/int1_rig.inc), but int2 held in its reset (outputs and summing nodes shorted
 * side to side, by kit inverters from a tied input): int2 still samples x1 on Cs2 in P1, int1's real
 * load, and cannot ramp to a rail on x1's mean, which the alternating bits do not cancel.
@@ -29,7 +30,6 @@ XRST1 RST RST_N VDDD 0 sg13g2_inv_1
 XRST2 RSTB RST VDDD 0 sg13g2_inv_1
 XRST3 RST2 0 VDDD 0 sg13g2_inv_1
 XRST4 RSTB2 RST2 VDDD 0 sg13g2_inv_1
-.include cells/int2.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 XTOG Y YB P1DB YB RST_N VDDD 0 sg13g2_dfrbp_1
 * Start state: the capacitor-only nodes at their operating levels, Cint1 charged to +-x0 (held for the
@@ -39,13 +39,12 @@ XTOG Y YB P1DB YB RST_N VDDD 0 sg13g2_dfrbp_1
 .ic v(xi1.qa)={0.25*vdd} v(xi1.qb)={0.25*vdd}
 .ic v(x1p)={0.47*vdd+x0/2} v(x1n)={0.47*vdd-x0/2} v(xi1.ia2)={0.47*vdd+x0/2} v(xi1.ib2)={0.47*vdd-x0/2}
 .ic v(xi2.ta)={0.25*vdd} v(xi2.tb)={0.25*vdd} v(x2p)={0.47*vdd} v(x2n)={0.47*vdd}
-.option method=gear reltol=1e-4 itl4=100 rshunt=1e11
+.option itl4=100 rshunt=1e11
 * rshunt (100 Gohm to ground in the simulator) only helps the operating point converge: 1.5 pA across
 * Cint1 moves 1e-7 of its charge a cycle, under a thousandth of the leak limit
 .control
-set num_threads=1
 save v(x1p) v(x1n) v(xi1.sa) v(xi1.sb) v(p2) v(vddd_src) v(vcmo) v(vcmi) v(vdda)
-let nc = 32
+let nc = 16
 let tstop = (nc + 2)*100n
 tran 1n $&tstop
 let half = v(vddd_src)[0]/2

@@ -8,7 +8,8 @@
 * load flip-flop has its own supply), and the CM references' state: vcmo_err_mv and vcmi_err_mv (worst
 * |VCMO - 0.47 VDDA| and |VCMI - 0.25 VDDA| at those phase ends), vcmo_rel_err_mv and vcmi_rel_err_mv
 * (the same at the reset's release, signed), vcmo_ripple_mv and vcmi_ripple_mv (peak-to-peak over the
-* counted cycles). The deck itself prints sum_cm_mv and sum2_cm_mv, each integrator's summing-node CM
+* counted cycles), and after a reset of 4.5 us or more vcmo_hold_err_mv and vcmi_hold_err_mv (worst
+* error over its last 4 us). The deck itself prints sum_cm_mv and sum2_cm_mv, each integrator's summing-node CM
 * minus VCMI, mean over the counted cycles.
 .include benches/fixture.inc
 .include benches/clock.inc
@@ -44,10 +45,10 @@ alterparam ic_vcmo = $&a_vcmo
 alterparam ic_vcmi = $&a_vcmi
 alterparam ic_vbx = $&a_vbx
 reset
-* reltol 1e-3 for the 288-cycle run: with the clock generator's RC delay stages it no longer stops on
-* 'timestep too small' (doc/failures.md, entry 13), and it is checked against a reltol 1e-4 reference
-* run of the same deck (the CI time record)
-option reltol=1e-3
+* reltol 1e-3 and a truncation-error factor trtol of 14 (default 7) for the 288-cycle run: with the
+* clock generator's RC delay stages it no longer stops on 'timestep too small' (doc/failures.md, entry
+* 13); both are checked against a reltol 1e-4, trtol 7 reference run of the same deck (CI time record)
+option reltol=1e-3 trtol=14
 run
 let half = v(vddd_src)[0]/2
 meas tran trel when v(RST_N)=$&half rise=1
@@ -70,6 +71,11 @@ echo "t_p2_end_first $&tp2e" >> mod.par
 echo "t_release $&trel" >> mod.par
 echo "vcmo_ratio 0.47" >> mod.par
 echo "vcmi_ratio 0.25" >> mod.par
+* a long reset (mod_eighth): the references are also judged over its last 4 us
+if trel > 4.5u
+  let th = trel - 4u
+  echo "t_hold_start $&th" >> mod.par
+end
 * second review, case 1: the DAC's common-mode charge would lift int1's summing nodes above VCMI;
 * sum_cm_mv is their mean CM minus VCMI over the counted cycles (sum2_cm_mv the same for int2)
 let scm = (v(xdut.xi1.sa) + v(xdut.xi1.sb))/2 - v(xdut.vcmi)

@@ -360,6 +360,24 @@ def test_post_mod_reference_ratio_is_used(tmp_path):
     assert f["vcmi_err_mv"] == pytest.approx(302.0, abs=1e-6)
 
 
+def test_post_mod_hold_window(tmp_path):
+    # no t_hold_start: no hold figures; with it (0 to 23 ns, both sides of the release), VCMI's worst
+    # error there is the +10 mV at t = 0 (0.31 V against 0.30 V), VCMO's the constant -4 mV
+    rc, f, err = run_post("mod", os.path.join(CASES, "mod"))
+    assert rc == 0, err
+    assert "vcmi_hold_err_mv" not in f
+    d = _copy(tmp_path, "mod")
+    _edit(d / "mod.par", lambda ls: ls + ["t_hold_start 0"])
+    rc, f, err = run_post("mod", d)
+    assert rc == 0, err
+    assert f["vcmi_hold_err_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert f["vcmo_hold_err_mv"] == pytest.approx(4.0, abs=1e-6)
+    # a window that ends before it starts fails
+    _edit(d / "mod.par", lambda ls: [x for x in ls if not x.startswith("t_hold_start")] + ["t_hold_start 30e-9"])
+    rc, f, err = run_post("mod", d)
+    assert rc != 0 and f == {} and "error" in err
+
+
 def test_post_step_case():
     rc, f, err = run_post("step", os.path.join(CASES, "step"))
     assert rc == 0, err

@@ -8,7 +8,8 @@ Files are read from $SIGNOFF_DIR (else the current folder). Waveforms come from 
 numeric rows. Parameters come from FILE.par, lines `key value` (blank lines and # comments allowed).
 
 mod   mod.dat (time bit x1p x1n x2p x2n vcmo vcmi vdda ptot), mod.par (period t_first skip count
-      vddd t_p1_end_first t_p2_end_first t_release vcmo_ratio vcmi_ratio). Prints
+      vddd t_p1_end_first t_p2_end_first t_release vcmo_ratio vcmi_ratio, optional t_hold_start).
+      Prints
         ones_density  ones among `count` bits sampled at t_first + k*period, k = skip ..,
                       a one above vddd/2;
         cm_err_mv     worst |(p + n)/2 - vcmo| of both integrators at every end of P1 and of P2,
@@ -20,7 +21,10 @@ mod   mod.dat (time bit x1p x1n x2p x2n vcmo vcmi vdda ptot), mod.par (period t_
         vcmo_rel_err_mv, vcmi_rel_err_mv
                       the same at t_release (the reset's release), signed;
         vcmo_ripple_mv, vcmi_ripple_mv
-                      their peak-to-peak over those `count` periods.
+                      their peak-to-peak over those `count` periods;
+        vcmo_hold_err_mv, vcmi_hold_err_mv
+                      with t_hold_start (a long reset): the worst error over every sample from
+                      t_hold_start to t_release, while the reset holds the integrators.
 step  step.dat (time outd), step.par (t_step final span tol_rel, optional t_step2 final2 span2,
       optional window ends t_end, t_end2). Prints settle_ns, the worse of the steps, each to
       tol_rel*|span| of its final value within its window; without t_end the first step's window
@@ -119,7 +123,7 @@ def post_mod(d):
     w = read_dat(os.path.join(d, "mod.dat"), cols)
     p = read_par(os.path.join(d, "mod.par"),
                  ("period", "t_first", "skip", "count", "vddd", "t_p1_end_first", "t_p2_end_first",
-                  "t_release", "vcmo_ratio", "vcmi_ratio"))
+                  "t_release", "vcmo_ratio", "vcmi_ratio"), ("t_hold_start",))
     t, period = w["time"], p["period"]
     density = ones_density(t, w["bit"], period, p["t_first"], p["skip"], p["count"], p["vddd"] / 2)
     k = np.arange(int(p["skip"]), int(p["skip"]) + int(p["count"]))
@@ -141,6 +145,14 @@ def post_mod(d):
             raise PostError(f"t_release {p['t_release']:.6g} s is outside the record")
         figures.append((name + "_rel_err_mv", 1e3 * float(np.interp(p["t_release"], t, err))))
         figures.append((name + "_ripple_mv", 1e3 * peak_to_peak(t, w[name], t0, t_last)))
+        if "t_hold_start" in p:
+            th = p["t_hold_start"]
+            if not t[0] <= th < p["t_release"]:
+                raise PostError(f"t_hold_start {th:.6g} s must lie in the record, before t_release")
+            held = (t >= th) & (t <= p["t_release"])
+            if not np.any(held):
+                raise PostError("no sample between t_hold_start and t_release")
+            figures.append((name + "_hold_err_mv", 1e3 * float(np.max(np.abs(err[held])))))
     return figures
 
 
