@@ -7,7 +7,7 @@
 #   make netlist    netlist each xschem/NAME.sch into build/xschem/NAME.spice, compare with cells/
 #   make check-sch  fail if the committed xschem/ files differ from a fresh generation
 #   make pytest     the Python tests (tests/)
-#   make ron        the switch on-resistance deck at slow_1p08V_0C (design review F3; outside CI)
+#   make ron        the switch on-resistance deck at slow_1p08V_0C (review item plan-3; outside CI)
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges, written
 #                   to doc/crossings.md (outside CI; tools/crossings.sh)
 #   make venv       the project's Python environment (build/venv: numpy, pytest); every target that

@@ -3,7 +3,7 @@ Levsum int1_psr: supply rejection of the first integrator in its integration pha
 * differential on 0.60 V CM. VDDA and VDDD carry the same 1 V ripple (the analog supply is shared with
 * the accelerator's switching logic, and the clock lines ride on VDDD). psrr_100k_db = ripple over the
 * differential output. Mismatch makes the differential figure: the row takes the worst of 12 samples.
-* Design review F1: the summing nodes and CMC see only capacitors and gates in this frozen state, so
+* review item plan-1: the summing nodes and CMC see only capacitors and gates in this frozen state, so
 * the bench gives each a DC path (an inductor of 1e11 H: a short at DC, so gate leakage cannot shift the
 * point, and 6e16 ohm at 100 kHz) that closes the loops it would close in operation:
 * each summing node from its own output shifted by VCMI - VCMO (a bench-only controlled source: the DC
@@ -47,7 +47,7 @@ XI1 VDDA 0 VINP VINN CRPA CRPB CRNA CRNB C4RPA C4RPB C4RNA C4RNB X1P X1N VCMI VC
 XD1 VDDD 0 VREFP VREFN CRPA CRPB CRNA CRNB Y YB P1D P1DB P2D P2DB refsw
 XD4 VDDD 0 VREFP VREFN C4RPA C4RPB C4RNA C4RNB Y YB P2D P2DB P1D P1DB refsw
 * int2's Cs2 bottom-plate switches are open in P2: its off load on x1 is left out
-* bench-only DC paths (design review F1)
+* bench-only DC paths (review item plan-1)
 ESA dca 0 VALUE={V(X1P) - V(VCMO) + V(VCMI)}
 LDCA dca xi1.sa 1e11
 ESB dcb 0 VALUE={V(X1N) - V(VCMO) + V(VCMI)}

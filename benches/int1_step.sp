@@ -1,5 +1,5 @@
 Levsum int1_step: full-scale step on the first integrator, driving int2's real sampling network
-* Design review F2/F5, and the review of the first cut (settling read against the true final value).
+* review items plan-2 and plan-5, and the review of the first cut (settling read against the true final value).
 * The rig starts from its operating state (benches/opstate.inc: x1 = 0, CMs at their targets), runs three
 * clock cycles in reset, then one P2 integrates u = +1 with y = -1: x1 steps by s1 (u - y) Vref = 0.25 V
 * differential, the largest one-cycle step the loop can ask for. That P2 and the P1 after it are

@@ -246,7 +246,7 @@ XMUA1L2 l2_ua lp1 lvcmi 0 sg13_lv_nmos w=4u l=0.2u ng=1 m=1  ; top plates to VCM
 XMUA2L2 l2_ua lp2 l2ta 0 sg13_lv_nmos w=4u l=0.2u ng=1 m=1  ; top plates to TA in P2
 XMRA1L2 l2ta lrst l2outp 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1  ; reset: shorts Cint2
 XMRA2L2 l2ta lrstb l2outp lvdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1  ; PMOS half of the reset TG
-XCLAL2 l2outp 0 cap_cmim w=44.67u l=44.67u m=1  ; fixed 3 pF load: PM of the P1 hold loop (F6)
+XCLAL2 l2outp 0 cap_cmim w=44.67u l=44.67u m=1  ; fixed 3 pF load: PM of the P1 hold loop (review item plan-6)
 XCWA1L2 l2ta 0 cparasitic C=10f  ; estimated wire load: summing node
 XCWA2L2 l2outp 0 cparasitic C=20f  ; estimated wire load: output to comp
 XCS2BL2 l2_ub l2_bs2b cap_cmim w=19.95u l=19.95u m=1  ; Cs2 0.6 pF
@@ -261,6 +261,6 @@ XMUB1L2 l2_ub lp1 lvcmi 0 sg13_lv_nmos w=4u l=0.2u ng=1 m=1  ; top plates to VCM
 XMUB2L2 l2_ub lp2 l2tb 0 sg13_lv_nmos w=4u l=0.2u ng=1 m=1  ; top plates to TB in P2
 XMRB1L2 l2tb lrst l2outn 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1  ; reset: shorts Cint2
 XMRB2L2 l2tb lrstb l2outn lvdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1  ; PMOS half of the reset TG
-XCLBL2 l2outn 0 cap_cmim w=44.67u l=44.67u m=1  ; fixed 3 pF load: PM of the P1 hold loop (F6)
+XCLBL2 l2outn 0 cap_cmim w=44.67u l=44.67u m=1  ; fixed 3 pF load: PM of the P1 hold loop (review item plan-6)
 XCWB1L2 l2tb 0 cparasitic C=10f  ; estimated wire load: summing node
 XCWB2L2 l2outn 0 cparasitic C=20f  ; estimated wire load: output to comp

@@ -1,4 +1,4 @@
-* logic_path: Levsum decision path, clkgen + comp + levsum_logic + three refsw (design review F4)
+* logic_path: Levsum decision path, clkgen + comp + levsum_logic + three refsw (review item plan-4)
 * CLK 10 MHz through 50 ohm, 0.2 ns edges. The comparator's inputs are int2's outputs as in
 * comp_decide (2 kohm, 3.02 pF: int2's output load, CM at VCMO from bias_wsc, which also gives VBN), the difference alternating +-10 mV each period so that Y
 * toggles every period. The register takes OUTP at P1D's fall; Y and YB drive the three refsw cells

@@ -1,4 +1,4 @@
-* ron_switches: on-resistance of the Levsum switch kinds over their pass range (F3)
+* ron_switches: on-resistance of the Levsum switch kinds over their pass range (review item plan-3)
 * Each switch is held on (NMOS gate at VDDD, PMOS gate at VSSD) with 5 mV across it; the common node
 * is swept from 0 to VDDA and Ron = 5 mV / I. NMOS bodies at VSSA, PMOS bodies (n-well) at VDDA.
 * tau = Ron max over the switch's pass range times the capacitor it charges. Sizes are the ones

@@ -26,7 +26,7 @@ XMBA3 BS2A P2D VCMO VSSA sg13_lv_nmos w=6u l=0.5u ng=2 m=1 ; Cs2 to VCMO in P2: 
 XMBA4 BS2A P2DB VCMO VDDA sg13_lv_pmos w=6u l=0.13u ng=2 m=1  ; PMOS half: tau 1.6 ns with Cs2 at slow-cold
 XMUA1 UA P1 VCMI VSSA sg13_lv_nmos w=4u l=0.2u ng=1 m=1       ; top plates to VCMI in P1: NMOS at 0.35 V
 XMUA2 UA P2 TA VSSA sg13_lv_nmos w=4u l=0.2u ng=1 m=1         ; top plates to TA in P2
-XCLA OUTP VSSA cap_cmim w=44.67u l=44.67u m=1              ; fixed 3 pF load: PM of the P1 hold loop (F6)
+XCLA OUTP VSSA cap_cmim w=44.67u l=44.67u m=1              ; fixed 3 pF load: PM of the P1 hold loop (review item plan-6)
 XCWA1 TA VSSA cparasitic C=10f                             ; estimated wire load: summing node
 XCWA2 OUTP VSSA cparasitic C=20f                           ; estimated wire load: output to comp
 * ---- side B ----
@@ -40,7 +40,7 @@ XMBB3 BS2B P2D VCMO VSSA sg13_lv_nmos w=6u l=0.5u ng=2 m=1 ; Cs2 to VCMO in P2: 
 XMBB4 BS2B P2DB VCMO VDDA sg13_lv_pmos w=6u l=0.13u ng=2 m=1  ; PMOS half: tau 1.6 ns with Cs2 at slow-cold
 XMUB1 UB P1 VCMI VSSA sg13_lv_nmos w=4u l=0.2u ng=1 m=1       ; top plates to VCMI in P1
 XMUB2 UB P2 TB VSSA sg13_lv_nmos w=4u l=0.2u ng=1 m=1         ; top plates to TB in P2
-XCLB OUTN VSSA cap_cmim w=44.67u l=44.67u m=1              ; fixed 3 pF load: PM of the P1 hold loop (F6)
+XCLB OUTN VSSA cap_cmim w=44.67u l=44.67u m=1              ; fixed 3 pF load: PM of the P1 hold loop (review item plan-6)
 XCWB1 TB VSSA cparasitic C=10f                             ; estimated wire load: summing node
 XCWB2 OUTN VSSA cparasitic C=20f                           ; estimated wire load: output to comp
 * ---- reset: differential only ----

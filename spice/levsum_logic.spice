@@ -2,7 +2,7 @@
 * transistor netlists). Ports: VDDD VSSD logic supply; D the comparator's OUTP; P1DB the complement of
 * P1D (rises at P1D's fall); RST_N active-low reset; Y YB the latched bit and its complement to the
 * three refsw cells; BIT the bitstream to the sinc3 decimator.
-* The register takes the comparator's decision at P1D's fall (design review F4): the comparator has
+* The register takes the comparator's decision at P1D's fall (review item plan-4): the comparator has
 * held it since P2D's fall, and P2D, which starts the next DAC phase and the comparator's reset, rises
 * at least 1 ns later. Y and YB come from Q and Q_N through equal buffers, so their edges stay within
 * a buffer's skew of each other; the refsw gates forbid both references on a plate anyway.

@@ -1,4 +1,4 @@
-# CI time (design review F10)
+# CI time (review item plan-10)
 
 Measured in the clean-clone run of `.ci/run` for this landing, on the session's machine (8 cores),
 with one thread an ngspice run and signoff running up to eight benches at once.

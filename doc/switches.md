@@ -3,7 +3,7 @@
 On-resistance of every switch kind of the modulator over the levels it passes, from the bench
 `ron_switches` (schematic, DC sweep, 5 mV across the switch, NMOS gate at VDDD, PMOS gate at 0, NMOS
 body at VSSA, PMOS n-well at VDDA). tau is the worst Ron over the pass range times the capacitor the
-switch charges; the target is tau <= 2 ns at slow_1p08V_0C (design review F3), 1 ns for the DAC.
+switch charges; the target is tau <= 2 ns at slow_1p08V_0C (review item plan-3), 1 ns for the DAC.
 
 In SG13G2's sg13_lv devices the NMOS threshold falls as the channel gets longer (reverse short-channel
 effect): at slow_1p08V_0C, 0.6 V passed, a 10 um NMOS conducts 20 kohm at L = 0.13 um, 3.7 kohm at
