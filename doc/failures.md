@@ -119,3 +119,41 @@ schematic simulations; the bench and corner are named.
     cut's review), so the summing nodes sit at 0.51 to 0.58 V and the OTA's tail node at 0.96 to
     1.02 V: the PMOS tail source is out of saturation at 1.08 V. Open: the OTA cannot hold that input
     CM; int1_settling 41.6 ns there (46.5 with the first cut's OTA).
+28. **The clock generator's long-channel delay stages swung 0.3 V beyond the rails** (every modulator
+    run), and every reltol 1e-3 stop sat on them. Cause: gate-drain coupling of large gates into nodes
+    of a few fF. Fix: each delay is an rppd resistor into a 74 fF cap_cmim, read by a small inverter and
+    a restoring inverter, every gate at minimum length; the feedback is tapped from PDB so that its
+    reader drives the NOR through a restoring inverter (driving the NOR input straight from the RC
+    reader let the NOR's edge couple back into it, 53 mV below ground). A node loaded only by the
+    resistor overshot VDDD by 46 to 48 mV until the resistor was driven from a node the pre-drivers load.
+    The rppd body on the global sub! made clkgen_gaps singular (only the fixture benches define sub!):
+    the bodies go to the cell's VSSD. Still open: ck, the input inverter's output, 54 mV beyond the rail
+    at slow_1p08V_0C by its own gate-drain feedthrough (own row clk_rail_excursion, attempt 1 of 3).
+29. **The clock generator's drivers were sized for 300 to 900 fF of hand-estimated load.** A deck of the
+    modulator's cells without the clock generator, each phase line driven from a bench source, measured
+    55 to 237 fF (a switch gate takes channel charge only above its source plus Vth); the drivers were
+    halved and every bench that loads the phases carries the measured loads.
+30. **The clean clock generator alone did not make the modulator deck fast.** At reltol 1e-4 the points
+    in the 5 ns after each edge barely fell (about 500 of 605 a cycle): the other blocks' own edges and
+    settling make them. What buys the time: reltol 1e-3 (now possible: no stop), a 5 ns largest step in
+    place of the 1 ns print step, and trtol 14; checked against a reltol 1e-4 reference (CI time record).
+31. **The resets pumped common-mode charge into VCMI and VCMO** (the first cut's review: VCMI 0.27 to
+    0.48 V and VCMO 0.51 to 0.73 V after 10 reset cycles at slow_1p08V_0C). Cause: int1's reset shorted
+    each Cint1 across its VCMI - VCMO voltage, and int2's reset made its OTA a follower at VCMO. Fix:
+    resets that short side A to side B only (int1: Cint1's top plates together and bottom plates
+    together; int2: its summing nodes together and its outputs together): the two capacitors then hold
+    equal charge, and their common-mode charge stays.
+32. **The autozeroed integrator grew by 2.5e-3 a cycle instead of holding** (int1_leak; the first cut's
+    review read the magnitude as a leak of 1.2e-3 common to every variant). Cause: the output-side
+    transmission gate's channel charge (an NMOS-heavy gate) pushed both floating Cint1 plates about
+    0.35 V down when it opened; IA1 went below ground and the summing-node switch then conducted in
+    subthreshold from SA into IA1 through P1, moving a charge that depends on x1. Not numerical: reltol
+    1e-5 gave the same figure within 1%. Fix: half-size dummy switches on the output-side plates, on the
+    complementary phase; effective gain 74.0 to 84.6 dB over the corners against the OTA's 49.8 to
+    53.9 dB. The reset's P1 series switches, which shared charge with side B's floating plates in every
+    P1, went with the new reset.
+33. **The leak bench stalled on its first version**: int2 ramped to a rail on x1's mean, which alternating
+    bits do not cancel. Fix: int2 is held in its own reset in that bench.
+34. **30 pF on VCMI slowed the bias start-up to 5.7 us at the slow corners** (against 5 us). Fix: 20 pF
+    on VCMI and 15 pF on VCMO with the divider at twice the current (22 and 29 kohm source): start-up
+    3.96 to 4.01 us; the VCMI ripple row stays open where it misses (attempt 1 of 3).

@@ -19,10 +19,10 @@ No switch needs the bootstrapped cell: each TG below meets 2 ns at slow_1p08V_0C
 | (b) NMOS | summing-node (top-plate) switches | 0.30-0.40 | N 10/0.2 ng=2 | 326 ohm | 4 pF | 1.31 ns |
 | (c) TG | output-side switches (x1 taps) | 0.30-0.80 | N 32/0.5 ng=8, P 32/0.13 ng=8 | 481 ohm | 4 pF | 1.93 ns |
 | (d) TG | int2 Cs2 bottom plate to x1 and to VCMO | 0.30-0.80 | N 6/0.5 ng=2, P 6/0.13 ng=2 | 2.70 kohm | 0.6 pF | 1.62 ns |
-| (e) TG | reset across Cint1 / Cint2 (RST only) | 0.30-0.80 | N 4/0.5 ng=1, P 4/0.13 ng=1 | 3.85 kohm | 4 pF | 15.4 ns |
+| (e) TG | resets: side A to side B of Cint1 (bottom plates) and of int2's outputs (RST only) | 0.30-0.80 | N 4/0.5 ng=1, P 4/0.13 ng=1 | 3.85 kohm | 2 pF (two 4 pF in series) | 7.7 ns |
 
-The reset switch (e) acts only while RST is held (many clock periods), so its tau is not a per-cycle
-figure; 15 ns clears Cint1 to 1e-6 in under 0.25 us.
+The reset switches act only while RST is held (many clock periods), so their tau is not a per-cycle
+figure; a few tens of ns clear the differential charge to 1e-6 well inside a reset of 150 ns or more.
 
 Worst Ron over the pass range at the other corners (same bench):
 
@@ -63,9 +63,10 @@ it has no kind. Figures at slow_1p08V_0C, schematic.
 | int1 | Cs and C4s bottom plates to VINP/VINN (XMSA1-4, XMSB1-4, XM4A1-4, XM4B1-4) | (a) | 1.48 ns with 0.5 pF |
 | int1 | Cint1 to the summing node, QA to VCMI and to the summing node (XMIA1, XMIB1, XMQA1-2, XMQB1-2) | (b) | 1.31 ns with 4 pF; QA carries 3.5 pF |
 | int1 | Cint1 to the output (XMIA2-3, XMIB2-3) | (c) | 1.93 ns with 4 pF |
-| int1 | reset across Cint1, in series with P1 (XMIA4-7, XMIB4-7) | (e), two in series | acts only while RST is held |
+| int1 | output-side dummies (XMDA1-2, XMDB1-2): half of XMIA2/XMIA3's channel on each Cint1 output plate, on the complementary phase | none (shorted channels) | take back the output-side gate's channel charge from the floating Cint1 |
+| int1 | reset: side A's Cint1 plates to side B's (XMR1 top plates, NMOS 4u/0.5u; XMR3/XMR5 bottom plates, TG of (e)) | (b)-like, (e) | acts only while RST is held; moves no common-mode charge |
 | int2 | Cs2 bottom plate to x1 and to VCMO (XMBA1-4, XMBB1-4) | (d) | 1.62 ns with 0.6 pF |
 | int2 | top plates of Cs2 and Cr2 to VCMI and to the summing node (XMUA1-2, XMUB1-2), NMOS 4u/0.2u | (b) at 4/20 of the width | about 0.7 ns with 0.9 pF (326 ohm x 20/4 = 1.6 kohm, scaled from (b), not simulated apart) |
-| int2 | reset across Cint2 (XMRA1-2, XMRB1-2) | (e) | acts only while RST is held |
+| int2 | reset: summing nodes together (XMRT, NMOS 2u/0.5u) and outputs together (XMRO1-2, TG of (e)) | (e) | acts only while RST is held; moves no common-mode charge |
 | refsw (three) | plates to VREFP and VREFN | refsw PMOS, refsw NMOS | 0.41 and 0.37 ns with 0.5 pF |
 | cmfb_sc (two) | 16 transmission gates, NMOS 1.5u/0.5u and PMOS 1.5u/0.13u | own bench `cmfb_tau` (same method as ron_switches) | Ron 12.0 kohm worst over 0.2 to 0.8 V, 6.4 kohm at VCMO: 1.20 ns with the 0.1 pF switched caps (0.70 ns slow_1p08V_105C, 0.33 typ, 0.18 fast); the first cut's 0.5u/1u at L = 0.13 um reached 131 kohm (99 kohm at 0.5 V), about 5 ns |
