@@ -55,12 +55,17 @@ foreach run 1 2 3
   foreach node VBP VBPC VBN VBNC VBX VCMO VCMI
     let vf = v($node)[length(v($node))-1]
     let e = abs(v($node) - vf)/vf
-    meas tran tl when e=0.01 cross=LAST
-    if length(tl) < 1
-      set fail = 1
-    else
-      if tl > tsl
-        let tsl = tl
+    * a node within 1% over the whole run (a reference already up in the dead-state run) has no
+    * crossing: it counts as settled from the start
+    let emax = vecmax(e)
+    if emax >= 0.01
+      meas tran tl when e=0.01 cross=LAST
+      if length(tl) < 1
+        set fail = 1
+      else
+        if tl > tsl
+          let tsl = tl
+        end
       end
     end
   end

@@ -54,7 +54,7 @@ XLO2 OUTN 0 cparasitic C=10f
 
 .control
 save v(VCMO) v(VDDA) v(P2D) v(P1D) v(INP) v(INN) v(OUTP) v(OUTN) v(VDDC) v(VBN) i(VDDA) i(VDDC) v(xdut.a) v(xdut.b)
-tran 5p 520n
+tran 5p 520n 0 50p
 meas tran vd avg v(VDDC) from=300n to=500n
 meas tran vbn avg v(VBN) from=300n to=500n
 let vh = 0.5*vd

@@ -46,7 +46,7 @@ XTOG Y YB P1DB YB RST_N VDDD 0 sg13g2_dfrbp_1
 save v(x1p) v(x1n) v(xi1.sa) v(xi1.sb) v(p2) v(vddd_src) v(vcmo) v(vcmi) v(vdda)
 let nc = 16
 let tstop = (nc + 2)*100n
-tran 1n $&tstop
+tran 1n $&tstop 0 5n
 let half = v(vddd_src)[0]/2
 * end of P2 of cycle k: 0.1 ns before P2's k-th fall
 meas tran tf1 when v(p2)=$&half fall=1
@@ -76,7 +76,7 @@ echo "x1_cm_err_mv = $&a"
 * run b: the mirror, same bits
 alterparam x0=-0.15
 reset
-tran 1n $&tstop
+tran 1n $&tstop 0 5n
 let outd = v(x1p) - v(x1n)
 let sume = v(xi1.sa) - v(xi1.sb)
 set wr_singlescale

@@ -28,7 +28,7 @@ alterparam ic_vcmo = $&a_vcmo
 alterparam ic_vcmi = $&a_vcmi
 alterparam ic_vbx = $&a_vbx
 reset
-tran 1n 2.2u
+tran 1n 2.2u 0 5n
 let outd = v(xdut.x1p) - v(xdut.x1n)
 let x1cm = (v(xdut.x1p) + v(xdut.x1n))/2 - v(xdut.vcmo)
 let half = v(vddd_src)[0]/2

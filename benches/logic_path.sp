@@ -75,7 +75,7 @@ XC3D TOP D3 cap_cmim w=9.8u l=9.8u m=1
 
 .control
 save v(P1D) v(P2D) v(OUTP) v(Y) v(YB) v(BIT) v(VDDD) v(A1) v(B1)
-tran 5p 430n
+tran 5p 430n 0 50p
 meas tran vd avg v(VDDD) from=200n to=400n
 let vh = 0.5*vd
 let v90 = 0.9*vd

@@ -61,7 +61,7 @@ XC0D TOP BNB0 cap_cmim w=18.15u l=18.15u m=1
 
 .control
 save v(P1D) v(P2D) v(VDDD) v(BPA1) v(BPB1) v(BNA1) v(BNB1) v(BPA0) v(BPB0) v(BNA0) v(BNB0) i(VAP1) i(VAP0)
-tran 5p 420n
+tran 5p 420n 0 50p
 meas tran vd avg v(VDDD) from=300n to=400n
 let vh = 0.5*vd
 meas tran tsh when v(P1D)=$&vh rise=1 from=300n
