@@ -35,7 +35,7 @@ XL8 P2DB 0 cparasitic C=210f
 .control
 save v(CLK) v(P1) v(P1B) v(P1D) v(P1DB) v(P2) v(P2B) v(P2D) v(P2DB) v(VDDD) i(VDDD)
 save v(xcg.ckb0) v(xcg.ck) v(xcg.ckbd) v(xcg.n10) v(xcg.n1s) v(xcg.n11) v(xcg.n12) v(xcg.n13) v(xcg.n14) v(xcg.n1r) v(xcg.n18) v(xcg.n19) v(xcg.n1c) v(xcg.n1d) v(xcg.n1g) v(xcg.n1f) v(xcg.n1h) v(xcg.fb1) v(xcg.n20) v(xcg.n2s) v(xcg.n21) v(xcg.n22) v(xcg.n23) v(xcg.n24) v(xcg.n2r) v(xcg.n28) v(xcg.n29) v(xcg.n2c) v(xcg.n2d) v(xcg.n2g) v(xcg.n2f) v(xcg.n2h) v(xcg.fb2)
-tran 5p 330n 0 50p
+tran 5p 330n
 meas tran vd avg v(VDDD) from=200n to=300n
 let vh = 0.5*vd
 let vlo = 0.1*vd

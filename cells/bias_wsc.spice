@@ -25,9 +25,9 @@ XMPB  YP VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1           ; source replic
 XMN4  VBPC NB VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1          ; 5 uA into the VBPC diode
 XMPCD VBPC VBPC VDDA VDDA sg13_lv_pmos w=1u l=1.5u ng=1 m=1      ; low W/L diode: sources ~0.2 V in saturation
 * ---- VBN, VBNC, VBX: NMOS sink, cascode and CM-control gates ----
-XMP3  VBN VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=2 m=1          ; 10 uA into the VBN replica: slews ~90 pF of sink gates in ~3 us
-XMNNC VBN VBNC YN VSSA sg13_lv_nmos w=8u l=0.6u ng=2 m=1         ; cascode replica: two OTA cascode units
-XMNN  YN VBN VSSA VSSA sg13_lv_nmos w=24u l=6u ng=2 m=1          ; fixed-sink replica: two OTA fixed-sink units (12u/6u), L 6 for ro
+XMP3  VBN VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1          ; 5 uA into the VBN replica
+XMNNC VBN VBNC YN VSSA sg13_lv_nmos w=4u l=0.6u ng=1 m=1         ; cascode replica: unit of the OTA cascodes
+XMNN  YN VBN VSSA VSSA sg13_lv_nmos w=12u l=6u ng=1 m=1          ; fixed-sink replica: unit of the OTA fixed sinks, L 6 for ro
 XMP4  VBNC VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1         ; 5 uA into the VBNC diode
 XMNCD VBNC VBNC NC1 VSSA sg13_lv_nmos w=2u l=0.6u ng=1 m=1      ; VBNC = Vgs of a cascode unit + Vds of XMNCB
 XMNCB NC1 VBNC VSSA VSSA sg13_lv_nmos w=1.2u l=2u ng=1 m=1      ; triode: sets the sinks' Vds ~0.2-0.26 V

@@ -17,7 +17,7 @@ VREFP/VREFN ->[refsw: Cr]  [refsw: C4r]                      [refsw: Cr2]   ^   
                  +-------------+---------------- y, yb -----------+----------+------------+
 CLK --> [clkgen: P1 P1D P2 P2D and complements] --> every switch, the comparator, the DFF
         [bias_wsc: self-biased beta multiplier, start-up] --> VBP VBPC VBN VBNC VBX VCMO VCMI
-RST_N --> clears Cint1, Cint2 and the output DFF
+RST_N --> clears x1 and x2 (differential charge only: side A shorted to side B) and the output DFF
 ```
 
 Scaled MOD2, both integrators delaying: x1 += 0.25 (u - y), x2 += 0.4 x1 - 0.2 y, y = sign(x2), with
@@ -60,13 +60,17 @@ its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that f
 open items, `signoff/pending`, which `make test` prints. Levsum is not signed off yet: the list is not
 empty.
 
-Also needed: ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest,
-GNU make. On a fresh machine of the project's kind, two commands do the whole set-up and run:
+Also needed: ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module,
+GNU make. make creates the project's Python environment (build/venv, numpy and pytest from PyPI) before
+anything that runs Python. On a fresh machine of the project's kind, two commands do the whole set-up
+and run:
 
     make run     # the main job: the modulator at typical with a 1/8 DC input: ones-density, CM error, power
     make test    # the tests: check-sch, netlists, pytest, then signoff run on each configuration in signoff/
 
-`.ci/run` installs what these use and calls `make test`.
+`.ci/run` installs what these use and calls `make test`. Outside CI: `make ron` (the switch table's
+deck) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges,
+written to doc/crossings.md).
 
 ## Layout of the project
 
@@ -77,8 +81,12 @@ GNU make. On a fresh machine of the project's kind, two commands do the whole se
   `tools/netcompare.py`.
 - `spice/levsum_mod.spice`: the modulator top; `spice/levsum_logic.spice`: the output DFF and drivers, kit
   standard cells as transistors.
-- `benches/`: plain ngspice decks, one a bench, named as the rows name them.
-- `python/levsum/`: measurement code (ones-density, settling, CM error, power) with its tests in `tests/`.
+- `benches/`: plain ngspice decks, one a bench, named as the rows name them; `fixture.inc` (supplies,
+  references, input and reset through their source impedances), `clock.inc`, `opstate.inc` (the start
+  state of every transient), `int1_rig.inc` (int1 with int2's sampling network and the DACs).
+- `python/levsum/`: measurement code (ones-density, settling, CM error, power, reference state, the
+  comparator's trip point, the first integrator's leak) with its tests in `tests/`.
 - `signoff/levsum.toml`: the configuration; `signoff/levsum.limits.toml`: the locked copy of the
   specification's rows; `signoff/pending`: the open items.
-- `doc/`: the switch table, the design review record, the failure notes, the CI time record.
+- `doc/`: the design review record (review.md, and design_review.rst for the plan's second review), the
+  switch table, the failure notes, the CI time record, the crossings.
