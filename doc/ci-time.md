@@ -1,16 +1,32 @@
-# CI time (review item plan-10)
+# CI time (review items plan-10 and cut-9)
 
-Measured in the clean-clone run of `.ci/run` for this landing, on the session's machine (8 cores),
-with one thread an ngspice run and signoff running up to eight benches at once.
+What one `.ci/run` costs, on the session's machine (8 cores, 24 GiB), one thread an ngspice run. The runs
+named here are clean clones of main with a copy of shared/ beside them, run as CI runs them (CI=true,
+an empty HOME, no standard input):
+
+- run A: commit 7aa07cd, pinned to six cores (`taskset -c 2-7`), while run B held the other two;
+- run B: the same commit pinned to two cores (`taskset -c 0,1`), the two-core timing;
+- run C: commit b962792 (the landing's cells), pinned to six cores, while run B was still on the other two.
+
+Per-run figures are the wall time of each simulation (start of its deck to its log's end), which equals
+its CPU time with one thread a run and no more runs than cores.
 
 | what | time |
 |---|---|
-| one 288-cycle modulator deck (mod_eighth, mod_zero, mod_quarter), one core, reltol 1e-4 | 40 to 44 minutes each (six decks: mod_eighth at four corners, mod_zero and mod_quarter at typical) |
-| the same deck at reltol 1e-3 (not kept: it stopped on 'timestep too small') | about 18 minutes |
-| int1_step, one corner | about 2 to 3 minutes |
-| the whole `.ci/run` (install, schematics check, netlists, pytest, signoff run, the planted fault) | 46 minutes 28 seconds wall, 359 CPU minutes |
+| one 288-cycle modulator deck (mod_zero, mod_quarter at typ; reltol 1e-3, trtol 14, 5 ns largest step), run A | 12.1 and 12.3 minutes |
+| mod_eighth (5 us reset, then the 288 cycles: 338 cycles in all), run A | 10.7 to 14.3 minutes a corner (its fast run stopped early there, see doc/failures.md entry 36) |
+| the first cut's 288-cycle deck at reltol 1e-4 (the last landing's CI) | 40 to 44 minutes |
+| reference: mod_eighth at typ, reltol 1e-4, trtol 7, 1 ns largest step (outside CI, on the loaded machine) | 45.3 CPU-minutes |
+| int1_offset, 12 mismatch samples, run A | 26.8 minutes in all (2.2 minutes a sample) |
+| int1_leak, four corners, run A | 13.0 minutes |
+| the whole spec, every run's time added up, run A | 137.5 minutes (with mod_eighth's fast run cut short) |
+| run A, whole `.ci/run`, wall | 24 minutes 51 seconds on six cores |
+| run B, whole `.ci/run`, wall and CPU | RUNB |
+| run C, whole `.ci/run`, wall and CPU | RUNC |
 
-The plan's budget is 8 minutes a deck and 30 minutes for CI; both are missed (open item f10_deck_time).
-The decks run at once, so the wall time is set by the slowest deck plus the benches that share its cores.
-The way down is fewer time points per cycle (the clock generator's delay stages, doc/failures.md
-entry 13) rather than looser tolerances.
+The reference run checks the settings of the modulator decks: at typ, mod_eighth with reltol 1e-3, trtol
+14 and a 5 ns largest step (the pre-landing run at commit 60753b7, the same cells) against reltol 1e-4,
+trtol 7 and a 1 ns largest step (same cells, same deck otherwise): ones-density 0.5625 and 0.5625;
+cm_err_mv 6.678 and 6.277 (0.40 mV apart); sum_cm_mv 2.053 and 2.021; sum2_cm_mv -4.759 and -4.542;
+VCMO error 1.582 and 1.588 mV, VCMI error 1.408 and 1.406 mV, their ripple 1.497 and 1.475 mV (VCMO),
+5.138 and 4.992 mV (VCMI); power 1.4619 and 1.4626 mW. Every CM figure is within 1 mV of the reference.

@@ -157,3 +157,25 @@ schematic simulations; the bench and corner are named.
 34. **30 pF on VCMI slowed the bias start-up to 5.7 us at the slow corners** (against 5 us). Fix: 20 pF
     on VCMI and 15 pF on VCMO with the divider at twice the current (22 and 29 kohm source): start-up
     3.96 to 4.01 us; the VCMI ripple row stays open where it misses (attempt 1 of 3).
+35. **The bias start-up at the slow corners with the revised OTA** (bias_start, slow_1p08V_105C: 5.77 us
+    against 5 us; 5.00 us at slow_1p08V_0C). Cause: VBN, the last line to settle, is slewed by its
+    replica's 5 uA across about 90 pF of gate: the OTAs' fixed sinks grew to 36 units of 12u/6u a side
+    for gain at slow_1p08V_105C. Attempts (open item bias_startup_time): a precharge of VBN from the
+    start-up node (VBN overshot: 8.3 us at fast), the replica at 10 uA (met, see entry 36), 10 uA with
+    the VBX and VBPC branches halved to keep the bias budget (the CMFB's CM error rose to 15.9 mV at
+    slow_1p08V_105C: the narrower VBX replica shifted VBX), 10 uA with the VBPC branch halved and the
+    divider at 8 uA (start-up 5.11 us: the references' RC grew).
+36. **The VBN replica at 10 uA broke two runs that had passed.** In a whole clean-clone run (run A of
+    the CI time record) the modulator at fast_1p32V_0C stopped on 'timestep too small' at 19.5 us
+    (reltol 1e-3), two of int1_psr's twelve mismatch samples lost their operating point, and
+    int1_overshoot's measure failed at slow_1p08V_105C; the same cells with the 5 uA replica had run
+    clean at every corner (the pre-landing run). Fix for this landing: back to 5 uA, the start-up row
+    open with its figure. The modulator deck's settings were checked against a reltol 1e-4 reference
+    on those cells only.
+37. **The lock check failed** in the pre-landing run: the shared lock holds signoff/int1.limits.toml
+    (the drawn first integrator's rows), of which the project had no copy. Fix: the copy, taken with
+    rsync as the lock's README says; its configuration (kind analog) comes with the layout.
+38. **A peak read with a coarser step** (clkgen_gaps, slow_1p08V_0C): with a 50 ps largest step in place
+    of the 5 ps print step the rail excursion read 49.98 mV, with 5 ps 54.1 mV. A peak needs the fine
+    step: clkgen_gaps keeps it (it costs half a minute a corner); the edge benches comp_decide,
+    logic_path and refsw_tau, whose figures are crossings and time constants, run with 50 ps.
