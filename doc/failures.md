@@ -178,4 +178,5 @@ schematic simulations; the bench and corner are named.
 38. **A peak read with a coarser step** (clkgen_gaps, slow_1p08V_0C): with a 50 ps largest step in place
     of the 5 ps print step the rail excursion read 49.98 mV, with 5 ps 54.1 mV. A peak needs the fine
     step: clkgen_gaps keeps it (it costs half a minute a corner); the edge benches comp_decide,
-    logic_path and refsw_tau, whose figures are crossings and time constants, run with 50 ps.
+    logic_path and refsw_tau run with 50 ps: their figures are crossings and time constants, and the
+    kickback peak read 0.868 mV against 0.871 mV with 5 ps (fast_1p32V_0C, runs A and pre-landing).
