@@ -28,26 +28,31 @@ reference), so a bit moves no common-mode charge into a summing node.
 
 Every figure is from a schematic simulation (xschem netlists of the leaf cells with junction areas and
 estimated wire loads; the modulator top in SPICE with kit standard cells as transistors), made by
-`signoff run signoff/levsum.toml` (CI, the run of this landing) at typ = typ_1p20V_27C, slow-hot =
-slow_1p08V_105C, slow-cold = slow_1p08V_0C, fast = fast_1p32V_0C. Nothing is drawn or extracted yet:
-no row is signed off on an extracted layout. Worst over the corners unless a corner is named.
+`signoff run signoff/levsum.toml` in a clean clone at commit b962792 (run C of the CI time record,
+doc/ci-time.md; the landing's CI repeats it) at typ = typ_1p20V_27C, slow-hot = slow_1p08V_105C,
+slow-cold = slow_1p08V_0C, fast = fast_1p32V_0C. Nothing is drawn or extracted yet: no row is signed
+off on an extracted layout. Worst over the corners unless a corner is named.
 
 | row | limit | figure (schematic) | bench |
 |---|---|---|---|
-| ones-density at 1/8 of the reference, 256 cycles after 32 | 0.5525 to 0.5725 | 0.5586 (typ) to 0.5625, every corner | mod_eighth |
+| ones-density at 1/8 of the reference, 256 cycles after 32 (after a 5 us reset) | 0.5525 to 0.5725 | 0.5625 at every corner | mod_eighth |
 | ones-density at zero | 0.49 to 0.51 | 0.5000 (typ) | mod_zero |
 | ones-density at 1/4 of the reference | 0.615 to 0.635 | 0.6250 (typ) | mod_quarter |
-| integrators' output CM error, end of every phase | <= 30 mV | 9.0 mV (fast); 5.1 mV and up elsewhere | mod_eighth |
-| power, all supplies | <= 2.8 mW | 1.25 mW (typ) | mod_eighth |
-| OTA DC gain | >= 48 dB | 48.8 dB (slow-hot); 51.4 typ | ota_ac |
-| int1 full-scale step to 0.1%, driving int2's sampling network | <= 40 ns | 46.5 ns at slow-cold: unmet, open; 15.4 to 34 ns at the other corners | int1_step |
-| differential loop phase margin, four networks | >= 55 deg | 78.4 deg (fast, int2 P1) | ota_loop |
-| common-mode loop phase margin | >= 55 deg | 89.4 deg (fast, int1 P1) | ota_loop |
-| supply rejection at 100 kHz, 12 mismatch samples | >= 50 dB | 67.4 dB (typ, worst sample) | int1_psr |
-| bias start-up after 1 us and 100 us ramps | <= 5 us | 4.74 us (slow-hot) | bias_start |
+| integrators' output CM error, end of every phase | <= 30 mV | 8.63 mV (slow-hot); 3.95 mV and up elsewhere | mod_eighth |
+| power: VDDA, VDDD, VREFP and VREFN | <= 2.8 mW | 1.46 mW (typ) | mod_eighth |
+| OTA DC gain | >= 48 dB | 48.8 dB (slow-hot) to 52.7 dB | ota_ac |
+| int1 full-scale step to 0.1% of its stretched phase's final value, driving int2's sampling network | <= 40 ns | 29.9 ns (slow-hot); 20.0 ns and up elsewhere | int1_step |
+| differential loop phase margin, four networks, Tian's probe on the integrators' own networks | >= 55 deg | 78.5 deg (fast) | ota_loop |
+| common-mode loop phase margin | >= 55 deg | 89.4 deg (fast) | ota_loop |
+| supply rejection at 100 kHz, 12 mismatch samples | >= 50 dB | 69.1 dB (typ, worst sample) | int1_psr |
+| bias start-up after 1 us and 100 us ramps and from its dead state | <= 5 us | 5.77 us at slow-hot: unmet, open (3.8 to 5.0 us elsewhere) | bias_start |
 | bias reference current after start-up | >= 1 uA | 3.42 uA (slow-cold) | bias_start |
-| stretch: offset after autozeroing, 12 samples | <= 1 mV | 0.37 mV (typ, worst sample) | int1_offset |
+| stretch: offset after autozeroing, 12 samples | <= 1 mV | 0.42 mV (typ, worst sample) | int1_offset |
 | SNDR at -6 dBFS (model), model agreement, sinc3 rows | | not built yet: open items | |
+
+What the gain-squared autozero buys (int1_leak, own row at least 70 dB): the first integrator's effective
+DC gain 1/leak is 71.1 dB at slow-cold and up to 82.2 dB elsewhere, against the OTA's own 48.5 to
+52.6 dB in the same runs (run C).
 
 The project's own rows (design review findings and block budgets) are in `signoff/levsum.toml`; their
 figures, and every open item, are in doc/review.md and `signoff/pending`.

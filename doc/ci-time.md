@@ -6,23 +6,23 @@ an empty HOME, no standard input):
 
 - run A: commit 7aa07cd, pinned to six cores (`taskset -c 2-7`), while run B held the other two;
 - run B: the same commit pinned to two cores (`taskset -c 0,1`), the two-core timing;
-- run C: commit b962792 (the landing's cells), pinned to six cores, while run B was still on the other two.
+- run C: commit b962792 (the landing's cells and benches), pinned to six cores, while run B was still on
+  the other two; run D: commit 1ce8802 (run C plus one planted fault), the same way.
 
 Per-run figures are the wall time of each simulation (start of its deck to its log's end), which equals
 its CPU time with one thread a run and no more runs than cores.
 
 | what | time |
 |---|---|
-| one 288-cycle modulator deck (mod_zero, mod_quarter at typ; reltol 1e-3, trtol 14, 5 ns largest step), run A | 12.1 and 12.3 minutes |
-| mod_eighth (5 us reset, then the 288 cycles: 338 cycles in all), run A | 10.7 to 14.3 minutes a corner (its fast run stopped early there, see doc/failures.md entry 36) |
+| one 288-cycle modulator deck (mod_zero, mod_quarter at typ; reltol 1e-3, trtol 14, 5 ns largest step), run C | 11.7 and 11.6 minutes |
+| mod_eighth (5 us reset, then the 288 cycles: 338 cycles in all), run C | 12.8 to 14.5 minutes a corner |
 | the first cut's 288-cycle deck at reltol 1e-4 (the last landing's CI) | 40 to 44 minutes |
 | reference: mod_eighth at typ, reltol 1e-4, trtol 7, 1 ns largest step (outside CI, on the loaded machine) | 45.3 CPU-minutes |
-| int1_offset, 12 mismatch samples, run A | 26.8 minutes in all (2.2 minutes a sample) |
-| int1_leak, four corners, run A | 13.0 minutes |
-| the whole spec, every run's time added up, run A | 137.5 minutes (with mod_eighth's fast run cut short) |
-| run A, whole `.ci/run`, wall | 24 minutes 51 seconds on six cores |
-| run B, whole `.ci/run`, wall and CPU | RUNB |
-| run C, whole `.ci/run`, wall and CPU | RUNC |
+| int1_offset, 12 mismatch samples, run C | 26.1 minutes in all (2.0 to 2.4 minutes a sample) |
+| int1_leak, four corners, run C | 13.7 minutes |
+| run A, whole `.ci/run`, wall | 24 minutes 51 seconds on six cores (its cells differ: entry 36) |
+| run B, whole `.ci/run` on two cores, wall and CPU | 69 minutes 19 seconds; 137.2 CPU-minutes (its cells are run A's: mod_eighth at fast stopped early, so about 7 CPU-minutes short of run C): within the 100 minutes the plan allows on two cores, and the 120 of a landing |
+| run C, whole `.ci/run`, wall and CPU | 25 minutes 51 seconds on six cores; 143.8 CPU-minutes (user 143.3, system 0.5), within the 150 of the plan |
 
 The reference run checks the settings of the modulator decks: at typ, mod_eighth with reltol 1e-3, trtol
 14 and a 5 ns largest step (the pre-landing run at commit 60753b7, the same cells) against reltol 1e-4,
