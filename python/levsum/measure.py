@@ -65,6 +65,32 @@ def _inside(name, tx, t):
         raise MeasureError(f"{name} = {tx:.6g} s is outside the record [{t[0]:.6g}, {t[-1]:.6g}] s")
 
 
+def _window(t, x, t0, t1):
+    """The samples of x over [t0, t1] with both ends interpolated: (times, values)."""
+    t0, t1 = _scalar("t0", t0), _scalar("t1", t1)
+    if t1 <= t0:
+        raise MeasureError(f"empty window: t1 {t1:.6g} s <= t0 {t0:.6g} s")
+    _inside("t0", t0, t)
+    _inside("t1", t1, t)
+    inner = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inner], [t1]))
+    xw = np.concatenate(([np.interp(t0, t, x)], x[inner], [np.interp(t1, t, x)]))
+    return tw, xw
+
+
+def _instants(t_samples, t):
+    """Sample instants as a flat array, all finite and inside the record."""
+    ts = np.asarray(t_samples, dtype=float).ravel()
+    if ts.size == 0:
+        raise MeasureError("no sample instants")
+    if not np.all(np.isfinite(ts)):
+        raise MeasureError("sample instants hold NaN or inf")
+    if ts.min() < t[0] or ts.max() > t[-1]:
+        raise MeasureError(f"sample instants [{ts.min():.6g}, {ts.max():.6g}] s fall outside the "
+                           f"record [{t[0]:.6g}, {t[-1]:.6g}] s")
+    return ts
+
+
 def ones_density(t, bit, period, t_first, skip, count, threshold):
     """Fraction of ones in `bit` sampled once a cycle at t_first + k*period, k = skip .. skip+count-1.
 
@@ -126,14 +152,7 @@ def cm_error(t, vp, vn, target, t_samples):
     t = _time(t)
     vp, vn = _wave("vp", vp, t), _wave("vn", vn, t)
     target = _scalar("target", target)
-    ts = np.asarray(t_samples, dtype=float).ravel()
-    if ts.size == 0:
-        raise MeasureError("no sample instants")
-    if not np.all(np.isfinite(ts)):
-        raise MeasureError("sample instants hold NaN or inf")
-    if ts.min() < t[0] or ts.max() > t[-1]:
-        raise MeasureError(f"sample instants [{ts.min():.6g}, {ts.max():.6g}] s fall outside the "
-                           f"record [{t[0]:.6g}, {t[-1]:.6g}] s")
+    ts = _instants(t_samples, t)
     cm = 0.5 * (np.interp(ts, t, vp) + np.interp(ts, t, vn))
     return float(np.max(np.abs(cm - target)))
 
@@ -142,15 +161,8 @@ def time_average(t, x, t0, t1):
     """Average of x over [t0, t1] by trapezoids, the ends interpolated."""
     t = _time(t)
     x = _wave("x", x, t)
-    t0, t1 = _scalar("t0", t0), _scalar("t1", t1)
-    if t1 <= t0:
-        raise MeasureError(f"empty window: t1 {t1:.6g} s <= t0 {t0:.6g} s")
-    _inside("t0", t0, t)
-    _inside("t1", t1, t)
-    inner = (t > t0) & (t < t1)
-    tw = np.concatenate(([t0], t[inner], [t1]))
-    xw = np.concatenate(([np.interp(t0, t, x)], x[inner], [np.interp(t1, t, x)]))
-    return float(np.sum(0.5 * (xw[1:] + xw[:-1]) * np.diff(tw)) / (t1 - t0))
+    tw, xw = _window(t, x, t0, t1)
+    return float(np.sum(0.5 * (xw[1:] + xw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
 
 
 def mean_power(t, v, i, t0, t1):
@@ -183,14 +195,7 @@ def deviation(t, x, ref, t_samples):
     """Worst |x - ref| at the instants t_samples (both interpolated), either sign."""
     t = _time(t)
     x, ref = _wave("x", x, t), _wave("ref", ref, t)
-    ts = np.asarray(t_samples, dtype=float).ravel()
-    if ts.size == 0:
-        raise MeasureError("no sample instants")
-    if not np.all(np.isfinite(ts)):
-        raise MeasureError("sample instants hold NaN or inf")
-    if ts.min() < t[0] or ts.max() > t[-1]:
-        raise MeasureError(f"sample instants [{ts.min():.6g}, {ts.max():.6g}] s fall outside the "
-                           f"record [{t[0]:.6g}, {t[-1]:.6g}] s")
+    ts = _instants(t_samples, t)
     return float(np.max(np.abs(np.interp(ts, t, x) - np.interp(ts, t, ref))))
 
 
@@ -198,13 +203,7 @@ def peak_to_peak(t, x, t0, t1):
     """max - min of x over [t0, t1], the ends interpolated."""
     t = _time(t)
     x = _wave("x", x, t)
-    t0, t1 = _scalar("t0", t0), _scalar("t1", t1)
-    if t1 <= t0:
-        raise MeasureError(f"empty window: t1 {t1:.6g} s <= t0 {t0:.6g} s")
-    _inside("t0", t0, t)
-    _inside("t1", t1, t)
-    inner = (t > t0) & (t < t1)
-    xw = np.concatenate(([np.interp(t0, t, x)], x[inner], [np.interp(t1, t, x)]))
+    _, xw = _window(t, x, t0, t1)
     return float(xw.max() - xw.min())
 
 
