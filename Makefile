@@ -10,6 +10,8 @@
 #   make ron        the switch on-resistance deck at slow_1p08V_0C (review item plan-3; outside CI)
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges, written
 #                   to doc/crossings.md (outside CI; tools/crossings.sh)
+#   make layout     draw the first integrator (ota_fc, cmfb_sc, int1) in Magic into build/layout
+#                   (layout/int1.tcl)
 #   make venv       the project's Python environment (build/venv: numpy, pytest); every target that
 #                   runs Python makes it first, so a fresh machine needs only make, python3 and its venv
 
@@ -25,7 +27,7 @@ BUILD      := build
 CELLS      := $(sort $(wildcard cells/*.spice))
 NAMES      := $(notdir $(basename $(CELLS)))
 
-.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings
+.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings layout
 
 all: check-sch netlist pytest
 
@@ -85,6 +87,13 @@ signoff: netlist
 	@test -n "$(CONFIGS)" || { echo "signoff: no configuration in signoff/"; exit 1; }
 	@fail=0; for c in $(CONFIGS); do signoff run $$c || fail=1; done; \
 	echo "---- open items (signoff/pending) ----"; cat signoff/pending; exit $$fail
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT     := $(BUILD)/layout
+layout:
+	@mkdir -p $(LAYOUT)
+	LAYOUT_OUT=$(CURDIR)/$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl \
+	  > $(LAYOUT)/magic.log 2>&1 || { tail -20 $(LAYOUT)/magic.log; exit 1; }
 
 run: netlist
 	signoff sim signoff/levsum.toml mod_eighth --corner typ_1p20V_27C
