@@ -54,15 +54,16 @@ XMIA1 IA1 P2 SA VSSA sg13_lv_nmos w=10u l=0.2u ng=2 m=1     ; Cint1 to SA in P2:
 XMIA2 IA2 P2D OUTP VSSA sg13_lv_nmos w=32u l=0.5u ng=8 m=1 ; Cint1 to output after SA opens: TG, ~480 ohm worst
 XMIA3 IA2 P2DB OUTP VDDA sg13_lv_pmos w=32u l=0.13u ng=8 m=1 ; PMOS half: x1 0.3-0.8 V, tau 1.9 ns with 4 pF
 * C3 (8 units, 2 pF: P1 feedback factor ~0.37), C4s (2 units) and C4r (two halves of 2 units) share the
-* inner node QA: on VCMI in P2, on SA in P1
-XC3A1 OUTP QA cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 1 of 8: 2 pF holds x1 in P1
-XC3A2 OUTP QA cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 2
-XC3A3 OUTP QA cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 3
-XC3A4 OUTP QA cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 4
-XC3A5 OUTP QA cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 5
-XC3A6 OUTP QA cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 6
-XC3A7 OUTP QA cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 7
-XC3A8 OUTP QA cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 8
+* inner node QA: on VCMI in P2, on SA in P1. QA is on every one of their top plates (TopMetal1, the plate
+* with less stray to the substrate), as SA is on Cs and Cr's and IA1 on Cint1's.
+XC3A1 QA OUTP cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 1 of 8: 2 pF holds x1 in P1
+XC3A2 QA OUTP cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 2
+XC3A3 QA OUTP cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 3
+XC3A4 QA OUTP cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 4
+XC3A5 QA OUTP cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 5
+XC3A6 QA OUTP cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 6
+XC3A7 QA OUTP cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 7
+XC3A8 QA OUTP cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 8
 XC4SA1 QA B4A cap_cmim w=12.86u l=12.86u m=1             ; C4s unit 1 of 2: replica of Cs
 XC4SA2 QA B4A cap_cmim w=12.86u l=12.86u m=1             ; C4s unit 2
 XC4RAA1 QA C4RPA cap_cmim w=12.86u l=12.86u m=1          ; C4r half A unit 1: replica of Cr
@@ -108,14 +109,14 @@ XCIB16 IB1 IB2 cap_cmim w=12.86u l=12.86u m=1            ; Cint1 unit 16
 XMIB1 IB1 P2 SB VSSA sg13_lv_nmos w=10u l=0.2u ng=2 m=1     ; Cint1 to SB in P2
 XMIB2 IB2 P2D OUTN VSSA sg13_lv_nmos w=32u l=0.5u ng=8 m=1 ; Cint1 to output after SB opens: TG, ~480 ohm worst
 XMIB3 IB2 P2DB OUTN VDDA sg13_lv_pmos w=32u l=0.13u ng=8 m=1 ; PMOS half: x1 0.3-0.8 V, tau 1.9 ns with 4 pF
-XC3B1 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 1 of 8
-XC3B2 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 2
-XC3B3 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 3
-XC3B4 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 4
-XC3B5 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 5
-XC3B6 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 6
-XC3B7 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 7
-XC3B8 OUTN QB cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 8
+XC3B1 QB OUTN cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 1 of 8
+XC3B2 QB OUTN cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 2
+XC3B3 QB OUTN cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 3
+XC3B4 QB OUTN cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 4
+XC3B5 QB OUTN cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 5
+XC3B6 QB OUTN cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 6
+XC3B7 QB OUTN cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 7
+XC3B8 QB OUTN cap_cmim w=12.86u l=12.86u m=1             ; C3 unit 8
 XC4SB1 QB B4B cap_cmim w=12.86u l=12.86u m=1             ; C4s unit 1 of 2
 XC4SB2 QB B4B cap_cmim w=12.86u l=12.86u m=1             ; C4s unit 2
 XC4RBA1 QB C4RNA cap_cmim w=12.86u l=12.86u m=1          ; C4r half A unit 1
