@@ -7,7 +7,9 @@ an empty HOME, no standard input):
 - run A: commit 7aa07cd, pinned to six cores (`taskset -c 2-7`), while run B held the other two;
 - run B: the same commit pinned to two cores (`taskset -c 0,1`), the two-core timing;
 - run C: commit b962792 (the landing's cells and benches), pinned to six cores, while run B was still on
-  the other two; run D: commit 1ce8802 (run C plus one planted fault), the same way.
+  the other two; run D: commit 1ce8802 (run C plus one planted fault), the same way;
+- run E: commit c8caefd (run D plus docs, open-item text and a behaviour-preserving refactor of the
+  measurements), on all eight cores.
 
 Per-run figures are the wall time of each simulation (start of its deck to its log's end), which equals
 its CPU time with one thread a run and no more runs than cores.
@@ -23,6 +25,7 @@ its CPU time with one thread a run and no more runs than cores.
 | run A, whole `.ci/run`, wall | 24 minutes 51 seconds on six cores (its cells differ: entry 36) |
 | run B, whole `.ci/run` on two cores, wall and CPU | 69 minutes 19 seconds; 137.2 CPU-minutes (its cells are run A's: mod_eighth at fast stopped early, so about 7 CPU-minutes short of run C): within the 100 minutes the plan allows on two cores, and the 120 of a landing |
 | run D, whole `.ci/run`, wall and CPU | 25 minutes 9 seconds on six cores; 140.9 CPU-minutes (user 140.4, system 0.5); verdict SIGNOFF OPEN, exit 0 |
+| run E, whole `.ci/run`, wall and CPU | 19 minutes 6 seconds on eight cores; 137.7 CPU-minutes; verdict SIGNOFF OPEN, exit 0 |
 | run C, whole `.ci/run`, wall and CPU | 25 minutes 51 seconds on six cores; 143.8 CPU-minutes (user 143.3, system 0.5), within the 150 of the plan |
 
 The reference run checks the settings of the modulator decks: at typ, mod_eighth with reltol 1e-3, trtol
