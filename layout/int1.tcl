@@ -52,6 +52,9 @@ namespace eval cmfb_sc {
     variable trk
     array set trk {CMC 28.3 CB 28.9 CA 29.5 OB 30.1 OA 30.7 OUT 31.3 VCMO 42.2 VBX 42.8}
     variable ytop 43.5      ;# top edge, where the signal ports end
+    # the capacitor area with its stacks and the channel (Metal4 inside): the level above routes
+    # nothing over it (x1 y1 x2 y2, cell um)
+    variable caparea {0 0 44 31.6}
 }
 
 # paint LAYER over x1 y1 x2 y2 (um); on side N the rectangle is mirrored about the axis
@@ -179,7 +182,9 @@ proc cmfb_sc_port {name n layer x1 y1 x2 y2 facing} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name $facing $layer
     port make $n
-    set ::port(cmfb_sc,$name) [list $layer $x1 $y1 $x2 $y2]
+    set r {}
+    foreach v [list $x1 $y1 $x2 $y2] {lappend r [format %.3f $v]}
+    set ::port(cmfb_sc,$name) [list $layer {*}$r]
 }
 
 proc draw_cmfb_sc {} {
