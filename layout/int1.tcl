@@ -266,11 +266,12 @@ proc draw_cmfb_sc {} {
 
     # ---- capacitor stacks --------------------------------------------------------------------------
     foreach side {P N} {
-        # top plates: XCCA at x 6.0, XCCB at 14.5; bottom plates: XCCA at 9.0, XCCB at 16.8
-        cmfb_sc_topstack $side 6.0 $trk(OA);  lappend span($side,OA) 6.6
-        cmfb_sc_topstack $side 14.5 $trk(OB); lappend span($side,OB) 15.1
-        cmfb_sc_botstack $side 9.0 $trk(CA);  lappend span($side,CA) 9.0
-        cmfb_sc_botstack $side 16.8 $trk(CB); lappend span($side,CB) 16.8
+        # every switched cap has its stacks at the same place: top plate 1.2 left of its centre,
+        # bottom plate 0.3 right of it (centres: XCCA 6.76, XCCB 16.72)
+        foreach {cc o c} {6.76 OA CA 16.72 OB CB} {
+            cmfb_sc_topstack $side [expr {$cc - 1.2}] $trk($o); lappend span($side,$o) [expr {$cc - 0.6}]
+            cmfb_sc_botstack $side [expr {$cc + 0.3}] $trk($c); lappend span($side,$c) [expr {$cc + 0.3}]
+        }
         # sense cap top plate (output): TopMetal1 tab out to the left of the MIM, TopVia1 on a Metal5
         # island, Via4, then a Metal4 riser along the outer edge up to the output track
         cmfb_sc_paint $side metal6 0.88 14.5 6.0 16.14
