@@ -30,17 +30,18 @@ proc draw_ota_fc {} {
 
 # ==== cmfb_sc =======================================================================================
 # Floorplan (y up, um; the cell is symmetric about the axis x = 22, side P left, side N right):
-#   y  0.0-17.5  sense caps XCSP | XCSN side by side; their bottom plates (CMC) joined into one Metal5 plate
+#   y  0.0-17.5  sense caps XCSP | XCSN side by side, bottom plates (CMC) joined into one Metal5 plate
 #   y 18.1-27.5  switched caps XCCAP XCCBP | XCCBN XCCAN, side N the mirror of side P
-#   y 27.5-31.5  stack tops and the channel: Metal3 tracks (CMC lowest, then the cap plates, the output),
-#                Metal4 drops from the capacitors, Metal2 drops from the switches
+#   y 27.5-31.5  stack tops and the channel: Metal3 tracks (CMC lowest, then the cap plates, the
+#                output), Metal4 drops from the switched caps' stacks, Metal2 drops from the switches
 #   y 32.0-36.3  NMOS row in a p-tap ring (VSSA strap on Metal3 over its lower side)
 #   y 36.7-41.8  PMOS row in an n-well with an n-tap ring (VDDA strap on Metal3 over its upper side)
 #   y 42.0-43.5  VCMO and VBX tracks, port stubs to the top edge
-# The region below y = 31.6 is the capacitor area (Metal4 used there only). Each transmission gate is a
-# column: its PMOS straight above its NMOS, the two joined by Metal2 over the rings. Clocks are Metal1
-# lines inside the rings, P1x above the devices and P2x below them (each gate contacted on one side only).
-# CMC crosses the rows at the axis on Metal3 over a VSSA Metal2 strip, the only place it meets a clock.
+# The region below y = 31.6 is the capacitor area; Metal4 is used only there, in the plates' via
+# stacks. Each transmission gate is a column: its PMOS straight above its NMOS, the two joined by Metal2
+# over the rings. Clocks are Metal1 lines inside the rings, P1x above the devices and P2x below them
+# (each gate contacted on one side only). CMC's riser to its port crosses the rows at the axis on
+# Metal3 over a VSSA Metal2 strip, which lies between it and the four clock lines.
 
 namespace eval cmfb_sc {
     variable W  44.0        ;# cell width; the axis of symmetry is at W/2
@@ -64,6 +65,16 @@ proc cmfb_sc_paint {side layer x1 y1 x2 y2} {
     }
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
+}
+
+# LAYER centred on (x, y), half sizes hw and hh
+proc cmfb_sc_at {side layer x y hw hh} {
+    cmfb_sc_paint $side $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+
+# a vertical wire of half width hw at x, from y1 to y2
+proc cmfb_sc_vwire {side layer x hw y1 y2} {
+    cmfb_sc_paint $side $layer [expr {$x - $hw}] $y1 [expr {$x + $hw}] $y2
 }
 
 # x of a column's centre on side P, position 1 (outer) to 8 (next to the axis)
@@ -90,12 +101,12 @@ proc cmfb_sc_fet {name type cx cy topc} {
 
 # Via1 (or Via2) cut area of 0.26 x 0.29 centred on (x, y): one cut, 0.035/0.05 enclosure
 proc cmfb_sc_via {side type x y} {
-    cmfb_sc_paint $side $type [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+    cmfb_sc_at $side $type $x $y 0.13 0.145
 }
 
 # one transmission gate: column pos on side P or N; terminal a (cap plate) on the column's axis-facing
-# side, terminal b (VCMO, VBX, output or CMC) on the other; ncl/pcl: 1 for a P1 clock (gate contact on
-# top), 0 for P2 (gate contact below)
+# side, terminal b (VCMO, VBX, output or CMC) on the other; p1: 1 for a P1 clock (gate contacts on
+# top, to P1D/P1DB), 0 for P2 (gate contacts below, to P2D/P2DB)
 proc cmfb_sc_tg {side pos inst anet bnet p1} {
     variable ::cmfb_sc::trk
     set yn $cmfb_sc::yn; set yp $cmfb_sc::yp
@@ -114,16 +125,16 @@ proc cmfb_sc_tg {side pos inst anet bnet p1} {
     }
     # a: down to its plate's channel track
     set ya $trk([cmfb_sc_trackof $anet])
-    cmfb_sc_paint $side metal2 [expr {$xa - 0.13}] [expr {$ya - 0.15}] [expr {$xa + 0.13}] [expr {$yp + 0.145}]
-    cmfb_sc_paint $side via2 [expr {$xa - 0.13}] [expr {$ya - 0.15}] [expr {$xa + 0.13}] [expr {$ya + 0.15}]
+    cmfb_sc_vwire $side metal2 $xa 0.13 [expr {$ya - 0.15}] [expr {$yp + 0.145}]
+    cmfb_sc_at $side via2 $xa $ya 0.13 0.15
     # b: bias nets up to their tracks above the rows, the output and CMC down into the channel
     set yb $trk([cmfb_sc_trackof $bnet])
     if {$yb > $yp} {
-        cmfb_sc_paint $side metal2 [expr {$xb - 0.13}] [expr {$yn - 0.145}] [expr {$xb + 0.13}] [expr {$yb + 0.15}]
+        cmfb_sc_vwire $side metal2 $xb 0.13 [expr {$yn - 0.145}] [expr {$yb + 0.15}]
     } else {
-        cmfb_sc_paint $side metal2 [expr {$xb - 0.13}] [expr {$yb - 0.15}] [expr {$xb + 0.13}] [expr {$yp + 0.145}]
+        cmfb_sc_vwire $side metal2 $xb 0.13 [expr {$yb - 0.15}] [expr {$yp + 0.145}]
     }
-    cmfb_sc_paint $side via2 [expr {$xb - 0.13}] [expr {$yb - 0.15}] [expr {$xb + 0.13}] [expr {$yb + 0.15}]
+    cmfb_sc_at $side via2 $xb $yb 0.13 0.15
     return [list $xa $xb]
 }
 
@@ -146,14 +157,14 @@ proc cmfb_sc_topstack {side sx yt} {
     cmfb_sc_paint $side via5 [expr {$sx - 0.31}] 27.8 [expr {$sx + 0.31}] 28.42
     cmfb_sc_paint $side via4 [expr {$sx + 0.45}] 27.8 [expr {$sx + 0.75}] 28.1
     cmfb_sc_paint $side metal4 [expr {$sx + 0.4}] 27.75 [expr {$sx + 0.8}] [expr {$yt + 0.15}]
-    cmfb_sc_paint $side via3 [expr {$sx + 0.45}] [expr {$yt - 0.15}] [expr {$sx + 0.75}] [expr {$yt + 0.15}]
+    cmfb_sc_at $side via3 [expr {$sx + 0.6}] $yt 0.15 0.15
 }
 
 # bottom-plate stack of a switched cap: Via4 in the plate's 0.6 um margin above the MIM, Metal4 drop
 proc cmfb_sc_botstack {side cx yt} {
     cmfb_sc_paint $side via4 [expr {$cx - 0.15}] 27.1 [expr {$cx + 0.15}] 27.4
     cmfb_sc_paint $side metal4 [expr {$cx - 0.2}] 27.05 [expr {$cx + 0.2}] [expr {$yt + 0.15}]
-    cmfb_sc_paint $side via3 [expr {$cx - 0.15}] [expr {$yt - 0.15}] [expr {$cx + 0.15}] [expr {$yt + 0.15}]
+    cmfb_sc_at $side via3 $cx $yt 0.15 0.15
 }
 
 # a guard ring: 0.5 um tap diffusion band with a 0.3 um contact band (and its Metal1) inside
@@ -207,7 +218,7 @@ proc draw_cmfb_sc {} {
     magic::gencell sg13g2::cap_cmim XCSN w 16.33 l 16.33
     cmfb_sc_paint P metal5 [expr {$X0 - 0.3}] 0 [expr {$X0 + 0.3}] 17.53
     # Switched caps in one row 0.6 above (plates 0.6 apart, MIMs 1.8): A outside, B inside, side N the
-    # mirror of side P; all four see the same neighbours on top (their stacks) and below (the sense plate).
+    # mirror of side P; all four have their stacks above them and the sense plate below.
     foreach {name x} {XCCAP 2.08 XCCBP 12.04 XCCBN 22.6 XCCAN 32.56} {
         box ${x}um 18.13um ${x}um 18.13um
         magic::gencell sg13g2::cap_cmim $name w 8.16 l 8.16
@@ -221,8 +232,9 @@ proc draw_cmfb_sc {} {
     foreach side {P N} {
         set s $side
         foreach {pos inst a b p1} [list \
-                1 A${s}1 OA$s VCMO 1   2 A${s}2 CA$s VBX 1   3 B${s}1 OB$s VCMO 0   4 B${s}2 CB$s VBX 0 \
-                5 A${s}3 OA$s OUT$s 0  6 B${s}3 OB$s OUT$s 1  7 A${s}4 CA$s CMC 0   8 B${s}4 CB$s CMC 1] {
+                1 A${s}1 OA$s VCMO 1   2 A${s}2 CA$s VBX 1   3 B${s}1 OB$s VCMO 0 \
+                4 B${s}2 CB$s VBX 0    5 A${s}3 OA$s OUT$s 0  6 B${s}3 OB$s OUT$s 1 \
+                7 A${s}4 CA$s CMC 0    8 B${s}4 CB$s CMC 1] {
             lassign [cmfb_sc_tg $side $pos $inst $a $b $p1] xa xb
             lappend span($side,[cmfb_sc_trackof $a]) $xa
             lappend span($side,[cmfb_sc_trackof $b]) $xb
@@ -238,7 +250,7 @@ proc draw_cmfb_sc {} {
     # risers to the top edge at the rows' ends: P1 clocks on side P, P2 clocks on side N
     foreach {side x y net} [list P 2.7 [expr {$yn + 0.99}] P1D  P 2.1 [expr {$yp + 0.99}] P1DB \
                                  N 2.7 [expr {$yn - 0.99}] P2D  N 2.1 [expr {$yp - 0.99}] P2DB] {
-        cmfb_sc_paint $side metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        cmfb_sc_at $side metal1 $x $y 0.15 0.15
         cmfb_sc_via $side via1 $x $y
         cmfb_sc_paint $side metal2 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] $ytop
         set rx($net) [expr {$side eq "N" ? $W - $x : $x}]
@@ -273,35 +285,36 @@ proc draw_cmfb_sc {} {
             cmfb_sc_botstack $side [expr {$cc + 0.3}] $trk($c); lappend span($side,$c) [expr {$cc + 0.3}]
         }
         # sense cap top plate (output): TopMetal1 tab out to the left of the MIM, TopVia1 on a Metal5
-        # island, Via4, then a Metal4 riser along the outer edge up to the output track
+        # island, Via4 and Via3, then a Metal3 riser along the outer edge up to the output track
         cmfb_sc_paint $side metal6 0.88 14.5 6.0 16.14
         cmfb_sc_paint $side metal5 1.0 13.5 2.22 15.92
         cmfb_sc_paint $side via5 1.3 15.0 1.92 15.62
         cmfb_sc_paint $side via4 1.05 13.6 1.35 13.9
-        cmfb_sc_paint $side metal4 1.0 13.55 1.4 [expr {$trk(OUT) + 0.15}]
-        cmfb_sc_paint $side via3 1.05 [expr {$trk(OUT) - 0.15}] 1.35 [expr {$trk(OUT) + 0.15}]
+        cmfb_sc_paint $side metal4 1.0 13.55 1.4 14.6
+        cmfb_sc_paint $side via3 1.05 14.25 1.35 14.55
+        cmfb_sc_paint $side metal3 1.0 14.2 1.4 $trk(OUT)
         # output port riser at the outer edge
         cmfb_sc_via $side via2 0.43 $trk(OUT)
         cmfb_sc_paint $side metal2 0.3 [expr {$trk(OUT) - 0.145}] 0.56 $ytop
         lappend span($side,OUT) 0.3
         # channel tracks of this side
         foreach t {OA OB CA CB OUT} {
-            set lo [tcl::mathfunc::min {*}$span($side,$t)]; set hi [tcl::mathfunc::max {*}$span($side,$t)]
+            set lo [tcl::mathfunc::min {*}$span($side,$t)]
+            set hi [tcl::mathfunc::max {*}$span($side,$t)]
             cmfb_sc_paint $side metal3 [expr {$lo - 0.13}] [expr {$trk($t) - 0.15}] \
                 [expr {$hi + 0.15}] [expr {$trk($t) + 0.15}]
         }
     }
 
     # ---- CMC ---------------------------------------------------------------------------------------
-    # Via4 on the joined sense plates between the MIMs, one Metal4 riser on the axis to the CMC track
-    cmfb_sc_paint P via4 [expr {$X0 - 0.145}] 15.0 [expr {$X0 + 0.145}] 17.3
-    cmfb_sc_paint P metal4 [expr {$X0 - 0.2}] 14.95 [expr {$X0 + 0.2}] [expr {$trk(CMC) + 0.15}]
-    cmfb_sc_paint P metal4 [expr {$X0 - 0.8}] [expr {$trk(CMC) - 0.15}] [expr {$X0 + 0.8}] [expr {$trk(CMC) + 0.15}]
-    foreach x [list [expr {$X0 - 0.65}] [expr {$X0 + 0.65}]] {
-        cmfb_sc_paint P via3 [expr {$x - 0.15}] [expr {$trk(CMC) - 0.15}] [expr {$x + 0.15}] [expr {$trk(CMC) + 0.15}]
-    }
+    # Via4 and Via3 on the joined sense plates between the MIMs, one Metal3 riser on the axis (between
+    # the switched caps) straight into the CMC track
+    cmfb_sc_paint P via4 [expr {$X0 - 0.145}] 15.0 [expr {$X0 + 0.145}] 16.0
+    cmfb_sc_paint P metal4 [expr {$X0 - 0.2}] 14.95 [expr {$X0 + 0.2}] 17.35
+    cmfb_sc_paint P via3 [expr {$X0 - 0.145}] 16.3 [expr {$X0 + 0.145}] 17.3
+    cmfb_sc_paint P metal3 [expr {$X0 - 0.2}] 16.25 [expr {$X0 + 0.2}] $trk(CMC)
     set lo [tcl::mathfunc::min {*}$span(P,CMC)]
-    cmfb_sc_paint P metal3 [expr {$lo - 0.13}] [expr {$trk(CMC) - 0.15}] [expr {$W - $lo + 0.13}] [expr {$trk(CMC) + 0.15}]
+    cmfb_sc_at P metal3 $X0 $trk(CMC) [expr {$X0 - $lo + 0.13}] 0.15
     # up through the VSSA strap on Metal2, over the rows on Metal3 above a VSSA Metal2 strip (the
     # clock lines cross under the strip), then Metal2 again under the VDDA strap to the top edge
     cmfb_sc_via P via2 $X0 $trk(CMC)
@@ -318,9 +331,9 @@ proc draw_cmfb_sc {} {
     # ---- bias tracks above the rows, their stubs to the top edge ----------------------------------
     foreach {t side xs} [list VCMO P 12.35 VBX N 12.35] {
         set lo [tcl::mathfunc::min {*}$span(P,$t)]
-        cmfb_sc_paint P metal3 [expr {$lo - 0.13}] [expr {$trk($t) - 0.15}] [expr {$W - $lo + 0.13}] [expr {$trk($t) + 0.15}]
+        cmfb_sc_at P metal3 $X0 $trk($t) [expr {$X0 - $lo + 0.13}] 0.15
         cmfb_sc_via $side via2 $xs $trk($t)
-        cmfb_sc_paint $side metal2 [expr {$xs - 0.13}] [expr {$trk($t) - 0.145}] [expr {$xs + 0.13}] $ytop
+        cmfb_sc_vwire $side metal2 $xs 0.13 [expr {$trk($t) - 0.145}] $ytop
         set rx($t) [expr {$side eq "N" ? $W - $xs : $xs}]
     }
 
