@@ -91,7 +91,7 @@ signoff: netlist
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT     := $(BUILD)/layout
 layout:
-	@mkdir -p $(LAYOUT)
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)   # Magic would load and draw over a previous run's .mag
 	LAYOUT_OUT=$(CURDIR)/$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl \
 	  > $(LAYOUT)/magic.log 2>&1 || { tail -20 $(LAYOUT)/magic.log; exit 1; }
 
