@@ -49,10 +49,10 @@ set ::ota_fc_tap 0.6      ;# tap stripe and ring side width
 
 proc ota_fc_g {v} { return [expr {round($v * 200.0) / 200.0}] }
 
-# box values takes internal units (5 nm here, with snap internal) and prints nothing
+# box values takes microns here (and prints nothing); every value is put on the 5 nm grid
 proc ota_fc_i {v} { return [expr {round($v * 200.0)}] }
 proc ota_fc_rect {layer x1 y1 x2 y2} {
-    box values [ota_fc_i $x1] [ota_fc_i $y1] [ota_fc_i $x2] [ota_fc_i $y2]
+    box values [ota_fc_g $x1] [ota_fc_g $y1] [ota_fc_g $x2] [ota_fc_g $y2]
     paint $layer
 }
 
@@ -74,26 +74,39 @@ proc ota_fc_unitcell {dev w l nf} {
     return $::ota_fc_cells($key)
 }
 
-# tap: horizontal stripe or ring side; kind p (p-tap, substrate) or n (n-tap, in an n-well). The contacts
-# are single 0.16 um squares at 0.5 um pitch: Magic's GDS writer is slow on long contact regions (about
-# 25 ms per um), single cuts are not.
-proc ota_fc_tapbox {kind x1 y1 x2 y2} {
+# tap: horizontal stripe or ring side; kind p (p-tap, substrate) or n (n-tap, in an n-well). Each run is
+# a small cell of its own (contacts as single 0.16 um squares at 0.5 um pitch): Magic's GDS writer took
+# minutes over the same contacts painted in ota_fc itself, next to the device cells, and seconds this way.
+proc ota_fc_tapcell {kind len hor} {
+    set name ota_fc_[expr {$kind eq "p" ? "ptap" : "ntap"}][expr {$hor ? "h" : "v"}][ota_fc_i $len]
+    if {[info exists ::ota_fc_taps($name)]} { return $name }
+    set ::ota_fc_taps($name) 1
+    load $name -silent
     set d [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
     set c [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
-    ota_fc_rect $d $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        # a horizontal run stops short of the ring sides' contacts
-        set m [expr {($y1 + $y2) / 2.0}]
-        for {set x [expr {$x1 + 0.88}]} {$x <= $x2 - 0.88} {set x [expr {$x + 0.5}]} {
-            ota_fc_rect $c [expr {$x - 0.08}] [expr {$m - 0.08}] [expr {$x + 0.08}] [expr {$m + 0.08}]
+    set t $::ota_fc_tap
+    if {$hor} {
+        ota_fc_rect $d 0 0 $len $t
+        # a stripe's contacts stop short of the ring sides' contacts
+        for {set x 0.88} {$x <= $len - 0.88} {set x [expr {$x + 0.5}]} {
+            ota_fc_rect $c [expr {$x - 0.08}] [expr {$t / 2 - 0.08}] [expr {$x + 0.08}] [expr {$t / 2 + 0.08}]
         }
+        ota_fc_rect metal1 0 0 $len $t
     } else {
-        set m [expr {($x1 + $x2) / 2.0}]
-        for {set y [expr {$y1 + 0.3}]} {$y <= $y2 - 0.3} {set y [expr {$y + 0.5}]} {
-            ota_fc_rect $c [expr {$m - 0.08}] [expr {$y - 0.08}] [expr {$m + 0.08}] [expr {$y + 0.08}]
+        ota_fc_rect $d 0 0 $t $len
+        for {set y 0.3} {$y <= $len - 0.3} {set y [expr {$y + 0.5}]} {
+            ota_fc_rect $c [expr {$t / 2 - 0.08}] [expr {$y - 0.08}] [expr {$t / 2 + 0.08}] [expr {$y + 0.08}]
         }
+        ota_fc_rect metal1 0 0 $t $len
     }
-    ota_fc_rect metal1 $x1 $y1 $x2 $y2
+    save $name
+    load ota_fc
+    return $name
+}
+proc ota_fc_tapbox {kind x1 y1 x2 y2} {
+    set hor [expr {$x2 - $x1 > $y2 - $y1}]
+    set cell [ota_fc_tapcell $kind [expr {$hor ? $x2 - $x1 : $y2 - $y1}] $hor]
+    getcell $cell child 0 0 parent [ota_fc_g $x1]um [ota_fc_g $y1]um
 }
 
 # guard ring: four sides of width ota_fc_tap, outer corners x1 y1 x2 y2
@@ -226,7 +239,7 @@ proc ota_fc_vias {layer x1 y1 x2 y2} {
 
 proc ota_fc_port {name n layer x1 y1 x2 y2 side} {
     ota_fc_rect $layer $x1 $y1 $x2 $y2
-    box values [ota_fc_i $x1] [ota_fc_i $y1] [ota_fc_i $x2] [ota_fc_i $y2]
+    box values [ota_fc_g $x1] [ota_fc_g $y1] [ota_fc_g $x2] [ota_fc_g $y2]
     label $name $side $layer
     port make $n
     set ::port(ota_fc,$name) [list $layer [ota_fc_g $x1] [ota_fc_g $y1] [ota_fc_g $x2] [ota_fc_g $y2]]
