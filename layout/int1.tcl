@@ -381,7 +381,7 @@ proc draw_ota_fc {} {
         set ln [expr {$side eq "L" ? "LN" : "LP"}]
         # outputs: cascode drains (PMOS and NMOS); the left OUTP and right OUTN go on to the top edge
         ota_fc_line $op [expr {$xc + $s * 24.5}] [expr {$cny - 0.5}] $H [list cn cp$side]
-        ota_fc_line $on [expr {$xc + $s * 28}] [expr {$cny - 0.5}] [expr {$cpy + 1.0}] [list cn cp$side]
+        ota_fc_line $on [expr {$xc + $s * 28}] [expr {$cny - 0.5}] [expr {$cpy + 2.0}] [list cn cp$side]
         # load drains to cascode sources, then on to the joining wires
         ota_fc_line $lp [expr {$xc + $s * 31.5}] [expr {$cpy - 0.3}] [expr {$j($lp) + 0.5}] [list cp$side l$side]
         ota_fc_line $ln [expr {$xc + $s * 35}] [expr {$cpy - 0.3}] [expr {$j($ln) + 0.5}] [list cp$side l$side]
