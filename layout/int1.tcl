@@ -90,6 +90,7 @@ proc int1_unit {c r} {
 }
 
 proc int1_caps {} {
+    file delete -force int1_caps.mag    ;# start from an empty cell, not last run's file
     load int1_caps -silent
     set U 14.06        ;# unit outline: the Metal5 bottom plate of a 12.86 um cap_cmim (0.6 um MIM.c)
     set TM 0.80        ;# its TopMetal1 top plate lies 0.8 um inside the outline
@@ -287,47 +288,76 @@ proc int1_caps {} {
         }
     }
 
-    # --- the band under the ring: every track runs on down to its bottom edge; a net that leaves
-    # several columns gets a bus across them there: top-plate nets on Metal5 (TopVia1 from the
-    # TopMetal1 tracks), bottom-plate nets on Metal3 (Via3 from the Metal4 tracks). The top-plate
-    # buses lie nearest the array, so SA, SB, QA, QB, IA1 and IB1 stay short.
+    # --- the band under the ring. Bottom-plate nets: each Metal4 track runs on down to a Metal3 bus
+    # across its net's columns (Via3), and the track nearest the middle on to the band's bottom edge,
+    # the net's port. Top-plate nets: their TopMetal1 tracks end on a Metal5 bus (TopVia1), nearest
+    # the array, and one Metal4 drop (Via4) under a column's body, where the band has no track, is
+    # the port: the top plates stay on TopMetal1 and Metal5 inside the array and its band.
+    set xmid [expr {$W / 2.0}]
+    set topnets {SA SB QA QB IA1 IB1}
+    set drop {}
+    set k 0
+    foreach t $topnets {
+        # the body nearest the net's middle-most track; nets sharing a body sit 2 um apart
+        set best ""
+        foreach e [dict get $trk $t] {
+            set x [lindex $e 1]
+            if {$best eq "" || abs($x - $xmid) < abs($best - $xmid)} {set best $x}
+        }
+        set i [expr {int(round(($best - $U / 2.0) / $PX))}]
+        set i [expr {max(1, min(12, $i))}]
+        dict set drop $t [expr {$i * $PX + $U / 2.0 - 0.15 + (($k % 3) - 1) * 2.0}]
+        incr k
+    }
+    set ybus {}
     set y [expr {-$TIE - 0.8}]
-    foreach t {SA SB QA QB IA1 IB1} {
+    foreach t $topnets {
         set xs [lmap e [dict get $trk $t] {lindex $e 1}]
-        if {[llength $xs] < 2} continue
+        set xd [dict get $drop $t]
         set y1 [expr {$y - 1.6}]
-        int1_r metal5 [expr {[tcl::mathfunc::min {*}$xs]}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + $TW}] $y
-        foreach x $xs {int1_r via5 [expr {$x + 0.35}] [expr {$y1 + 0.25}] [expr {$x + $TW - 0.35}] [expr {$y - 0.25}]}
+        int1_r metal5 [expr {min($xd, [tcl::mathfunc::min {*}$xs])}] $y1 [expr {max($xd + 0.3, [tcl::mathfunc::max {*}$xs] + $TW)}] $y
+        foreach x $xs {
+            int1_r metal6 $x $y1 [expr {$x + $TW}] -$TIE
+            int1_r via5 [expr {$x + 0.35}] [expr {$y1 + 0.25}] [expr {$x + $TW - 0.35}] [expr {$y - 0.25}]
+        }
+        int1_r via4 $xd [expr {$y1 + 0.4}] [expr {$xd + 0.3}] [expr {$y - 0.4}]
+        dict set ybus $t $y1
         set y [expr {$y1 - 0.6}]
     }
     set y [expr {$y - 0.4}]
+    set bots {}
     foreach b [lsort [dict keys $trk]] {
-        if {$b in {SA SB QA QB IA1 IB1}} continue
+        if {$b in $topnets} continue
+        lappend bots $b
         set xs [lmap e [dict get $trk $b] {lindex $e 1}]
+        dict set ybus $b $y
         if {[llength $xs] < 2} continue
         set y1 [expr {$y - $MW}]
         int1_r metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + $MW + 0.1}] $y
         foreach x $xs {int1_r via3 $x $y1 [expr {$x + $MW}] $y}
+        dict set ybus $b $y1
         set y [expr {$y1 - ($MP - $MW)}]
     }
     set ybot [expr {$y - 1.0}]
-    # every track down to the bottom edge; each net's port on the track nearest the array's middle
-    set xmid [expr {$W / 2.0}]
     set n 0
-    foreach net [lsort [dict keys $trk]] {
-        set best ""
-        foreach e [dict get $trk $net] {
-            lassign $e layer x
-            set w [expr {$layer eq "metal6" ? $TW : $MW}]
-            int1_r $layer $x $ybot [expr {$x + $w}] -$TIE
-            if {$best eq "" || abs($x + $w / 2.0 - $xmid) < abs([lindex $best 1] + [lindex $best 2] / 2.0 - $xmid)} {
-                set best [list $layer $x $w]
+    foreach net [lsort [concat $bots $topnets]] {
+        if {$net in $topnets} {
+            set x [dict get $drop $net]
+            set w 0.3
+            int1_r metal4 $x $ybot [expr {$x + $w}] [expr {[dict get $ybus $net] + 1.2}]
+        } else {
+            set x ""
+            foreach e [dict get $trk $net] {
+                set xe [lindex $e 1]
+                int1_r metal4 $xe [dict get $ybus $net] [expr {$xe + $MW}] -$TIE
+                if {$x eq "" || abs($xe + $MW / 2.0 - $xmid) < abs($x + $MW / 2.0 - $xmid)} {set x $xe}
             }
+            set w $MW
+            int1_r metal4 $x $ybot [expr {$x + $w}] -$TIE
         }
-        lassign $best layer x w
-        set ::port(int1_caps,$net) [list $layer $x $ybot [expr {$x + $w}] [expr {$ybot + 1.0}]]
+        set ::port(int1_caps,$net) [list metal4 $x $ybot [expr {$x + $w}] [expr {$ybot + 1.0}]]
         box ${x}um ${ybot}um [expr {$x + $w}]um [expr {$ybot + 1.0}]um
-        label $net s $layer
+        label $net s metal4
         port make [incr n]
     }
     # VSSA: the plane, reachable at the ring's left and right edges
