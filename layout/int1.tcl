@@ -371,8 +371,327 @@ proc int1_caps {} {
     set ::port(int1_caps,VSSA_R) [list metal4 $W -$TIE [expr {$W + $TIE}] [expr {$H + $TIE}]]
     set ::int1_caps_trk $trk
 }
+# --- int1: the array, the switches under it, the buses between them, ota_fc and cmfb_sc below ---
+# Nets that reach the capacitors (and the summing nodes) run on Metal3 buses with Metal4 verticals;
+# clocks, inputs and biases on Metal2 buses with Metal3 verticals, so that a Metal3 VSSA line or strip
+# can lie between a clock and SA/SB wherever one passes the other.
+set ::int1_upper {CRPA CRPB CRNA CRNB C4RPA C4RPB C4RNA C4RNB BSA BSB B4A B4B QA QB IA1 IB1 IA2 IB2 OUTP OUTN}
+set ::int1_sum {SA SB}
+set ::int1_lower {VINP VINN VCMI VCMO CMC VBX VBP VBPC VBN VBNC P1 P2 P1D P1DB P2D P2DB RST RSTB}
+set ::int1_ports {VDDA VSSA VINP VINN CRPA CRPB CRNA CRNB C4RPA C4RPB C4RNA C4RNB OUTP OUTN VCMI VCMO
+    VBP VBPC VBN VBNC VBX P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB}
+# side A's switches from the centre outwards: name, type, total w, l, fingers, D, G, S. The summing-node
+# switches first (SA short), then QA's, the input and replica bottom-plate TGs, the output TG and its
+# charge-compensation dummies. Side B is the mirror image with B's nets.
+set ::int1_devA {
+    MQA2 n 10 0.2 2   QA  P1   SA
+    MIA1 n 10 0.2 2   IA1 P2   SA
+    MQA1 n 10 0.2 2   QA  P2   VCMI
+    MSA1 n 5 0.5 1    BSA P1D  VINP
+    MSA2 p 5 0.13 1   BSA P1DB VINP
+    MSA3 n 5 0.5 1    BSA P2D  VINN
+    MSA4 p 5 0.13 1   BSA P2DB VINN
+    M4A1 n 5 0.5 1    B4A P2D  VINP
+    M4A2 p 5 0.13 1   B4A P2DB VINP
+    M4A3 n 5 0.5 1    B4A P1D  VINN
+    M4A4 p 5 0.13 1   B4A P1DB VINN
+    MIA2 n 32 0.5 8   IA2 P2D  OUTP
+    MDA1 n 16 0.5 4   IA2 P2DB IA2
+    MIA3 p 32 0.13 8  IA2 P2DB OUTP
+    MDA2 p 16 0.13 4  IA2 P2D  IA2
+}
+# the reset devices between the sides, in the middle
+set ::int1_devC {
+    MR1 n 4 0.5 1     IA1 RST  IB1
+    MR3 n 4 0.5 1     IA2 RST  IB2
+    MR5 p 4 0.13 1    IA2 RSTB IB2
+}
+array set ::int1_bmap {QA QB SA SB IA1 IB1 IA2 IB2 BSA BSB B4A B4B OUTP OUTN VINP VINN VINN VINP}
+
+# one generator cell per device size (the kit's generator, guard ring on: p-tap for NMOS, n-tap and
+# n-well for PMOS). Drain vias on the lower 40% of the stripes, source vias on the middle 40%, so that
+# one Metal2 strap takes each; gates joined in poly and contacted at both ends (the kit's pSD rules
+# fail with the bottom contacts off), gate via drawn here (the generator's own sits 0.205 um from the
+# drain vias, under M2.b)
+proc int1_devcell {type wf l nf} {
+    set key "$type $wf $l $nf"
+    if {[info exists ::int1_defs($key)]} {return $::int1_defs($key)}
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_${type}mos int1_tmp w $wf l $l nf $nf guard 1 conn_gates 1 \
+        viasrc 40 viadrn +40 viagate 0
+    select cell int1_tmp
+    set def [instance list celldef]
+    delete
+    set cur [cellname list self]
+    load $def
+    set fb [property FIXED_BBOX]
+    load $cur
+    set ::int1_defs($key) [list $def [lindex $fb 2] [lindex $fb 3]]
+    return $::int1_defs($key)
+}
+
+# a vertical wire of a net, remembered for the crossing check
+proc int1_v {net layer x1 y1 x2 y2} {
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    int1_r $layer $x1 $y1 $x2 $y2
+    lappend ::int1_wires [list $net $layer $x1 $y1 $x2 $y2]
+}
+# no two wires of different nets on one layer closer than 0.22 um (Metal2 to Metal4 spacing 0.21)
+proc int1_check {} {
+    set w $::int1_wires
+    set n [llength $w]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $w $i] na la ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $w $j] nb lb bx1 by1 bx2 by2
+            if {$la ne $lb || $na eq $nb} continue
+            if {$ax1 < $bx2 + 0.22 && $bx1 < $ax2 + 0.22 && $ay1 < $by2 + 0.22 && $by1 < $ay2 + 0.22} {
+                error "int1: $la of $na at ($ax1, $ay1) runs into $nb at ($bx1, $by1)"
+            }
+        }
+    }
+}
+# a staircase of vias from Metal1 up to Metal4 at (x, y), 2.2 um long, 0.6 um tall
+proc int1_stack {x y} {
+    int1_r metal2 $x $y [expr {$x + 1.2}] [expr {$y + 0.6}]
+    int1_r metal3 [expr {$x + 0.8}] $y [expr {$x + 2.0}] [expr {$y + 0.6}]
+    int1_r via1 [expr {$x + 0.05}] [expr {$y + 0.1}] [expr {$x + 0.4}] [expr {$y + 0.5}]
+    int1_r via2 [expr {$x + 0.85}] [expr {$y + 0.1}] [expr {$x + 1.15}] [expr {$y + 0.5}]
+    int1_r via3 [expr {$x + 1.6}] [expr {$y + 0.1}] [expr {$x + 1.95}] [expr {$y + 0.5}]
+}
+
 proc draw_int1 {} {
     int1_caps
+    file delete -force int1.mag
+    load int1 -silent
+    set ::int1_wires {}
+    box 0 0 0 0
+    getcell int1_caps child 0 0
+    identify XCAPS
+    # the array's band: its bottom edge and the middle
+    set ybot 1e9; set W 0
+    foreach k [array names ::port int1_caps,*] {
+        lassign $::port($k) l x1 y1 x2 y2
+        set ybot [expr {min($ybot, $y1)}]
+        set W [expr {max($W, $x2)}]
+    }
+    lassign $::port(int1_caps,VSSA_R) l W
+    set xm [expr {$W / 2.0}]
+    set hasota [info exists ::port(ota_fc,INN)]
+
+    # --- bus rows, from the array down: port-only capacitor nets, the switch-side capacitor nets,
+    # VSSA, SA and SB, VSSA, then the Metal2 rows ---
+    set y [expr {$ybot - 1.0}]
+    set ybus {}
+    foreach net [concat $::int1_upper VSSA $::int1_sum VSSA] {
+        set y [expr {$y - 0.5}]
+        if {$net eq "VSSA"} {lappend ::int1_shield $y} else {dict set ybus $net $y}
+        set y [expr {$y - 0.5}]
+    }
+    set yshield [list [expr {[lindex $::int1_shield 0]}] [expr {[lindex $::int1_shield 1]}]]
+    set lower $::int1_lower
+    if {!$hasota} {set lower [lsearch -all -inline -not -regexp $lower {^(VCMO|CMC|VBX|VBP|VBPC|VBN|VBNC)$}]}
+    foreach net $lower {
+        set y [expr {$y - 0.5}]
+        dict set ybus $net $y
+        set y [expr {$y - 0.5}]
+    }
+    set ylow $y
+
+    # --- the switch row ---
+    set devs {}
+    foreach {nm t w l nf d g s} $::int1_devC {lappend devs [list C $nm $t $w $l $nf $d $g $s]}
+    foreach {nm t w l nf d g s} $::int1_devA {
+        lappend devs [list A $nm $t $w $l $nf $d $g $s]
+        set nb [string map {QA QB IA IB SA SB 4A 4B DA DB} $nm]
+        set m {}
+        foreach n [list $d $g $s] {lappend m [expr {[info exists ::int1_bmap($n)] ? $::int1_bmap($n) : $n}]}
+        lappend devs [list B $nb $t $w $l $nf {*}$m]
+    }
+    set fby 0
+    foreach dv $devs {
+        lassign $dv side nm t w l nf
+        lassign [int1_devcell $t [expr {$w / double($nf)}] $l $nf] def fx fy
+        set fby [expr {max($fby, $fy)}]
+    }
+    set yvdd [expr {$ylow - 1.2}]                      ;# VDDA rail (Metal1), 0.8 tall
+    set yrow [expr {$yvdd - 0.8 - 0.8 - $fby}]         ;# device centres
+    set yvss [expr {$yrow - $fby - 0.8}]               ;# VSSA rail top
+    set GAP 2.0         ;# between guard rings (NW.b 0.62 between the n-wells round them)
+    set SGAP 4.0        ;# the lane beside the middle where SA (SB) runs down to the OTA
+    # x of every device: the middle block, then side A to the right, side B its mirror image
+    set wc 0
+    foreach dv $devs {
+        lassign $dv side nm t w l nf
+        if {$side ne "C"} continue
+        lassign [int1_devcell $t [expr {$w / double($nf)}] $l $nf] def fx
+        set wc [expr {$wc + 2 * $fx + $GAP}]
+    }
+    set xc [expr {$xm - ($wc - $GAP) / 2.0}]
+    set xa [expr {$xm + ($wc - $GAP) / 2.0 + $SGAP}]
+    set ::int1_lane [list [expr {$xm - ($wc - $GAP) / 2.0 - $SGAP / 2.0}] [expr {$xm + ($wc - $GAP) / 2.0 + $SGAP / 2.0}]]
+    # a device moves on (0.2 um steps) until none of its terminals, nor its side-B twin's, lies under
+    # a port of the array, whose Metal4 comes down across the switches' buses
+    set capx {}
+    foreach net [concat $::int1_upper $::int1_sum] {
+        lassign $::port(int1_caps,$net) l x1 y1 x2
+        lappend capx [list $x1 $x2]
+    }
+    set place {}
+    foreach dv $devs {
+        lassign $dv side nm t w l nf d g s
+        if {$side eq "B"} continue
+        lassign [int1_devcell $t [expr {$w / double($nf)}] $l $nf] def fx
+        set x0 [expr {$side eq "C" ? $xc : $xa}]
+        while 1 {
+            set cx [expr {$x0 + $fx}]
+            set clash 0
+            foreach c [list $cx [expr {2 * $xm - $cx}]] {
+                foreach dx {-0.6 -0.5 0 0.5 0.6} {
+                    foreach p $capx {
+                        lassign $p p1 p2
+                        if {$c + $dx - 0.5 < $p2 && $p1 < $c + $dx + 0.5} {set clash 1}
+                    }
+                }
+            }
+            if {!$clash || $side eq "C"} break
+            set x0 [expr {$x0 + 0.2}]
+        }
+        dict set place $nm $cx
+        if {$side eq "C"} {set xc [expr {$x0 + 2 * $fx + $GAP}]} else {set xa [expr {$x0 + 2 * $fx + $GAP}]}
+    }
+    foreach dv $devs {
+        lassign $dv side nm t w l nf
+        if {$side eq "B"} {
+            set na [string map {QB QA IB IA SB SA 4B 4A DB DA} $nm]
+            dict set place $nm [expr {2 * $xm - [dict get $place $na]}]
+        }
+    }
+    set xmin 1e9; set xmax -1e9
+    set pts {}          ;# net -> {x layer yend} verticals still to run to the bus
+    foreach dv $devs {
+        lassign $dv side nm t w l nf d g s
+        set wf [expr {$w / double($nf)}]
+        lassign [int1_devcell $t $wf $l $nf] def fx fy
+        set cx [dict get $place $nm]
+        box ${cx}um ${yrow}um ${cx}um ${yrow}um
+        getcell $def child 0 0
+        identify X$nm
+        set xmin [expr {min($xmin, $cx - $fx)}]; set xmax [expr {max($xmax, $cx + $fx)}]
+        # ring to its rail
+        if {$t eq "n"} {
+            int1_r metal1 [expr {$cx - 0.3}] $yvss [expr {$cx + 0.3}] [expr {$yrow - $fy + 0.05}]
+        } else {
+            int1_r metal1 [expr {$cx - 0.3}] [expr {$yrow + $fy - 0.05}] [expr {$cx + 0.3}] $yvdd
+        }
+        # straps: drain low, source in the middle, gate over the top gate contacts. The gate contacts
+        # get a Metal1 bar 0.18 um from the stripes and the ring (M1.b), and one Via1 on it; the bottom
+        # contacts a bar too (M1.d).
+        set hs [expr {$fx - 0.3}]
+        set ys [expr {$yrow + 0.25}]
+        set yd [expr {$yrow - $wf / 2.0 + 0.65}]
+        set yg [expr {$yrow + $wf / 2.0 + 0.255}]
+        int1_r metal2 [expr {$cx - $hs}] [expr {$ys - 0.25}] [expr {$cx + $hs}] [expr {$ys + 0.25}]
+        int1_r metal2 [expr {$cx - $hs}] [expr {$yd - 0.25}] [expr {$cx + $hs}] [expr {$yd + 0.25}]
+        int1_r metal2 [expr {$cx - $hs}] [expr {$yg - 0.195}] [expr {$cx + $hs}] [expr {$yg + 0.195}]
+        set hb [expr {max(0.25, $fx - 0.75)}]
+        int1_r metal1 [expr {$cx - $hb}] [expr {$yrow + $wf / 2.0 + 0.11}] [expr {$cx + $hb}] [expr {$yrow + $wf / 2.0 + 0.33}]
+        int1_r metal1 [expr {$cx - $hb}] [expr {$yrow - $wf / 2.0 - 0.33}] [expr {$cx + $hb}] [expr {$yrow - $wf / 2.0 - 0.11}]
+        int1_r via1 [expr {$cx - 0.25}] [expr {$yrow + $wf / 2.0 + 0.11}] [expr {$cx + 0.25}] [expr {$yrow + $wf / 2.0 + 0.33}]
+        # the terminals' x: a summing-node source keeps its gate 1.2 um away, for the shield between
+        if {$s in $::int1_sum} {set off {-0.6 0 0.6}} else {set off {-0.5 0.5 0}}
+        foreach net [list $s $d $g] yt [list $ys $yd $yg] dx $off {
+            set x [expr {$cx + $dx - 0.13}]
+            int1_r via2 $x [expr {$yt - 0.15}] [expr {$x + 0.26}] [expr {$yt + 0.15}]
+            if {$net in $lower} {
+                int1_v $net metal3 $x [expr {$yt - 0.15}] [expr {$x + 0.26}] $yt
+                dict lappend pts $net [list $x metal3 $yt]
+            } else {
+                int1_v $net metal3 $x [expr {$yt - 0.15}] [expr {$x + 0.26}] [expr {$yt + 0.95}]
+                int1_r via3 $x [expr {$yt + 0.55}] [expr {$x + 0.26}] [expr {$yt + 0.95}]
+                dict lappend pts $net [list $x metal4 [expr {$yt + 0.55}]]
+                if {$net in $::int1_sum} {
+                    # VSSA strip in Metal3 beside and under SA from above the device to the shield line
+                    set ::int1_sumx($nm) [list $x [expr {$yrow + $fy + 0.3}]]
+                }
+            }
+        }
+    }
+    # the capacitor array's ports
+    foreach net [concat $::int1_upper $::int1_sum] {
+        lassign $::port(int1_caps,$net) l x1 y1 x2 y2
+        dict lappend pts $net [list $x1 metal4 $y1 [expr {$x2 - $x1}]]
+    }
+    # P1B and P2B: ports of int1 that no device of int1 uses (int2's phases pass through); each gets
+    # a Metal2 row of its own at the edge
+    set xl [expr {min(-10.0, $xmin - 10.0)}]
+    set xr [expr {max($W + 10.0, $xmax + 10.0)}]
+    # --- verticals to the buses, and the buses ---
+    dict for {net ps} $pts {
+        if {![dict exists $ybus $net]} {error "int1: no bus for $net"}
+        set yb [dict get $ybus $net]
+        set lo 1e9; set hi -1e9
+        foreach p $ps {
+            lassign $p x layer ye ww
+            if {$ww eq ""} {set ww 0.26}
+            set blayer [expr {$layer eq "metal4" ? "metal3" : "metal2"}]
+            set via [expr {$layer eq "metal4" ? "via3" : "via2"}]
+            int1_v $net $layer $x $ye [expr {$x + $ww}] [expr {$ye > $yb ? $yb - 0.5 : $yb}]
+            int1_r $via $x [expr {$yb - 0.5}] [expr {$x + $ww}] $yb
+            set lo [expr {min($lo, $x)}]; set hi [expr {max($hi, $x + $ww)}]
+        }
+        set blayer [expr {$net in $lower ? "metal2" : "metal3"}]
+        if {$net in $::int1_ports} {set lo $xl}
+        int1_v $net $blayer [expr {$lo - 0.2}] [expr {$yb - 0.5}] [expr {$hi + 0.2}] $yb
+    }
+    # shield lines (Metal3, VSSA) from the left trunk to the right one, and the strips beside SA/SB
+    foreach ys $::int1_shield {
+        int1_v VSSA metal3 -3.0 [expr {$ys - 0.5}] [expr {$W + 3.0}] $ys
+        int1_r via3 -2.6 [expr {$ys - 0.45}] -0.4 [expr {$ys - 0.05}]
+        int1_r via3 [expr {$W + 0.4}] [expr {$ys - 0.45}] [expr {$W + 2.6}] [expr {$ys - 0.05}]
+    }
+    foreach nm [array names ::int1_sumx] {
+        lassign $::int1_sumx($nm) x y0
+        int1_v VSSA metal3 [expr {$x - 0.5}] $y0 [expr {$x - 0.27}] [expr {[lindex $::int1_shield 1] - 0.5}]
+        int1_v VSSA metal3 [expr {$x - 0.5}] $y0 [expr {$x + 0.76}] [expr {$y0 + 0.3}]
+        int1_v VSSA metal3 [expr {$x + 0.53}] $y0 [expr {$x + 0.76}] [expr {[lindex $::int1_shield 1] - 0.5}]
+    }
+    # --- supplies: rails under and over the row, trunks at both sides of the array ---
+    int1_r metal1 -7.0 [expr {$yvdd}] [expr {$W + 7.0}] [expr {$yvdd + 0.8}]
+    int1_r metal1 -7.0 [expr {$yvss - 0.8}] [expr {$W + 7.0}] $yvss
+    set ytr [expr {$yvss - 2.0}]
+    foreach {x1 x2} [list -3.0 0 $W [expr {$W + 3.0}]] {int1_r metal4 $x1 $ytr $x2 $ybot}
+    foreach {x1 x2} [list -6.5 -4.5 [expr {$W + 4.5}] [expr {$W + 6.5}]] {int1_r metal4 $x1 $ytr $x2 [expr {$yvdd + 0.8}]}
+    int1_stack -2.9 [expr {$yvss - 0.7}]
+    int1_stack [expr {$W + 0.8}] [expr {$yvss - 0.7}]
+    int1_stack -6.7 [expr {$yvdd + 0.1}]
+    int1_stack [expr {$W + 4.3}] [expr {$yvdd + 0.1}]
+    int1_check
+    # --- ports of int1, in the schematic's order ---
+    set n 0
+    foreach p $::int1_ports {
+        incr n
+        if {$p eq "VSSA"} {
+            box -3.0um ${ytr}um 0um [expr {$ytr + 1.0}]um
+            label VSSA w metal4
+        } elseif {$p eq "VDDA"} {
+            box -6.5um ${ytr}um -4.5um [expr {$ytr + 1.0}]um
+            label VDDA w metal4
+        } elseif {[dict exists $ybus $p]} {
+            set yb [dict get $ybus $p]
+            set layer [expr {$p in $lower ? "metal2" : "metal3"}]
+            box [expr {$xl - 0.2}]um [expr {$yb - 0.5}]um [expr {$xl + 0.8}]um ${yb}um
+            label $p w $layer
+        } elseif {$p in {P1B P2B}} {
+            set y [expr {$ytr - 2.0 - ($p eq "P2B" ? 1.5 : 0)}]
+            int1_r metal2 [expr {$xl - 0.2}] [expr {$y - 0.5}] [expr {$xl + 1.8}] $y
+            box [expr {$xl - 0.2}]um [expr {$y - 0.5}]um [expr {$xl + 0.8}]um ${y}um
+            label $p w metal2
+        } else {
+            continue
+        }
+        port make $n
+    }
 }
 # ==== end int1 ======================================================================================
 
