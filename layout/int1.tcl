@@ -422,10 +422,9 @@ proc int1_devcell {type wf l nf} {
     select cell int1_tmp
     set def [instance list celldef]
     delete
-    set cur [cellname list self]
     load $def
     set fb [property FIXED_BBOX]
-    load $cur
+    load int1
     set ::int1_defs($key) [list $def [lindex $fb 2] [lindex $fb 3]]
     return $::int1_defs($key)
 }
@@ -458,6 +457,18 @@ proc int1_stack {x y} {
     int1_r via1 [expr {$x + 0.05}] [expr {$y + 0.1}] [expr {$x + 0.4}] [expr {$y + 0.5}]
     int1_r via2 [expr {$x + 0.85}] [expr {$y + 0.1}] [expr {$x + 1.15}] [expr {$y + 0.5}]
     int1_r via3 [expr {$x + 1.6}] [expr {$y + 0.1}] [expr {$x + 1.95}] [expr {$y + 0.5}]
+}
+
+# from a strap on Metal1, 2 or 3 up to Metal4 at (x, y): vias side by side, 2 um long, 0.6 um tall
+proc int1_up {layer x y} {
+    set ls {metal1 metal2 metal3 metal4}
+    set vs {via1 via2 via3}
+    for {set i [lsearch $ls $layer]} {$i < 3} {incr i} {
+        set a [expr {$x + 0.1 + $i * 0.6}]
+        int1_r [lindex $ls $i] $a $y [expr {$a + 0.6}] [expr {$y + 0.6}]
+        int1_r [lindex $ls [expr {$i + 1}]] $a $y [expr {$a + 0.6}] [expr {$y + 0.6}]
+        int1_r [lindex $vs $i] [expr {$a + 0.15}] [expr {$y + 0.15}] [expr {$a + 0.45}] [expr {$y + 0.45}]
+    }
 }
 
 proc draw_int1 {} {
@@ -626,6 +637,102 @@ proc draw_int1 {} {
     # a Metal2 row of its own at the edge
     set xl [expr {min(-10.0, $xmin - 10.0)}]
     set xr [expr {max($W + 10.0, $xmax + 10.0)}]
+    # --- ota_fc and cmfb_sc under the switch row, their signal ports on their top edges: each port
+    # rises in Metal3 to a lane of its own, runs along it in Metal2 to a place where its vertical
+    # meets nothing on its way up (the lane beside the middle for SA and SB), and rises to its bus.
+    set ysub [expr {$yvss - 0.8}]
+    if {$hasota} {
+        set sub {}
+        foreach c {ota_fc cmfb_sc} {
+            load $c
+            select top cell
+            dict set sub $c [box values]
+            select clear
+            load int1
+        }
+        set conn {
+            ota_fc  {INP SB INN SA OUTP OUTP OUTN OUTN CMC CMC VBP VBP VBPC VBPC VBN VBN VBNC VBNC}
+            cmfb_sc {OUTP OUTP OUTN OUTN CMC CMC VBX VBX VCMO VCMO P1D P1D P1DB P1DB P2D P2D P2DB P2DB}
+        }
+        set nl 0
+        dict for {c m} $conn {incr nl [expr {[llength $m] / 2}]}
+        set ytop [expr {$ysub - 1.5 - $nl * 0.8 - 0.5}]      ;# the subcells' top edge
+        lassign [dict get $sub ota_fc] a1 b1 a2 b2
+        lassign [dict get $sub cmfb_sc] c1 d1 c2 d2
+        set ox [expr {$xm - ($a1 + $a2) / 2.0}]
+        set oy [expr {$ytop - $b2}]
+        set cx [expr {$ox + $a2 + 6.0 - $c1}]
+        set cy [expr {$ytop - $d2}]
+        set off [dict create ota_fc [list $ox $oy] cmfb_sc [list $cx $cy]]
+        set ysubbot [expr {min($oy + $b1, $cy + $d1)}]
+        set xsubr [expr {$cx + $c2}]
+        foreach c {ota_fc cmfb_sc} inst {XOTA XCMFB} {
+            lassign [dict get $off $c] dx dy
+            box ${dx}um ${dy}um ${dx}um ${dy}um
+            getcell $c child 0 0
+            identify $inst
+        }
+        # the ports' first legs, registered before any place is chosen
+        set legs {}
+        set k 0
+        dict for {c m} $conn {
+            lassign [dict get $off $c] dx dy
+            foreach {p net} $m {
+                lassign $::port($c,$p) layer x1 y1 x2 y2
+                set xp [expr {($x1 + $x2) / 2.0 + $dx - 0.13}]
+                set yp [expr {$y2 + $dy}]
+                set yl [expr {$ytop + 1.0 + $k * 0.8}]
+                if {$layer eq "metal2"} {
+                    int1_r metal2 [expr {$x1 + $dx}] [expr {$yp - 0.3}] [expr {$x2 + $dx}] [expr {$yp + 0.6}]
+                    int1_r via2 $xp [expr {$yp + 0.2}] [expr {$xp + 0.26}] [expr {$yp + 0.5}]
+                    int1_v $net metal3 $xp [expr {$yp + 0.2}] [expr {$xp + 0.26}] [expr {$yl + 0.3}]
+                } else {
+                    int1_v $net metal3 [expr {$x1 + $dx}] [expr {$yp - 0.3}] [expr {$x2 + $dx}] $yp
+                    int1_v $net metal3 $xp [expr {$yp - 0.3}] [expr {$xp + 0.26}] [expr {$yl + 0.3}]
+                }
+                lappend legs [list $net $xp $yl]
+                incr k
+            }
+        }
+        foreach lg $legs {
+            lassign $lg net xp yl
+            set up [expr {$net in $lower ? "metal3" : "metal4"}]
+            set yb [dict get $ybus $net]
+            if {$net in $::int1_sum} {
+                set xf [expr {[lindex $::int1_lane [expr {$net eq "SA"}]] - 0.13}]
+            } else {
+                # nearest place, in 0.1 um steps, where the rise meets no other net on its layer
+                set xf ""
+                for {set s 0} {$s < 800} {incr s} {
+                    set t [expr {$xp + (($s % 2) ? -1 : 1) * (($s + 1) / 2) * 0.1}]
+                    set ok 1
+                    foreach w $::int1_wires {
+                        lassign $w n2 l2 p1 q1 p2 q2
+                        if {$n2 eq $net} continue
+                        if {$l2 eq "metal3" && $t - 0.35 < $p2 && $p1 < $t + 0.61 && $yl - 0.3 < $q2 && $q1 < $yl + 1.2} {set ok 0; break}
+                        if {$l2 eq $up && $t - 0.25 < $p2 && $p1 < $t + 0.51 && $yl < $q2 && $q1 < $yb} {set ok 0; break}
+                    }
+                    if {$ok} {set xf $t; break}
+                }
+                if {$xf eq ""} {error "int1: no way up for $net from ($xp, $yl)"}
+            }
+            int1_v $net metal2 [expr {min($xp, $xf) - 0.2}] $yl [expr {max($xp, $xf) + 0.46}] [expr {$yl + 0.3}]
+            int1_r via2 $xp $yl [expr {$xp + 0.26}] [expr {$yl + 0.3}]
+            int1_r via2 $xf $yl [expr {$xf + 0.26}] [expr {$yl + 0.3}]
+            if {$up eq "metal3"} {
+                int1_v $net metal3 $xf $yl [expr {$xf + 0.26}] [expr {$yl + 0.3}]
+                dict lappend pts $net [list $xf metal3 $yl]
+            } else {
+                int1_v $net metal3 $xf $yl [expr {$xf + 0.26}] [expr {$yl + 0.9}]
+                int1_r via3 $xf [expr {$yl + 0.55}] [expr {$xf + 0.26}] [expr {$yl + 0.9}]
+                dict lappend pts $net [list $xf metal4 [expr {$yl + 0.55}]]
+                if {$net in $::int1_sum} {set ::int1_sumx(X$net) [list $xf [expr {$yl + 1.2}]]}
+            }
+        }
+    } else {
+        set ysubbot [expr {$ysub - 2.0}]
+        set xsubr $W
+    }
     # --- verticals to the buses, and the buses ---
     dict for {net ps} $pts {
         if {![dict exists $ybus $net]} {error "int1: no bus for $net"}
@@ -644,28 +751,48 @@ proc draw_int1 {} {
         if {$net in $::int1_ports} {set lo $xl}
         int1_v $net $blayer [expr {$lo - 0.2}] [expr {$yb - 0.5}] [expr {$hi + 0.2}] $yb
     }
-    # shield lines (Metal3, VSSA) from the left trunk to the right one, and the strips beside SA/SB
+    # shield lines (Metal3, VSSA) from the left trunk to the right one
     foreach ys $::int1_shield {
         int1_v VSSA metal3 -3.0 [expr {$ys - 0.5}] [expr {$W + 3.0}] $ys
         int1_r via3 -2.6 [expr {$ys - 0.45}] -0.4 [expr {$ys - 0.05}]
         int1_r via3 [expr {$W + 0.4}] [expr {$ys - 0.45}] [expr {$W + 2.6}] [expr {$ys - 0.05}]
     }
+    # under every Metal4 rise of SA and SB, a Metal3 VSSA strip from the device (or lane) up to the
+    # lower shield line: the clock rows and lanes (Metal2) it crosses see VSSA, not the summing node
     foreach nm [array names ::int1_sumx] {
         lassign $::int1_sumx($nm) x y0
-        int1_v VSSA metal3 [expr {$x - 0.5}] $y0 [expr {$x - 0.27}] [expr {[lindex $::int1_shield 1] - 0.5}]
-        int1_v VSSA metal3 [expr {$x - 0.5}] $y0 [expr {$x + 0.76}] [expr {$y0 + 0.3}]
-        int1_v VSSA metal3 [expr {$x + 0.53}] $y0 [expr {$x + 0.76}] [expr {[lindex $::int1_shield 1] - 0.5}]
+        int1_v VSSA metal3 [expr {$x - 0.25}] $y0 [expr {$x + 0.51}] [lindex $::int1_shield 1]
     }
     # --- supplies: rails under and over the row, trunks at both sides of the array ---
     int1_r metal1 -7.0 [expr {$yvdd}] [expr {$W + 7.0}] [expr {$yvdd + 0.8}]
     int1_r metal1 -7.0 [expr {$yvss - 0.8}] [expr {$W + 7.0}] $yvss
-    set ytr [expr {$yvss - 2.0}]
+    set ytr [expr {$ysubbot - 2.0}]
     foreach {x1 x2} [list -3.0 0 $W [expr {$W + 3.0}]] {int1_r metal4 $x1 $ytr $x2 $ybot}
     foreach {x1 x2} [list -6.5 -4.5 [expr {$W + 4.5}] [expr {$W + 6.5}]] {int1_r metal4 $x1 $ytr $x2 [expr {$yvdd + 0.8}]}
     int1_stack -2.9 [expr {$yvss - 0.7}]
     int1_stack [expr {$W + 0.8}] [expr {$yvss - 0.7}]
     int1_stack -6.7 [expr {$yvdd + 0.1}]
     int1_stack [expr {$W + 4.3}] [expr {$yvdd + 0.1}]
+    # the subcells' supply straps: ota_fc's from its left end to the left trunks, cmfb_sc's from its
+    # right end to the right ones
+    if {$hasota} {
+        foreach c {ota_fc cmfb_sc} {
+            lassign [dict get $off $c] dx dy
+            foreach p {VDDA VSSA} {
+                lassign $::port($c,$p) layer x1 y1 x2 y2
+                set y1 [expr {$y1 + $dy}]; set y2 [expr {$y2 + $dy}]
+                set ym [expr {($y1 + $y2) / 2.0}]
+                if {$c eq "ota_fc"} {
+                    set xt [expr {$p eq "VSSA" ? -3.0 : -6.5}]
+                    int1_r $layer [expr {$xt - 0.3}] $y1 [expr {$x1 + $dx}] $y2
+                } else {
+                    set xt [expr {$p eq "VSSA" ? $W : $W + 4.5}]
+                    int1_r $layer [expr {$x2 + $dx}] $y1 [expr {$xt + 2.3}] $y2
+                }
+                int1_up $layer $xt [expr {$ym - 0.3}]
+            }
+        }
+    }
     int1_check
     # --- ports of int1, in the schematic's order ---
     set n 0
