@@ -362,13 +362,13 @@ proc int1_caps {} {
     }
     # VSSA: the plane, reachable at the ring's left and right edges
     foreach {x1 x2} [list [expr {-$TIE}] 0 $W [expr {$W + $TIE}]] {
-        int1_r metal4 $x1 -$TIE $x2 [expr {$H + $TIE}]
+        int1_r metal4 $x1 $ybot $x2 [expr {$H + $TIE}]
     }
-    box -${TIE}um -${TIE}um 0um [expr {$H + $TIE}]um
+    box -${TIE}um ${ybot}um 0um [expr {$H + $TIE}]um
     label VSSA w metal4
     port make [incr n]
-    set ::port(int1_caps,VSSA) [list metal4 -$TIE -$TIE 0 [expr {$H + $TIE}]]
-    set ::port(int1_caps,VSSA_R) [list metal4 $W -$TIE [expr {$W + $TIE}] [expr {$H + $TIE}]]
+    set ::port(int1_caps,VSSA) [list metal4 -$TIE $ybot 0 [expr {$H + $TIE}]]
+    set ::port(int1_caps,VSSA_R) [list metal4 $W $ybot [expr {$W + $TIE}] [expr {$H + $TIE}]]
     set ::int1_caps_trk $trk
 }
 # --- int1: the array, the switches under it, the buses between them, ota_fc and cmfb_sc below ---
