@@ -80,6 +80,12 @@ array set ::int1_grp {
     C4rB {QA C4RPB QB C4RNB}
 }
 
+# side A's net -> side B's, and back
+foreach {g nets} [array get ::int1_grp] {
+    lassign $nets ta ba tb bb
+    array set ::int1_ab [list $ta $tb $tb $ta $ba $bb $bb $ba]
+}
+
 # unit at (c, r): side, top net, bottom net
 proc int1_unit {c r} {
     set qr [expr {$r <= 2 ? $r : 5 - $r}]
@@ -166,6 +172,11 @@ proc int1_caps {} {
         set x0 [expr {$k * $PX + $U}]
         set xm [expr {$x0 + $CH / 2.0}]
         set nets [int1_dget $bot $k]
+        if {$k > 6} {
+            # the mirror image of channel 12 - k, with side B's nets for side A's: the tracks mirror too
+            set nets {}
+            foreach b [lreverse [int1_dget $bot [expr {12 - $k}]]] {lappend nets $::int1_ab($b)}
+        }
         if {[llength $nets] == 0} continue
         set n [llength $nets]
         if {$n > 6} {error "int1_caps: channel $k holds $n bottom-plate tracks"}
@@ -296,9 +307,9 @@ proc int1_caps {} {
     set xmid [expr {$W / 2.0}]
     set topnets {SA SB QA QB IA1 IB1}
     set drop {}
-    set k 0
-    foreach t $topnets {
-        # the body nearest the net's middle-most track; nets sharing a body sit 2 um apart
+    foreach t {SA QA IA1} dx {-2.0 0 2.0} {
+        # under the body nearest side A's middle-most track (nets sharing a body 2 um apart); side B's
+        # drop is its mirror image
         set best ""
         foreach e [dict get $trk $t] {
             set x [lindex $e 1]
@@ -306,8 +317,9 @@ proc int1_caps {} {
         }
         set i [expr {int(round(($best - $U / 2.0) / $PX))}]
         set i [expr {max(1, min(12, $i))}]
-        dict set drop $t [expr {$i * $PX + $U / 2.0 - 0.15 + (($k % 3) - 1) * 2.0}]
-        incr k
+        set x [expr {$i * $PX + $U / 2.0 - 0.15 + $dx}]
+        dict set drop $t $x
+        dict set drop $::int1_ab($t) [expr {$W - $x - 0.3}]
     }
     set ybus {}
     set y [expr {-$TIE - 0.8}]
