@@ -1031,6 +1031,8 @@ proc draw_int1 {} {
                 incr k
             }
         }
+        # SA and SB first: their lanes are fixed, and their shields are in the way of the others
+        set legs [concat [lsearch -all -inline -regexp $legs {^S[AB] }] [lsearch -all -inline -not -regexp $legs {^S[AB] }]]
         foreach lg $legs {
             lassign $lg net xp yl
             set up [expr {$net in $lower ? "metal3" : "metal4"}]
@@ -1040,10 +1042,24 @@ proc draw_int1 {} {
             } else {
                 # nearest place, in 0.1 um steps, where the rise meets no other net on its layer
                 set xf ""
+                # the wires drawn so far and the rises still to be drawn
+                set ws $::int1_wires
+                dict for {n2 ps} $pts {
+                    foreach p $ps {
+                        lassign $p x2 l2 ye ww
+                        if {$ww eq ""} {set ww 0.26}
+                        set y2 [dict get $ybus $n2]
+                        lappend ws [list $n2 $l2 $x2 [expr {min($ye, $y2 - 0.5)}] [expr {$x2 + $ww}] [expr {max($ye, $y2)}]]
+                    }
+                }
+                foreach nm [array names ::int1_sumx] {
+                    lassign $::int1_sumx($nm) x2 y0
+                    lappend ws [list VSSA metal3 [expr {$x2 - 0.25}] $y0 [expr {$x2 + 0.51}] [lindex $::int1_shield 1]]
+                }
                 for {set s 0} {$s < 800} {incr s} {
                     set t [expr {$xp + (($s % 2) ? -1 : 1) * (($s + 1) / 2) * 0.1}]
                     set ok 1
-                    foreach w $::int1_wires {
+                    foreach w $ws {
                         lassign $w n2 l2 p1 q1 p2 q2
                         if {$n2 eq $net} continue
                         if {$l2 eq "metal3" && $t - 0.35 < $p2 && $p1 < $t + 0.61 && $yl - 0.3 < $q2 && $q1 < $yl + 1.2} {set ok 0; break}
