@@ -652,8 +652,9 @@ proc int1_caps {} {
         int1_r via4 $xd [expr {$y1 + 0.4}] [expr {$xd + 0.3}] [expr {$y - 0.4}]
         dict set ybus $t $y1
         set y [expr {$y1 - 0.6}]
-        # a VSSA line between two top-plate buses (A's and B's run side by side over the whole width)
-        if {$t ne [lindex $topnets end]} {
+        # a VSSA line between two top-plate buses (A's and B's run side by side over the whole width),
+        # and under the last, so that each bus runs between VSSA (the dummies' ties above the first)
+        if {1} {
             set y2 [expr {$y - 0.6}]
             int1_r metal5 [expr {-$TIE + 0.2}] $y2 [expr {$W + $TIE - 0.2}] $y
             int1_r via4 [expr {-$TIE + 0.4}] [expr {$y2 + 0.15}] -0.4 [expr {$y - 0.15}]
