@@ -742,8 +742,827 @@ proc draw_cmfb_sc {} {
 # ==== end cmfb_sc ===================================================================================
 
 # ==== int1 ==========================================================================================
+# int1 is drawn as two subcells of its own and the assembly around ota_fc and cmfb_sc:
+#   int1_caps  the 72 cap_cmim units of both sides in one common-centroid array inside a ring of dummy
+#              units, over a grounded Metal4 plane, with a routing band under it that joins each net's
+#              column tracks; every net leaves on the band's bottom edge.
+#   int1_sw    the switches in one row under the array, NMOS in p-tap rings on VSSA, PMOS in n-wells
+#              with n-tap rings on VDDA.
+# Sizes come from the unit's outline and the kit's rules (um); the subcells' sizes and ports are read
+# at run time from their bounding boxes and ::port entries.
+
+# a dict's value, or an empty list
+proc int1_dget {d k} {expr {[dict exists $d $k] ? [dict get $d $k] : {}}}
+
+# paint one rectangle (um)
+proc int1_r {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# The array: 12 columns x 6 rows of units. A quadrant cell (c, r), c 0..5, r 0..2, holds one group and
+# gives four units: side A at (c, r) and (11-c, 5-r), side B at the mirror images (11-c, r) and
+# (c, 5-r). Each group of either side is thus centred on the array's centre (its units pair off
+# through it), and side B is side A mirrored left to right, so both sides see the same gradients
+# (a two-unit group cannot be point-symmetric to its twin and centred at once: they would share
+# places). Cs and Cr (the input and reference ratios to Cint1) take the two middle columns, their
+# replicas C4s and C4r the next, C3 and Cint1 the outside.
+set ::int1_quad {
+    {Cint Cint Cint}
+    {Cint Cint Cint}
+    {C3   Cint Cint}
+    {C3   C3   C3}
+    {C4s  C4rA C4rB}
+    {Cs   CrA  CrB}
+}
+# group: top and bottom net on side A, then on side B (top plate = TopMetal1 = first terminal)
+array set ::int1_grp {
+    Cs   {SA BSA   SB BSB}
+    CrA  {SA CRPA  SB CRNA}
+    CrB  {SA CRPB  SB CRNB}
+    Cint {IA1 IA2  IB1 IB2}
+    C3   {QA OUTP  QB OUTN}
+    C4s  {QA B4A   QB B4B}
+    C4rA {QA C4RPA QB C4RNA}
+    C4rB {QA C4RPB QB C4RNB}
+}
+
+# side A's net -> side B's, and back
+foreach {g nets} [array get ::int1_grp] {
+    lassign $nets ta ba tb bb
+    array set ::int1_ab [list $ta $tb $tb $ta $ba $bb $bb $ba]
+}
+
+# unit at (c, r): side, top net, bottom net
+proc int1_unit {c r} {
+    set qr [expr {$r <= 2 ? $r : 5 - $r}]
+    set qc [expr {$c <= 5 ? $c : 11 - $c}]
+    set side [expr {(($c <= 5) == ($r <= 2)) ? "A" : "B"}]
+    lassign $::int1_grp([lindex $::int1_quad $qc $qr]) ta ba tb bb
+    return [expr {$side eq "A" ? [list A $ta $ba] : [list B $tb $bb]}]
+}
+
+proc int1_caps {} {
+    file delete -force int1_caps.mag    ;# start from an empty cell, not last run's file
+    load int1_caps -silent
+    set U 14.06        ;# unit outline: the Metal5 bottom plate of a 12.86 um cap_cmim (0.6 um MIM.c)
+    set TM 0.80        ;# its TopMetal1 top plate lies 0.8 um inside the outline
+    set CH 10.40       ;# channel: three TopMetal1 tracks (1.8 wide, 1.64 apart, 0.84 off the plates)
+    set RG 1.00        ;# gap between rows: tabs leave sideways, so only the plates' spacing counts
+    set PX [expr {$U + $CH}]
+    set PY [expr {$U + $RG}]
+    set TW 1.80        ;# TopMetal1 track (TM1.a 1.64)
+    set TS 1.64        ;# TopMetal1 space (TM1.b)
+    set MW 0.60        ;# Metal4 track
+    set MP 1.20        ;# Metal4 pitch
+    set NI 14; set NJ 8 ;# grid with the dummy ring: i = c + 1, j = r + 1
+    set W [expr {($NI - 1) * $PX + $U}]
+    set H [expr {($NJ - 1) * $PY + $U}]
+    set TIE 3.0        ;# dummy tie pads reach this far out of the ring
+
+    # --- units: one generated cell, placed 112 times ---
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim int1_tmp w 12.86 l 12.86
+    set unit [lindex [cellname list children int1_caps] 0]
+    select cell int1_tmp
+    delete
+    for {set j 0} {$j < $NJ} {incr j} {
+        for {set i 0} {$i < $NI} {incr i} {
+            set x [expr {$i * $PX}]; set y [expr {$j * $PY}]
+            box ${x}um ${y}um ${x}um ${y}um
+            getcell $unit
+            if {$i == 0 || $i == $NI - 1 || $j == 0 || $j == $NJ - 1} {
+                identify CD_${i}_$j
+            } else {
+                identify C_[expr {$i - 1}]_[expr {$j - 1}]
+            }
+        }
+    }
+    select clear
+
+    # --- tracks: which nets leave each column, and where ---
+    # Bottom plates: a Metal5 tab into the channel on the column's outer side (left for columns 0..5,
+    # right for 6..11, so the centre channel carries no bottom plate) down to a Metal4 track.
+    # Top plates: side A's units into the left channel, side B's into the right one, on TopMetal1;
+    # a column's tracks on one side are ordered so that a nearer track ends below every farther tab.
+    set bot {}      ;# channel k (between grid i = k and k + 1) -> list of bottom nets
+    set tops {}     ;# "k L" / "k R" -> top nets, nearest first (L: from column i = k, R: from i = k + 1)
+    for {set c 0} {$c < 12} {incr c} {
+        set i [expr {$c + 1}]
+        set kb [expr {$c <= 5 ? $i - 1 : $i}]
+        foreach side {A B} {
+            set nets {}
+            for {set r 0} {$r < 6} {incr r} {
+                lassign [int1_unit $c $r] s t b
+                if {$s ne $side} continue
+                if {$b ni [int1_dget $bot $kb]} {dict lappend bot $kb $b}
+                if {![dict exists $nets $t]} {dict set nets $t [list $r $r]}
+                lassign [dict get $nets $t] lo hi
+                dict set nets $t [list [expr {min($lo, $r)}] [expr {max($hi, $r)}]]
+            }
+            set order [lsort -command [list apply {{d a b} {
+                expr {[lindex [dict get $d $a] 1] - [lindex [dict get $d $b] 1]}}} $nets] [dict keys $nets]]
+            for {set n 1} {$n < [llength $order]} {incr n} {
+                set lo [lindex [dict get $nets [lindex $order $n]] 0]
+                set hi [lindex [dict get $nets [lindex $order [expr {$n - 1}]]] 1]
+                if {$lo <= $hi} {error "int1_caps: column $c side $side: top tracks would cross"}
+            }
+            if {$side eq "A"} {dict set tops "[expr {$i - 1}] R" $order} else {dict set tops "$i L" $order}
+        }
+    }
+
+    # the channel k spans x from (k * PX + U) to ((k + 1) * PX)
+    set trk {}      ;# net -> list of {layer x} of its tracks that reach the band
+    # Metal4 shield plane under the whole array (VSSA), opened where the channels' Metal4 tracks run
+    int1_r metal4 0 -$TIE $W $H
+    for {set k 0} {$k < $NI - 1} {incr k} {
+        set x0 [expr {$k * $PX + $U}]
+        set xm [expr {$x0 + $CH / 2.0}]
+        set nets [int1_dget $bot $k]
+        if {$k > 6} {
+            # the mirror image of channel 12 - k, with side B's nets for side A's: the tracks mirror too
+            set nets {}
+            foreach b [lreverse [int1_dget $bot [expr {12 - $k}]]] {lappend nets $::int1_ab($b)}
+        }
+        if {[llength $nets] == 0} continue
+        set n [llength $nets]
+        if {$n > 6} {error "int1_caps: channel $k holds $n bottom-plate tracks"}
+        set xs [expr {$xm - ($n * $MP - ($MP - $MW)) / 2.0}]
+        # the plane's opening: tracks plus 0.6 um, from the top of the highest tab down
+        set ytop 0
+        foreach b $nets {
+            for {set c 0} {$c < 12} {incr c} {
+                set kb [expr {$c <= 5 ? $c : $c + 1}]
+                if {$kb != $k} continue
+                for {set r 0} {$r < 6} {incr r} {
+                    if {[lindex [int1_unit $c $r] 2] eq $b} {set ytop [expr {max($ytop, ($r + 2) * $PY)}]}
+                }
+            }
+        }
+        box [expr {$xs - 0.6}]um -${TIE}um [expr {$xs + $n * $MP - ($MP - $MW) + 0.6}]um ${ytop}um
+        erase metal4
+        set m 0
+        foreach b $nets {
+            set x [expr {$xs + $m * $MP}]
+            set yt 0
+            for {set c 0} {$c < 12} {incr c} {
+                set kb [expr {$c <= 5 ? $c : $c + 1}]
+                if {$kb != $k} continue
+                for {set r 0} {$r < 6} {incr r} {
+                    if {[lindex [int1_unit $c $r] 2] ne $b} continue
+                    # Metal5 tab from the bottom plate's lower part to the track, via4 on the track
+                    set y0 [expr {($r + 1) * $PY + 1.0}]
+                    set px [expr {$c <= 5 ? ($c + 1) * $PX : ($c + 1) * $PX + $U}]
+                    int1_r metal5 [expr {min($x, $px)}] $y0 [expr {max($x + $MW, $px)}] [expr {$y0 + 0.8}]
+                    int1_r via4 $x $y0 [expr {$x + $MW}] [expr {$y0 + 0.8}]
+                    set yt [expr {max($yt, $y0 + 0.8)}]
+                }
+            }
+            int1_r metal4 $x -$TIE [expr {$x + $MW}] $yt
+            dict lappend trk $b [list metal4 $x]
+            incr m
+        }
+    }
+    # TopMetal1 tracks: "k L" from the left column of channel k (near its left edge), "k R" from the
+    # right column (near its right edge)
+    dict for {key nets} $tops {
+        lassign $key k s
+        set m 0
+        foreach t $nets {
+            if {$s eq "L"} {
+                set x [expr {$k * $PX + $U + 0.84 + $m * ($TW + $TS)}]
+                set c [expr {$k - 1}]
+            } else {
+                set x [expr {($k + 1) * $PX - 0.84 - $TW - $m * ($TW + $TS)}]
+                set c $k
+            }
+            set yt 0
+            for {set r 0} {$r < 6} {incr r} {
+                lassign [int1_unit $c $r] side tn
+                if {$tn ne $t} continue
+                # TopMetal1 tab from the top plate's upper part to the track
+                set y1 [expr {($r + 2) * $PY - $RG - $TM}]
+                set px [expr {$s eq "L" ? ($c + 1) * $PX + $U - $TM : ($c + 1) * $PX + $TM}]
+                int1_r metal6 [expr {min($x, $px)}] [expr {$y1 - 2.0}] [expr {max($x + $TW, $px)}] $y1
+                set yt [expr {max($yt, $y1)}]
+            }
+            int1_r metal6 $x -$TIE [expr {$x + $TW}] $yt
+            dict lappend trk $t [list metal6 $x]
+            incr m
+        }
+    }
+    # the plane must not run wider than 30 um unslotted (Slt.c.M4): a 1 um slit down every channel
+    # that has no Metal4 tracks; the plane stays joined along the top dummy row
+    for {set k 0} {$k < $NI - 1} {incr k} {
+        if {[llength [int1_dget $bot $k]] > 0} continue
+        set xm [expr {$k * $PX + $U + $CH / 2.0}]
+        box [expr {$xm - 0.5}]um -${TIE}um [expr {$xm + 0.5}]um [expr {($NJ - 1) * $PY}]um
+        erase metal4
+    }
+    # check that no channel got more than three TopMetal1 tracks
+    for {set k 0} {$k < $NI - 1} {incr k} {
+        set n [expr {[llength [int1_dget $tops "$k L"]] + [llength [int1_dget $tops "$k R"]]}]
+        if {$n > 3} {error "int1_caps: channel $k holds $n TopMetal1 tracks"}
+    }
+
+    # --- dummies: both plates on VSSA, tied outward (outside the ring there are no tracks) ---
+    for {set j 0} {$j < $NJ} {incr j} {
+        for {set i 0} {$i < $NI} {incr i} {
+            if {!($i == 0 || $i == $NI - 1 || $j == 0 || $j == $NJ - 1)} continue
+            set x [expr {$i * $PX}]; set y [expr {$j * $PY}]
+            # direction out of the ring: left, right, down or up (corners go left or right)
+            if {$i == 0} {
+                set m5 [list [expr {$x - $TIE}] [expr {$y + 2}] $x [expr {$y + $U - 2}]]
+            } elseif {$i == $NI - 1} {
+                set m5 [list [expr {$x + $U}] [expr {$y + 2}] [expr {$x + $U + $TIE}] [expr {$y + $U - 2}]]
+            } elseif {$j == 0} {
+                set m5 [list [expr {$x + 2}] [expr {$y - $TIE}] [expr {$x + $U - 2}] $y]
+            } else {
+                set m5 [list [expr {$x + 2}] [expr {$y + $U}] [expr {$x + $U - 2}] [expr {$y + $U + $TIE}]]
+            }
+            lassign $m5 a b c d
+            int1_r metal5 $a $b $c $d
+            # TopMetal1 from the top plate over the pad, TopVia1 and Via4 to the plane in it
+            set ta [expr {min($a, $x + $TM)}]; set tb [expr {min($b, $y + $TM)}]
+            set tc [expr {max($c, $x + $U - $TM)}]; set td [expr {max($d, $y + $U - $TM)}]
+            if {$i == 0 || $i == $NI - 1} {set tb [expr {$y + 2}]; set td [expr {$y + $U - 2}]} else {set ta [expr {$x + 2}]; set tc [expr {$x + $U - 2}]}
+            int1_r metal6 $ta $tb $tc $td
+            if {$i == 0 || $i == $NI - 1} {
+                set va [expr {$a + 0.3}]; set vc [expr {$c - 0.3}]; set vb [expr {$b + 0.6}]; set vd [expr {$d - 0.6}]
+            } else {
+                set va [expr {$a + 0.6}]; set vc [expr {$c - 0.6}]; set vb [expr {$b + 0.3}]; set vd [expr {$d - 0.3}]
+            }
+            # TopVia1 on one half, Via4 to the plane on the other (no stacked cuts)
+            int1_r metal4 $a $b $c $d
+            if {$i == 0 || $i == $NI - 1} {
+                set vm [expr {($vb + $vd) / 2.0}]
+                int1_r via5 $va $vb $vc [expr {$vm - 0.3}]
+                int1_r via4 $va [expr {$vm + 0.3}] $vc $vd
+            } else {
+                set vm [expr {($va + $vc) / 2.0}]
+                int1_r via5 $va $vb [expr {$vm - 0.3}] $vd
+                int1_r via4 [expr {$vm + 0.3}] $vb $vc $vd
+            }
+        }
+    }
+
+    # --- the band under the ring. Bottom-plate nets: each Metal4 track runs on down to a Metal3 bus
+    # across its net's columns (Via3), and the track nearest the middle on to the band's bottom edge,
+    # the net's port. Top-plate nets: their TopMetal1 tracks end on a Metal5 bus (TopVia1), nearest
+    # the array, and one Metal4 drop (Via4) under a column's body, where the band has no track, is
+    # the port: the top plates stay on TopMetal1 and Metal5 inside the array and its band.
+    set xmid [expr {$W / 2.0}]
+    set topnets {SA SB QA QB IA1 IB1}
+    set drop {}
+    foreach t {SA QA IA1} dx {-2.0 0 2.0} {
+        # under the body nearest side A's middle-most track (nets sharing a body 2 um apart); side B's
+        # drop is its mirror image
+        set best ""
+        foreach e [dict get $trk $t] {
+            set x [lindex $e 1]
+            if {$best eq "" || abs($x - $xmid) < abs($best - $xmid)} {set best $x}
+        }
+        set i [expr {int(round(($best - $U / 2.0) / $PX))}]
+        set i [expr {max(1, min(12, $i))}]
+        set x [expr {$i * $PX + $U / 2.0 - 0.15 + $dx}]
+        dict set drop $t $x
+        dict set drop $::int1_ab($t) [expr {$W - $x - 0.3}]
+    }
+    set ybus {}
+    set y [expr {-$TIE - 0.8}]
+    foreach t $topnets {
+        set xs [lmap e [dict get $trk $t] {lindex $e 1}]
+        set xd [dict get $drop $t]
+        set y1 [expr {$y - 1.6}]
+        int1_r metal5 [expr {min($xd, [tcl::mathfunc::min {*}$xs])}] $y1 [expr {max($xd + 0.3, [tcl::mathfunc::max {*}$xs] + $TW)}] $y
+        foreach x $xs {
+            int1_r metal6 $x $y1 [expr {$x + $TW}] -$TIE
+            int1_r via5 [expr {$x + 0.35}] [expr {$y1 + 0.25}] [expr {$x + $TW - 0.35}] [expr {$y - 0.25}]
+        }
+        int1_r via4 $xd [expr {$y1 + 0.4}] [expr {$xd + 0.3}] [expr {$y - 0.4}]
+        dict set ybus $t $y1
+        set y [expr {$y1 - 0.6}]
+        # a VSSA line between two top-plate buses (A's and B's run side by side over the whole width),
+        # and under the last, so that each bus runs between VSSA (the dummies' ties above the first)
+        if {1} {
+            set y2 [expr {$y - 0.6}]
+            int1_r metal5 [expr {-$TIE + 0.2}] $y2 [expr {$W + $TIE - 0.2}] $y
+            int1_r via4 [expr {-$TIE + 0.4}] [expr {$y2 + 0.15}] -0.4 [expr {$y - 0.15}]
+            int1_r via4 [expr {$W + 0.4}] [expr {$y2 + 0.15}] [expr {$W + $TIE - 0.4}] [expr {$y - 0.15}]
+            set y [expr {$y2 - 0.6}]
+        }
+    }
+    set y [expr {$y - 0.4}]
+    set bots {}
+    foreach b [lsort [dict keys $trk]] {
+        if {$b in $topnets} continue
+        lappend bots $b
+        set xs [lmap e [dict get $trk $b] {lindex $e 1}]
+        dict set ybus $b $y
+        if {[llength $xs] < 2} continue
+        set y1 [expr {$y - $MW}]
+        int1_r metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + $MW + 0.1}] $y
+        foreach x $xs {int1_r via3 $x $y1 [expr {$x + $MW}] $y}
+        dict set ybus $b $y1
+        set y [expr {$y1 - ($MP - $MW)}]
+    }
+    set ybot [expr {$y - 1.0}]
+    set n 0
+    foreach net [lsort [concat $bots $topnets]] {
+        if {$net in $topnets} {
+            set x [dict get $drop $net]
+            set w 0.3
+            int1_r metal4 $x $ybot [expr {$x + $w}] [expr {[dict get $ybus $net] + 1.2}]
+        } else {
+            set x ""
+            foreach e [dict get $trk $net] {
+                set xe [lindex $e 1]
+                int1_r metal4 $xe [dict get $ybus $net] [expr {$xe + $MW}] -$TIE
+                if {$x eq "" || abs($xe + $MW / 2.0 - $xmid) < abs($x + $MW / 2.0 - $xmid)} {set x $xe}
+            }
+            set w $MW
+            int1_r metal4 $x $ybot [expr {$x + $w}] -$TIE
+        }
+        set ::port(int1_caps,$net) [list metal4 $x $ybot [expr {$x + $w}] [expr {$ybot + 1.0}]]
+        box ${x}um ${ybot}um [expr {$x + $w}]um [expr {$ybot + 1.0}]um
+        label $net s metal4
+        port make [incr n]
+    }
+    # VSSA: the plane, reachable at the ring's left and right edges
+    foreach {x1 x2} [list [expr {-$TIE}] 0 $W [expr {$W + $TIE}]] {
+        int1_r metal4 $x1 $ybot $x2 [expr {$H + $TIE}]
+    }
+    box -${TIE}um ${ybot}um 0um [expr {$H + $TIE}]um
+    label VSSA w metal4
+    port make [incr n]
+    set ::port(int1_caps,VSSA) [list metal4 -$TIE $ybot 0 [expr {$H + $TIE}]]
+    set ::port(int1_caps,VSSA_R) [list metal4 $W $ybot [expr {$W + $TIE}] [expr {$H + $TIE}]]
+    set ::int1_caps_trk $trk
+}
+# --- int1: the array, the switches under it, the buses between them, ota_fc and cmfb_sc below ---
+# Nets that reach the capacitors (and the summing nodes) run on Metal3 buses with Metal4 verticals;
+# clocks, inputs and biases on Metal2 buses with Metal3 verticals, so that a Metal3 VSSA line or strip
+# can lie between a clock and SA/SB wherever one passes the other.
+set ::int1_upper {CRPA CRPB CRNA CRNB C4RPA C4RPB C4RNA C4RNB BSA BSB B4A B4B QA QB IA1 IB1 IA2 IB2 OUTP OUTN}
+set ::int1_sum {SA SB}
+set ::int1_lower {VINP VINN VCMI VCMO CMC VBX VBP VBPC VBN VBNC P1 P2 P1D P1DB P2D P2DB RST RSTB}
+set ::int1_ports {VDDA VSSA VINP VINN CRPA CRPB CRNA CRNB C4RPA C4RPB C4RNA C4RNB OUTP OUTN VCMI VCMO
+    VBP VBPC VBN VBNC VBX P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB}
+# side A's switches from the centre outwards: name, type, total w, l, fingers, D, G, S. The summing-node
+# switches first (SA short), then QA's, the input and replica bottom-plate TGs, the output TG and its
+# charge-compensation dummies. Side B is the mirror image with B's nets.
+set ::int1_devA {
+    MQA2 n 10 0.2 2   QA  P1   SA
+    MIA1 n 10 0.2 2   IA1 P2   SA
+    MQA1 n 10 0.2 2   QA  P2   VCMI
+    MSA1 n 5 0.5 1    BSA P1D  VINP
+    MSA2 p 5 0.13 1   BSA P1DB VINP
+    MSA3 n 5 0.5 1    BSA P2D  VINN
+    MSA4 p 5 0.13 1   BSA P2DB VINN
+    M4A1 n 5 0.5 1    B4A P2D  VINP
+    M4A2 p 5 0.13 1   B4A P2DB VINP
+    M4A3 n 5 0.5 1    B4A P1D  VINN
+    M4A4 p 5 0.13 1   B4A P1DB VINN
+    MIA2 n 32 0.5 8   IA2 P2D  OUTP
+    MDA1 n 16 0.5 4   IA2 P2DB IA2
+    MIA3 p 32 0.13 8  IA2 P2DB OUTP
+    MDA2 p 16 0.13 4  IA2 P2D  IA2
+}
+# the reset devices between the sides, in the middle
+set ::int1_devC {
+    MR1 n 4 0.5 1     IA1 RST  IB1
+    MR3 n 4 0.5 1     IA2 RST  IB2
+    MR5 p 4 0.13 1    IA2 RSTB IB2
+}
+array set ::int1_bmap {QA QB SA SB IA1 IB1 IA2 IB2 BSA BSB B4A B4B OUTP OUTN VINP VINN VINN VINP}
+
+# one generator cell per device size (the kit's generator, guard ring on: p-tap for NMOS, n-tap and
+# n-well for PMOS). Drain vias on the lower 40% of the stripes, source vias on the middle 40%, so that
+# one Metal2 strap takes each; gates joined in poly and contacted at both ends (the kit's pSD rules
+# fail with the bottom contacts off), gate via drawn here (the generator's own sits 0.205 um from the
+# drain vias, under M2.b)
+proc int1_devcell {type wf l nf} {
+    set key "$type $wf $l $nf"
+    if {[info exists ::int1_defs($key)]} {return $::int1_defs($key)}
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_${type}mos int1_tmp w $wf l $l nf $nf guard 1 conn_gates 1 \
+        viasrc 40 viadrn +40 viagate 0
+    select cell int1_tmp
+    set def [instance list celldef]
+    delete
+    load $def
+    set fb [property FIXED_BBOX]
+    load int1
+    set ::int1_defs($key) [list $def [lindex $fb 2] [lindex $fb 3]]
+    return $::int1_defs($key)
+}
+
+# a vertical wire of a net, remembered for the crossing check
+proc int1_v {net layer x1 y1 x2 y2} {
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    int1_r $layer $x1 $y1 $x2 $y2
+    lappend ::int1_wires [list $net $layer $x1 $y1 $x2 $y2]
+}
+# no two wires of different nets on one layer closer than 0.22 um (Metal2 to Metal4 spacing 0.21)
+proc int1_check {} {
+    set w $::int1_wires
+    set n [llength $w]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $w $i] na la ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $w $j] nb lb bx1 by1 bx2 by2
+            if {$la ne $lb || $na eq $nb} continue
+            if {$ax1 < $bx2 + 0.22 && $bx1 < $ax2 + 0.22 && $ay1 < $by2 + 0.22 && $by1 < $ay2 + 0.22} {
+                error "int1: $la of $na at ($ax1, $ay1) runs into $nb at ($bx1, $by1)"
+            }
+        }
+    }
+}
+# a staircase of vias from Metal1 up to Metal4 at (x, y), 2.2 um long, 0.6 um tall
+proc int1_stack {x y} {
+    int1_r metal2 $x $y [expr {$x + 1.2}] [expr {$y + 0.6}]
+    int1_r metal3 [expr {$x + 0.8}] $y [expr {$x + 2.0}] [expr {$y + 0.6}]
+    int1_r via1 [expr {$x + 0.05}] [expr {$y + 0.1}] [expr {$x + 0.4}] [expr {$y + 0.5}]
+    int1_r via2 [expr {$x + 0.85}] [expr {$y + 0.1}] [expr {$x + 1.15}] [expr {$y + 0.5}]
+    int1_r via3 [expr {$x + 1.6}] [expr {$y + 0.1}] [expr {$x + 1.95}] [expr {$y + 0.5}]
+}
+
+# from a strap on Metal1, 2 or 3 up to Metal4 at (x, y): vias side by side, 2 um long, 0.6 um tall
+proc int1_up {layer x y} {
+    set ls {metal1 metal2 metal3 metal4}
+    set vs {via1 via2 via3}
+    for {set i [lsearch $ls $layer]} {$i < 3} {incr i} {
+        set a [expr {$x + 0.1 + $i * 0.6}]
+        int1_r [lindex $ls $i] $a $y [expr {$a + 0.6}] [expr {$y + 0.6}]
+        int1_r [lindex $ls [expr {$i + 1}]] $a $y [expr {$a + 0.6}] [expr {$y + 0.6}]
+        int1_r [lindex $vs $i] [expr {$a + 0.15}] [expr {$y + 0.15}] [expr {$a + 0.45}] [expr {$y + 0.45}]
+    }
+}
+
 proc draw_int1 {} {
-    error "draw_int1: not drawn yet"
+    int1_caps
+    file delete -force int1.mag
+    load int1 -silent
+    set ::int1_wires {}
+    box 0 0 0 0
+    getcell int1_caps child 0 0
+    identify XCAPS
+    # the array's band: its bottom edge and the middle
+    set ybot 1e9; set W 0
+    foreach k [array names ::port int1_caps,*] {
+        lassign $::port($k) l x1 y1 x2 y2
+        set ybot [expr {min($ybot, $y1)}]
+        set W [expr {max($W, $x2)}]
+    }
+    lassign $::port(int1_caps,VSSA_R) l W
+    set xm [expr {$W / 2.0}]
+    set hasota [info exists ::port(ota_fc,INN)]
+
+    # --- bus rows, from the array down: port-only capacitor nets, the switch-side capacitor nets,
+    # VSSA, SA and SB, VSSA, then the Metal2 rows ---
+    set y [expr {$ybot - 1.0}]
+    set ybus {}
+    foreach net [concat $::int1_upper VSSA $::int1_sum VSSA] {
+        set y [expr {$y - 0.5}]
+        if {$net eq "VSSA"} {lappend ::int1_shield $y} else {dict set ybus $net $y}
+        set y [expr {$y - 0.5}]
+    }
+    set yshield [list [expr {[lindex $::int1_shield 0]}] [expr {[lindex $::int1_shield 1]}]]
+    set lower $::int1_lower
+    if {!$hasota} {set lower [lsearch -all -inline -not -regexp $lower {^(VCMO|CMC|VBX|VBP|VBPC|VBN|VBNC)$}]}
+    foreach net $lower {
+        set y [expr {$y - 0.5}]
+        dict set ybus $net $y
+        set y [expr {$y - 0.5}]
+    }
+    set ylow $y
+
+    # --- the switch row ---
+    set devs {}
+    foreach {nm t w l nf d g s} $::int1_devC {lappend devs [list C $nm $t $w $l $nf $d $g $s]}
+    foreach {nm t w l nf d g s} $::int1_devA {
+        lappend devs [list A $nm $t $w $l $nf $d $g $s]
+        set nb [string map {QA QB IA IB SA SB 4A 4B DA DB} $nm]
+        set m {}
+        foreach n [list $d $g $s] {lappend m [expr {[info exists ::int1_bmap($n)] ? $::int1_bmap($n) : $n}]}
+        lappend devs [list B $nb $t $w $l $nf {*}$m]
+    }
+    set fby 0
+    foreach dv $devs {
+        lassign $dv side nm t w l nf
+        lassign [int1_devcell $t [expr {$w / double($nf)}] $l $nf] def fx fy
+        set fby [expr {max($fby, $fy)}]
+    }
+    set yvdd [expr {$ylow - 1.2}]                      ;# VDDA rail (Metal1), 0.8 tall
+    set yrow [expr {$yvdd - 0.8 - 0.8 - $fby}]         ;# device centres
+    set yvss [expr {$yrow - $fby - 0.8}]               ;# VSSA rail top
+    set GAP 2.0         ;# between guard rings (NW.b 0.62 between the n-wells round them)
+    set SGAP 4.0        ;# the lane beside the middle where SA (SB) runs down to the OTA
+    # x of every device: the middle block, then side A to the right, side B its mirror image
+    set wc 0
+    foreach dv $devs {
+        lassign $dv side nm t w l nf
+        if {$side ne "C"} continue
+        lassign [int1_devcell $t [expr {$w / double($nf)}] $l $nf] def fx
+        set wc [expr {$wc + 2 * $fx + $GAP}]
+    }
+    set xc [expr {$xm - ($wc - $GAP) / 2.0}]
+    set xa [expr {$xm + ($wc - $GAP) / 2.0 + $SGAP}]
+    set ::int1_lane [list [expr {$xm - ($wc - $GAP) / 2.0 - $SGAP / 2.0}] [expr {$xm + ($wc - $GAP) / 2.0 + $SGAP / 2.0}]]
+    # a device moves on (0.2 um steps) until none of its terminals, nor its side-B twin's, lies under
+    # a port of the array, whose Metal4 comes down across the switches' buses
+    set capx {}
+    foreach net [concat $::int1_upper $::int1_sum] {
+        lassign $::port(int1_caps,$net) l x1 y1 x2
+        lappend capx [list $x1 $x2]
+    }
+    set place {}
+    foreach dv $devs {
+        lassign $dv side nm t w l nf d g s
+        if {$side eq "B"} continue
+        lassign [int1_devcell $t [expr {$w / double($nf)}] $l $nf] def fx
+        set x0 [expr {$side eq "C" ? $xc : $xa}]
+        while 1 {
+            set cx [expr {$x0 + $fx}]
+            set clash 0
+            foreach c [list $cx [expr {2 * $xm - $cx}]] {
+                foreach dx {-0.6 -0.5 0 0.5 0.6} {
+                    foreach p $capx {
+                        lassign $p p1 p2
+                        if {$c + $dx - 0.5 < $p2 && $p1 < $c + $dx + 0.5} {set clash 1}
+                    }
+                }
+            }
+            if {!$clash || $side eq "C"} break
+            set x0 [expr {$x0 + 0.2}]
+        }
+        dict set place $nm $cx
+        if {$side eq "C"} {set xc [expr {$x0 + 2 * $fx + $GAP}]} else {set xa [expr {$x0 + 2 * $fx + $GAP}]}
+    }
+    foreach dv $devs {
+        lassign $dv side nm t w l nf
+        if {$side eq "B"} {
+            set na [string map {QB QA IB IA SB SA 4B 4A DB DA} $nm]
+            dict set place $nm [expr {2 * $xm - [dict get $place $na]}]
+        }
+    }
+    set xmin 1e9; set xmax -1e9
+    set pts {}          ;# net -> {x layer yend} verticals still to run to the bus
+    foreach dv $devs {
+        lassign $dv side nm t w l nf d g s
+        set wf [expr {$w / double($nf)}]
+        lassign [int1_devcell $t $wf $l $nf] def fx fy
+        set cx [dict get $place $nm]
+        box ${cx}um ${yrow}um ${cx}um ${yrow}um
+        getcell $def child 0 0
+        identify X$nm
+        set xmin [expr {min($xmin, $cx - $fx)}]; set xmax [expr {max($xmax, $cx + $fx)}]
+        # ring to its rail
+        if {$t eq "n"} {
+            int1_r metal1 [expr {$cx - 0.3}] $yvss [expr {$cx + 0.3}] [expr {$yrow - $fy + 0.05}]
+        } else {
+            int1_r metal1 [expr {$cx - 0.3}] [expr {$yrow + $fy - 0.05}] [expr {$cx + 0.3}] $yvdd
+        }
+        # straps: drain low, source in the middle, gate over the top gate contacts. The gate contacts
+        # get a Metal1 bar 0.18 um from the stripes and the ring (M1.b), and one Via1 on it; the bottom
+        # contacts a bar too (M1.d).
+        set hs [expr {$fx - 0.3}]
+        set ys [expr {$yrow + 0.25}]
+        set yd [expr {$yrow - $wf / 2.0 + 0.65}]
+        set yg [expr {$yrow + $wf / 2.0 + 0.255}]
+        int1_r metal2 [expr {$cx - $hs}] [expr {$ys - 0.25}] [expr {$cx + $hs}] [expr {$ys + 0.25}]
+        int1_r metal2 [expr {$cx - $hs}] [expr {$yd - 0.25}] [expr {$cx + $hs}] [expr {$yd + 0.25}]
+        int1_r metal2 [expr {$cx - $hs}] [expr {$yg - 0.195}] [expr {$cx + $hs}] [expr {$yg + 0.195}]
+        set hb [expr {max(0.25, $fx - 0.75)}]
+        int1_r metal1 [expr {$cx - $hb}] [expr {$yrow + $wf / 2.0 + 0.11}] [expr {$cx + $hb}] [expr {$yrow + $wf / 2.0 + 0.33}]
+        int1_r metal1 [expr {$cx - $hb}] [expr {$yrow - $wf / 2.0 - 0.33}] [expr {$cx + $hb}] [expr {$yrow - $wf / 2.0 - 0.11}]
+        int1_r via1 [expr {$cx - 0.25}] [expr {$yrow + $wf / 2.0 + 0.11}] [expr {$cx + 0.25}] [expr {$yrow + $wf / 2.0 + 0.33}]
+        # the terminals' x: a summing-node source keeps its gate 1.2 um away, for the shield between
+        if {$s in $::int1_sum} {set off {-0.6 0 0.6}} else {set off {-0.5 0.5 0}}
+        foreach net [list $s $d $g] yt [list $ys $yd $yg] dx $off {
+            set x [expr {$cx + $dx - 0.13}]
+            int1_r via2 $x [expr {$yt - 0.15}] [expr {$x + 0.26}] [expr {$yt + 0.15}]
+            if {$net in $lower} {
+                int1_v $net metal3 $x [expr {$yt - 0.15}] [expr {$x + 0.26}] $yt
+                dict lappend pts $net [list $x metal3 $yt]
+            } else {
+                int1_v $net metal3 $x [expr {$yt - 0.15}] [expr {$x + 0.26}] [expr {$yt + 0.95}]
+                int1_r via3 $x [expr {$yt + 0.55}] [expr {$x + 0.26}] [expr {$yt + 0.95}]
+                dict lappend pts $net [list $x metal4 [expr {$yt + 0.55}]]
+                if {$net in $::int1_sum} {
+                    # VSSA strip in Metal3 beside and under SA from above the device to the shield line
+                    set ::int1_sumx($nm) [list $x [expr {$yrow + $fy + 0.3}]]
+                }
+            }
+        }
+    }
+    # the capacitor array's ports
+    foreach net [concat $::int1_upper $::int1_sum] {
+        lassign $::port(int1_caps,$net) l x1 y1 x2 y2
+        dict lappend pts $net [list $x1 metal4 $y1 [expr {$x2 - $x1}]]
+    }
+    # P1B and P2B: ports of int1 that no device of int1 uses (int2's phases pass through); each gets
+    # a Metal2 row of its own at the edge
+    set xl [expr {min(-10.0, $xmin - 10.0)}]
+    set xr [expr {max($W + 10.0, $xmax + 10.0)}]
+    # --- ota_fc and cmfb_sc under the switch row, their signal ports on their top edges: each port
+    # rises in Metal3 to a lane of its own, runs along it in Metal2 to a place where its vertical
+    # meets nothing on its way up (the lane beside the middle for SA and SB), and rises to its bus.
+    set ysub [expr {$yvss - 0.8}]
+    if {$hasota} {
+        set sub {}
+        foreach c {ota_fc cmfb_sc} {
+            load $c
+            select top cell
+            dict set sub $c [box values]
+            select clear
+            load int1
+        }
+        set conn {
+            ota_fc  {INP SB INN SA OUTP OUTP OUTN OUTN CMC CMC VBP VBP VBPC VBPC VBN VBN VBNC VBNC}
+            cmfb_sc {OUTP OUTP OUTN OUTN CMC CMC VBX VBX VCMO VCMO P1D P1D P1DB P1DB P2D P2D P2DB P2DB}
+        }
+        set nl 0
+        dict for {c m} $conn {incr nl [expr {[llength $m] / 2}]}
+        set ytop [expr {$ysub - 1.5 - $nl * 0.8 - 0.5}]      ;# the subcells' top edge
+        lassign [dict get $sub ota_fc] a1 b1 a2 b2
+        lassign [dict get $sub cmfb_sc] c1 d1 c2 d2
+        set ox [expr {$xm - ($a1 + $a2) / 2.0}]
+        set oy [expr {$ytop - $b2}]
+        set cx [expr {$ox + $a2 + 6.0 - $c1}]
+        set cy [expr {$ytop - $d2}]
+        set off [dict create ota_fc [list $ox $oy] cmfb_sc [list $cx $cy]]
+        set ysubbot [expr {min($oy + $b1, $cy + $d1)}]
+        set xsubr [expr {$cx + $c2}]
+        foreach c {ota_fc cmfb_sc} inst {XOTA XCMFB} {
+            lassign [dict get $off $c] dx dy
+            box ${dx}um ${dy}um ${dx}um ${dy}um
+            getcell $c child 0 0
+            identify $inst
+        }
+        # the ports' first legs, registered before any place is chosen
+        set legs {}
+        set k 0
+        dict for {c m} $conn {
+            lassign [dict get $off $c] dx dy
+            foreach {p net} $m {
+                lassign $::port($c,$p) layer x1 y1 x2 y2
+                set xp [expr {($x1 + $x2) / 2.0 + $dx - 0.13}]
+                set yp [expr {$y2 + $dy}]
+                set yl [expr {$ytop + 1.0 + $k * 0.8}]
+                if {$layer eq "metal2"} {
+                    int1_r metal2 [expr {$x1 + $dx}] [expr {$yp - 0.3}] [expr {$x2 + $dx}] [expr {$yp + 0.6}]
+                    int1_r via2 $xp [expr {$yp + 0.2}] [expr {$xp + 0.26}] [expr {$yp + 0.5}]
+                    int1_v $net metal3 $xp [expr {$yp + 0.2}] [expr {$xp + 0.26}] [expr {$yl + 0.3}]
+                } else {
+                    int1_v $net metal3 [expr {$x1 + $dx}] [expr {$yp - 0.3}] [expr {$x2 + $dx}] $yp
+                    int1_v $net metal3 $xp [expr {$yp - 0.3}] [expr {$xp + 0.26}] [expr {$yl + 0.3}]
+                }
+                lappend legs [list $net $xp $yl]
+                incr k
+            }
+        }
+        # SA and SB first: their lanes are fixed, and their shields are in the way of the others
+        set legs [concat [lsearch -all -inline -regexp $legs {^S[AB] }] [lsearch -all -inline -not -regexp $legs {^S[AB] }]]
+        foreach lg $legs {
+            lassign $lg net xp yl
+            set up [expr {$net in $lower ? "metal3" : "metal4"}]
+            set yb [dict get $ybus $net]
+            if {$net in $::int1_sum} {
+                set xf [expr {[lindex $::int1_lane [expr {$net eq "SA"}]] - 0.13}]
+            } else {
+                # nearest place, in 0.1 um steps, where the rise meets no other net on its layer
+                set xf ""
+                # the wires drawn so far and the rises still to be drawn
+                set ws $::int1_wires
+                dict for {n2 ps} $pts {
+                    foreach p $ps {
+                        lassign $p x2 l2 ye ww
+                        if {$ww eq ""} {set ww 0.26}
+                        set y2 [dict get $ybus $n2]
+                        lappend ws [list $n2 $l2 $x2 [expr {min($ye, $y2 - 0.5)}] [expr {$x2 + $ww}] [expr {max($ye, $y2)}]]
+                    }
+                }
+                foreach nm [array names ::int1_sumx] {
+                    lassign $::int1_sumx($nm) x2 y0
+                    lappend ws [list VSSA metal3 [expr {$x2 - 0.25}] $y0 [expr {$x2 + 0.51}] [lindex $::int1_shield 1]]
+                }
+                for {set s 0} {$s < 800} {incr s} {
+                    set t [expr {$xp + (($s % 2) ? -1 : 1) * (($s + 1) / 2) * 0.1}]
+                    set ok 1
+                    foreach w $ws {
+                        lassign $w n2 l2 p1 q1 p2 q2
+                        if {$n2 eq $net} continue
+                        if {$l2 eq "metal3" && $t - 0.35 < $p2 && $p1 < $t + 0.61 && $yl - 0.3 < $q2 && $q1 < $yl + 1.2} {set ok 0; break}
+                        if {$l2 eq $up && $t - 0.25 < $p2 && $p1 < $t + 0.51 && $yl < $q2 && $q1 < $yb} {set ok 0; break}
+                    }
+                    if {$ok} {set xf $t; break}
+                }
+                if {$xf eq ""} {error "int1: no way up for $net from ($xp, $yl)"}
+            }
+            int1_v $net metal2 [expr {min($xp, $xf) - 0.2}] $yl [expr {max($xp, $xf) + 0.46}] [expr {$yl + 0.3}]
+            int1_r via2 $xp $yl [expr {$xp + 0.26}] [expr {$yl + 0.3}]
+            int1_r via2 $xf $yl [expr {$xf + 0.26}] [expr {$yl + 0.3}]
+            if {$up eq "metal3"} {
+                int1_v $net metal3 $xf $yl [expr {$xf + 0.26}] [expr {$yl + 0.3}]
+                dict lappend pts $net [list $xf metal3 $yl]
+            } else {
+                int1_v $net metal3 $xf $yl [expr {$xf + 0.26}] [expr {$yl + 0.9}]
+                int1_r via3 $xf [expr {$yl + 0.55}] [expr {$xf + 0.26}] [expr {$yl + 0.9}]
+                dict lappend pts $net [list $xf metal4 [expr {$yl + 0.55}]]
+                if {$net in $::int1_sum} {set ::int1_sumx(X$net) [list $xf [expr {$yl + 1.2}]]}
+            }
+        }
+    } else {
+        set ysubbot [expr {$ysub - 2.0}]
+        set xsubr $W
+    }
+    # --- verticals to the buses, and the buses ---
+    dict for {net ps} $pts {
+        if {![dict exists $ybus $net]} {error "int1: no bus for $net"}
+        set yb [dict get $ybus $net]
+        set lo 1e9; set hi -1e9
+        foreach p $ps {
+            lassign $p x layer ye ww
+            if {$ww eq ""} {set ww 0.26}
+            set blayer [expr {$layer eq "metal4" ? "metal3" : "metal2"}]
+            set via [expr {$layer eq "metal4" ? "via3" : "via2"}]
+            int1_v $net $layer $x $ye [expr {$x + $ww}] [expr {$ye > $yb ? $yb - 0.5 : $yb}]
+            int1_r $via $x [expr {$yb - 0.5}] [expr {$x + $ww}] $yb
+            set lo [expr {min($lo, $x)}]; set hi [expr {max($hi, $x + $ww)}]
+        }
+        set blayer [expr {$net in $lower ? "metal2" : "metal3"}]
+        if {$net in $::int1_ports} {set lo $xl}
+        int1_v $net $blayer [expr {$lo - 0.2}] [expr {$yb - 0.5}] [expr {$hi + 0.2}] $yb
+    }
+    # shield lines (Metal3, VSSA) from the left trunk to the right one
+    foreach ys $::int1_shield {
+        int1_v VSSA metal3 -3.0 [expr {$ys - 0.5}] [expr {$W + 3.0}] $ys
+        int1_r via3 -2.6 [expr {$ys - 0.45}] -0.4 [expr {$ys - 0.05}]
+        int1_r via3 [expr {$W + 0.4}] [expr {$ys - 0.45}] [expr {$W + 2.6}] [expr {$ys - 0.05}]
+    }
+    # under every Metal4 rise of SA and SB, a Metal3 VSSA strip from the device (or lane) up to the
+    # lower shield line: the clock rows and lanes (Metal2) it crosses see VSSA, not the summing node
+    foreach nm [array names ::int1_sumx] {
+        lassign $::int1_sumx($nm) x y0
+        int1_v VSSA metal3 [expr {$x - 0.25}] $y0 [expr {$x + 0.51}] [lindex $::int1_shield 1]
+    }
+    # --- supplies: rails under and over the row, trunks at both sides of the array ---
+    int1_r metal1 -7.0 [expr {$yvdd}] [expr {$W + 7.0}] [expr {$yvdd + 0.8}]
+    int1_r metal1 -7.0 [expr {$yvss - 0.8}] [expr {$W + 7.0}] $yvss
+    set ytr [expr {$ysubbot - 2.0}]
+    foreach {x1 x2} [list -3.0 0 $W [expr {$W + 3.0}]] {int1_r metal4 $x1 $ytr $x2 $ybot}
+    foreach {x1 x2} [list -6.5 -4.5 [expr {$W + 4.5}] [expr {$W + 6.5}]] {int1_r metal4 $x1 $ytr $x2 [expr {$yvdd + 0.8}]}
+    int1_stack -2.9 [expr {$yvss - 0.7}]
+    int1_stack [expr {$W + 0.8}] [expr {$yvss - 0.7}]
+    int1_stack -6.7 [expr {$yvdd + 0.1}]
+    int1_stack [expr {$W + 4.3}] [expr {$yvdd + 0.1}]
+    # the subcells' supply straps: ota_fc's from its left end to the left trunks, cmfb_sc's from its
+    # right end to the right ones
+    if {$hasota} {
+        foreach c {ota_fc cmfb_sc} {
+            lassign [dict get $off $c] dx dy
+            foreach p {VDDA VSSA} {
+                lassign $::port($c,$p) layer x1 y1 x2 y2
+                set y1 [expr {$y1 + $dy}]; set y2 [expr {$y2 + $dy}]
+                set ym [expr {($y1 + $y2) / 2.0}]
+                if {$c eq "ota_fc"} {
+                    set xt [expr {$p eq "VSSA" ? -3.0 : -6.5}]
+                    int1_r $layer [expr {$xt - 0.3}] $y1 [expr {$x1 + $dx}] $y2
+                } else {
+                    set xt [expr {$p eq "VSSA" ? $W : $W + 4.5}]
+                    int1_r $layer [expr {$x2 + $dx}] $y1 [expr {$xt + 2.3}] $y2
+                }
+                int1_up $layer $xt [expr {$ym - 0.3}]
+            }
+        }
+    }
+    int1_check
+    # --- ports of int1, in the schematic's order ---
+    set n 0
+    foreach p $::int1_ports {
+        incr n
+        if {$p eq "VSSA"} {
+            box -3.0um ${ytr}um 0um [expr {$ytr + 1.0}]um
+            label VSSA w metal4
+        } elseif {$p eq "VDDA"} {
+            box -6.5um ${ytr}um -4.5um [expr {$ytr + 1.0}]um
+            label VDDA w metal4
+        } elseif {[dict exists $ybus $p]} {
+            set yb [dict get $ybus $p]
+            set layer [expr {$p in $lower ? "metal2" : "metal3"}]
+            box [expr {$xl - 0.2}]um [expr {$yb - 0.5}]um [expr {$xl + 0.8}]um ${yb}um
+            label $p w $layer
+        } elseif {$p in {P1B P2B}} {
+            set y [expr {$ytr - 2.0 - ($p eq "P2B" ? 1.5 : 0)}]
+            int1_r metal2 [expr {$xl - 0.2}] [expr {$y - 0.5}] [expr {$xl + 1.8}] $y
+            box [expr {$xl - 0.2}]um [expr {$y - 0.5}]um [expr {$xl + 0.8}]um ${y}um
+            label $p w metal2
+        } else {
+            continue
+        }
+        port make $n
+    }
 }
 # ==== end int1 ======================================================================================
 
