@@ -83,7 +83,7 @@ CONFIGS    := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*
 test: check-sch netlist pytest signoff
 
 # every configuration in signoff/, whole; the open items are printed whatever the verdict
-signoff: netlist
+signoff: netlist layout
 	@test -n "$(CONFIGS)" || { echo "signoff: no configuration in signoff/"; exit 1; }
 	@fail=0; for c in $(CONFIGS); do signoff run $$c || fail=1; done; \
 	echo "---- open items (signoff/pending) ----"; cat signoff/pending; exit $$fail

@@ -61,17 +61,21 @@ def test_cint_unit_on_c3(side):
     assert f["side_err_pct"] == pytest.approx(expect, rel=1e-6)
 
 
-def test_strays_and_substrate():
+def test_strays_and_plate_extra():
     wires = "\n".join(["C1 SA untied_substrate 3f", "C2 SA P2 1.5f", "C3 SB 0 4f",
-                       "+", "C4 IA1 VSSA 16e-15", "C5 QA OUTP 2f"]).replace("\n+\n", "\n")
+                       "C4 IA1 VSSA 16e-15", "C5 QA OUTP 2f", "C6 IB2 IB1 40.02f"])
     f = fig(netlist(wires=wires))
     assert f["stray_sa_ff"] == pytest.approx(4.5)
     assert f["stray_sb_ff"] == pytest.approx(4.0)
     assert f["stray_ia1_ff"] == pytest.approx(16.0)
     assert f["stray_qa_ff"] == pytest.approx(2.0)
     assert f["stray_qb_ff"] == pytest.approx(0.0)
-    # to the substrate from top-plate nets: 3 + 4 + 16 fF over 72 units (6 + 6 + 16 + 16 + 14 + 14)
-    assert f["sub_top_ff_per_unit"] == pytest.approx(23.0 / 72)
+    # the worst group: side B's Cint1 with 40.02 fF between its plates (1% of 16 units of 250.1 fF),
+    # ahead of side A's C3 with 2 fF (0.1%)
+    unit = 1.5e-15 * 12.86 ** 2 + 0.04e-15 * 4 * 12.86
+    assert f["plate_extra_pct"] == pytest.approx(40.02e-15 / (16 * unit) * 100, rel=1e-6)
+    f = fig(netlist(wires="C5 QA OUTP 20f\nC6 IB2 IB1 4f"))
+    assert f["plate_extra_pct"] == pytest.approx(20e-15 / (8 * unit) * 100, rel=1e-6)
 
 
 def test_continuation_and_numbers():

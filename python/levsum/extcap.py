@@ -19,11 +19,11 @@ Prints
     units           the number of MIM devices on those nets (72 drawn);
     stray_sa_ff, stray_sb_ff, stray_qa_ff, stray_qb_ff, stray_ia1_ff, stray_ib1_ff
                     the wiring capacitance of each top-plate net to every other net, in fF;
-    sub_top_ff_per_unit
-                    the wiring capacitance from the top-plate nets (SA SB QA QB IA1 IB1) to the
-                    substrate (a net named untied_substrate, 0 or VSSA, or any name with 'sub'), per
-                    MIM unit on them, in fF: a top plate that lies wholly over its own Metal5 bottom
-                    plate is shielded from the substrate, so this is the fringe of its wiring alone.
+    plate_extra_pct worst over the groups and sides of the wiring capacitance between a group's own
+                    top and bottom nets, in % of the group's MIM capacitance: the capacitor's plates
+                    counted a second time as wiring (TopMetal1 over the Metal5 bottom plate, where
+                    the MIM's own top electrode lies between them), plus the real coupling of its
+                    wires.
 A missing file, no subckt int1, a line not understood, a missing group or a value that is not a
 number: exit 1 with a message on stderr and no figure printed.
 """
@@ -129,11 +129,6 @@ def group_caps(mims):
     return out
 
 
-def is_sub(net):
-    n = net.lower()
-    return n in ("0", "vssa", "untied_substrate") or "sub" in n
-
-
 def figures(text):
     mims, wires = read_subckt(text)
     caps = group_caps(mims)
@@ -148,14 +143,18 @@ def figures(text):
     side_err = [abs(caps[(g, "A")][0] / caps[(g, "B")][0] - 1) * 100 for g in GROUPS]
     units = sum(caps[k][1] for k in caps)
     out = [("ratio_err_pct", max(ratio)), ("side_err_pct", max(side_err)), ("units", units)]
-    top_units, sub_top = 0, 0.0
+    extra = []
+    for g, (top, bottoms, _) in GROUPS.items():
+        for side in "AB":
+            t = _side(top, side).upper()
+            bs = {_side(b, side).upper() for b in bottoms}
+            c = sum(v for a, b, v in wires
+                    if (a.upper() == t and b.upper() in bs) or (b.upper() == t and a.upper() in bs))
+            extra.append(c / caps[(g, side)][0] * 100)
+    out.append(("plate_extra_pct", max(extra)))
     for net in TOPS:
         stray = sum(c for a, b, c in wires if net.upper() in (a.upper(), b.upper()) and a != b)
         out.append((f"stray_{net.lower()}_ff", stray * 1e15))
-        sub_top += sum(c for a, b, c in wires
-                       if (a.upper() == net.upper() and is_sub(b)) or (b.upper() == net.upper() and is_sub(a)))
-        top_units += sum(1 for a, _, _ in mims if a.upper() == net.upper())
-    out.append(("sub_top_ff_per_unit", sub_top * 1e15 / top_units))
     return out
 
 
