@@ -180,3 +180,41 @@ schematic simulations; the bench and corner are named.
     step: clkgen_gaps keeps it (it costs half a minute a corner); the edge benches comp_decide,
     logic_path and refsw_tau run with 50 ps: their figures are crossings and time constants, and the
     kickback peak read 0.868 mV against 0.871 mV with 5 ps (fast_1p32V_0C, runs A and pre-landing).
+
+## The first integrator drawn (layout/int1.tcl)
+39. **A re-drawn cell kept the last run's shapes**: Magic's `load` reads the .mag left in the output
+    folder and the script drew over it, so fixes seemed to do nothing. Fix: `make layout` empties
+    build/layout first, and each cell's proc deletes its old file before loading it.
+40. **GDS writing took over ten minutes** (ota_fc): Magic's GDS writer fills long contact runs slowly
+    (25 to 30 ms a micron of 0.16 um contact strip), and the OTA's tap stripes and rings were painted
+    as long contact runs. Fix: each tap run is a small cell of single contacts at 0.5 um pitch; the
+    GDS is written in 0.4 s.
+41. **The OTA came out 200 times too large**: `box values` takes microns in this set-up, not internal
+    units. Fix: microns snapped to the 5 nm grid.
+42. **LVS: VDDA shorted to P1DB and P2DB** (cmfb_sc): the VDDA strap's Metal2 tie patches at the row
+    ends lay across the PMOS clock risers. Fix: no VDDA ties at the row ends.
+43. **TopMetal1 spacing (TM1.b) between the two sense capacitors** (cmfb_sc): 1.2 um between the MIMs
+    let the bottom plates touch and left the top plates 1.6 um apart (1.64 needed). Fix: MIMs 1.3 um
+    apart, the bottom plates joined by a Metal5 bar.
+44. **Metal4 wider than 30 um without a slit (Slt.c.M4)**: the unbroken shield plane under the
+    capacitor array. Fix: 1 um slits down the channels that carry no Metal4 track.
+45. **The shield plane and the dummy capacitors floated while LVS still matched**: the array's VSSA
+    strips stopped above int1's supply trunks, and netgen drops dummies shorted to themselves, so an
+    LVS match did not show it. Fix: the strips reach the band's bottom edge where the trunks meet
+    them; an LVS match alone does not prove a shield is tied.
+46. **Metal2 spacing (M2.b) inside generated devices**: the generator's gate-via patch sits 0.205 um
+    from drain vias at the same end. Fix: `viagate 0`, with a Metal1 bar and Via1 drawn in int1.
+47. **pSD.i/pSD.j on multi-finger devices without bottom gate contacts**, and **M1.d on the isolated
+    bottom gate contact of one-finger PMOS**. Fix: keep the generator's bottom contacts, and join them
+    with a Metal1 bar.
+48. **NW.b between neighbouring PMOS** of the switch row (1.5 um ring gap). Fix: 2.0 um.
+49. **All of int1 was drawn into ota_fc**: `cellname list self` returned the cell that `select top
+    cell` had selected, not the edit cell. Fix: load int1 by name.
+50. **Metal3 end-cap enclosure of Via2 (M3.c1)** where an OTA output line ended on its via. Fix: the
+    line runs past the row.
+51. **The minimum-length cascode fault could not be drawn**: patched into the layout as well as the
+    schematic (so that the OTA's benches, on the extracted OTA, would see it), the row of 0.13 um
+    units no longer met the OTA's own line-placement check ("ota_fc_line FP ... is off row cn"), and a
+    fault that fails to build is no catch. Fix for this landing: levsum lists ota_fc and cmfb_sc by
+    their schematics (int2 and the OTA's own benches), int1 by its layout (its extracted netlist holds
+    its own OTA and CMFB), and the OTA faults stay schematic slips.
