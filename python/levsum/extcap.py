@@ -32,6 +32,10 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from levsum.post import report  # noqa: E402
+
 CA = 1.5e-15 / 1e-12     # F per m2 (1.5 fF/um2)
 CP = 40e-18 / 1e-6       # F per m (0.04 fF/um, the model's CJSW)
 
@@ -158,28 +162,23 @@ def figures(text):
     return out
 
 
+def read_netlist(path):
+    if not path:
+        raise ExtError("no netlist named and $SIGNOFF_NETLIST is not set")
+    try:
+        with open(path, encoding="utf-8") as f:
+            return f.read()
+    except OSError as e:
+        raise ExtError(f"cannot read {path}: {e}") from None
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) > 1:
         print("usage: extcap.py [NETLIST] (else $SIGNOFF_NETLIST)", file=sys.stderr)
         return 2
     path = argv[0] if argv else os.environ.get("SIGNOFF_NETLIST", "")
-    try:
-        if not path:
-            raise ExtError("no netlist named and $SIGNOFF_NETLIST is not set")
-        try:
-            with open(path, encoding="utf-8") as f:
-                text = f.read()
-        except OSError as e:
-            raise ExtError(f"cannot read {path}: {e}") from None
-        out = figures(text)
-    except ExtError as e:
-        print(f"extcap: error: {e}", file=sys.stderr)
-        return 1
-    for name, value in out:
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report("extcap", lambda: figures(read_netlist(path)), (ExtError,))
 
 if __name__ == "__main__":
     sys.exit(main())

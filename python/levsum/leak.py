@@ -30,7 +30,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np  # noqa: E402
 
 from levsum.measure import MeasureError, worst  # noqa: E402
-from levsum.post import PostError, read_dat, read_par  # noqa: E402
+from levsum.post import read_dat, read_par, report  # noqa: E402
 
 
 def pair_samples(t, va, vb, period, t_first, count):
@@ -114,15 +114,7 @@ def main(argv=None):
         print("usage: leak.py (reads leak_a.dat, leak_b.dat, leak.par in $SIGNOFF_DIR)", file=sys.stderr)
         return 2
     d = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    try:
-        out = figures(d)
-    except (PostError, MeasureError) as e:
-        print(f"leak: error: {e}", file=sys.stderr)
-        return 1
-    for name, value in out:
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report("leak", lambda: figures(d))
 
 if __name__ == "__main__":
     sys.exit(main())

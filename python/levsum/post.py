@@ -192,20 +192,26 @@ def post_trip(d):
 KINDS = {"mod": post_mod, "step": post_step, "trip": post_trip}
 
 
+def report(prog, compute, errors=(PostError, MeasureError)):
+    """Print the figures that compute() returns as `name = value`, exit status 0; on one of `errors`,
+    a message on stderr, no figure, exit status 1 (the scripts' common ending)."""
+    try:
+        figures = compute()
+    except errors as e:
+        print(f"{prog}: error: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in KINDS:
         print(f"usage: post.py {'|'.join(sorted(KINDS))}", file=sys.stderr)
         return 2
     d = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    try:
-        figures = KINDS[argv[0]](d)
-    except (PostError, MeasureError) as e:
-        print(f"post {argv[0]}: error: {e}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(f"post {argv[0]}", lambda: KINDS[argv[0]](d))
 
 
 if __name__ == "__main__":

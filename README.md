@@ -30,8 +30,9 @@ Every figure is from a schematic simulation (xschem netlists of the leaf cells w
 estimated wire loads; the modulator top in SPICE with kit standard cells as transistors), made by
 `signoff run signoff/levsum.toml` in a clean clone at commit b962792 (run C of the CI time record,
 doc/ci-time.md; the landing's CI repeats it) at typ = typ_1p20V_27C, slow-hot = slow_1p08V_105C,
-slow-cold = slow_1p08V_0C, fast = fast_1p32V_0C. Nothing is drawn or extracted yet: no row is signed
-off on an extracted layout. Worst over the corners unless a corner is named.
+slow-cold = slow_1p08V_0C, fast = fast_1p32V_0C. Worst over the corners unless a corner is named. The
+first integrator is now drawn (doc/layout.md); its row on the extracted netlist is in the second table.
+The rows below are still judged on the schematics, which since lost the drawn cells' estimated wire loads.
 
 | row | limit | figure (schematic) | bench |
 |---|---|---|---|
@@ -50,6 +51,21 @@ off on an extracted layout. Worst over the corners unless a corner is named.
 | stretch: offset after autozeroing, 12 samples | <= 1 mV | 0.42 mV (typ, worst sample) | int1_offset |
 | SNDR at -6 dBFS (model), model agreement, sinc3 rows | | not built yet: open items | |
 
+The drawn first integrator (`signoff run signoff/int1.toml` at commit 6f6f449; int1 extracted by Magic,
+capacitance only, the bench's other blocks on their schematics):
+
+| row | limit | figure (extracted int1) | bench |
+|---|---|---|---|
+| DRC (KLayout, the kit's decks), int1, ota_fc, cmfb_sc | no violation | none | drc |
+| LVS (Magic and netgen) | match | match | lvs |
+| int1 full-scale step to 0.1%, extracted | <= 40 ns | 33.3 ns (slow-hot); 22.1 ns (fast) to 32.6 ns | int1_step |
+| capacitor groups against Cint1, extracted, to the drawn units | <= 0.5% | 0.0% | extcap |
+| area of int1 (with its OTA and CMFB) | | 119,530 um2 (349.2 x 342.2 um) | lvs |
+
+The settling row stays open while the bench's other blocks are undrawn (signoff counts it met on the
+schematic until then), and a row on the extraction's own error stands open with a 'tool:' reason
+(signoff/pending).
+
 What the gain-squared autozero buys (int1_leak, own row at least 70 dB): the first integrator's effective
 DC gain 1/leak is 71.1 dB at slow-cold and up to 82.2 dB elsewhere, against the OTA's own 48.5 to
 52.6 dB in the same runs (run C).
@@ -65,13 +81,13 @@ its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that f
 open items, `signoff/pending`, which `make test` prints. Levsum is not signed off yet: the list is not
 empty.
 
-Also needed: ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module,
+Also needed: ngspice 45, xschem, Magic, netgen and KLayout (the layout, its DRC and LVS), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module,
 GNU make. make creates the project's Python environment (build/venv, numpy and pytest from PyPI) before
 anything that runs Python. On a fresh machine of the project's kind, two commands do the whole set-up
 and run:
 
     make run     # the main job: the modulator at typical with a 1/8 DC input: ones-density, CM error, power
-    make test    # the tests: check-sch, netlists, pytest, then signoff run on each configuration in signoff/
+    make test    # the tests: check-sch, netlists, pytest, the layout, then signoff run on each configuration
 
 `.ci/run` installs what these use and calls `make test`. Outside CI: `make ron` (the switch table's
 deck) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges,
@@ -89,9 +105,13 @@ written to doc/crossings.md).
 - `benches/`: plain ngspice decks, one a bench, named as the rows name them; `fixture.inc` (supplies,
   references, input and reset through their source impedances), `clock.inc`, `opstate.inc` (the start
   state of every transient), `int1_rig.inc` (int1 with int2's sampling network and the DACs).
+- `layout/int1.tcl`: the Magic script that draws the first integrator (ota_fc and cmfb_sc as subcells,
+  the common-centroid capacitor array, the switches); `make layout` writes build/layout.
+- `tools/layout_png.py`: draws the layout picture of doc/ from a GDS.
 - `python/levsum/`: measurement code (ones-density, settling, CM error, power, reference state, the
   comparator's trip point, the first integrator's leak) with its tests in `tests/`.
 - `signoff/levsum.toml`: the configuration; `signoff/levsum.limits.toml`: the locked copy of the
-  specification's rows; `signoff/pending`: the open items.
+  specification's rows; `signoff/int1.toml` (with the locked `signoff/int1.limits.toml`): the drawn first
+  integrator; `signoff/pending`: the open items.
 - `doc/`: the design review record (review.md, and design_review.rst for the plan's second review), the
   switch table, the failure notes, the CI time record, the crossings.
