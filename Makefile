@@ -90,10 +90,13 @@ signoff: netlist layout
 
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT     := $(BUILD)/layout
-layout:
+layout: netlist
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)   # Magic would load and draw over a previous run's .mag
 	LAYOUT_OUT=$(CURDIR)/$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl \
 	  > $(LAYOUT)/magic.log 2>&1 || { tail -20 $(LAYOUT)/magic.log; exit 1; }
+	@# what LVS compares the drawn cells with: their netlists without the estimated wire loads (cparasitic),
+	@# which the schematic simulations keep
+	for n in ota_fc cmfb_sc int1; do grep -v ' cparasitic ' $(BUILD)/xschem/$$n.spice > $(LAYOUT)/$$n.spice; done
 
 run: netlist
 	signoff sim signoff/levsum.toml mod_eighth --corner typ_1p20V_27C

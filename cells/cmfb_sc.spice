@@ -51,4 +51,5 @@ XMNBN3 OBN P1D OUTN VSSA sg13_lv_nmos w=1.5u l=0.5u ng=1 m=1 ; O plate to OUTN, 
 XMPBN3 OBN P1DB OUTN VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; O plate to OUTN, PMOS half, L 0.13: high levels
 XMNBN4 CBN P1D CMC VSSA sg13_lv_nmos w=1.5u l=0.5u ng=1 m=1 ; C plate to CMC, NMOS half, L 0.5: mid-rail Ron
 XMPBN4 CBN P1DB CMC VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1 ; C plate to CMC, PMOS half, L 0.13: high levels
+XCW1  CMC VSSA cparasitic C=5f                                    ; estimated wire load
 .ends cmfb_sc

@@ -76,6 +76,9 @@ XM4A1 B4A P2D VINP VSSA sg13_lv_nmos w=5u l=0.5u ng=1 m=1     ; TG NMOS: L 0.5 c
 XM4A2 B4A P2DB VINP VDDA sg13_lv_pmos w=5u l=0.13u ng=1 m=1    ; TG PMOS: tau 1.5 ns with Cs at slow_1p08V_0C
 XM4A3 B4A P1D VINN VSSA sg13_lv_nmos w=5u l=0.5u ng=1 m=1     ; TG NMOS: L 0.5 conducts best at 0.6 V (Vth falls with L)
 XM4A4 B4A P1DB VINN VDDA sg13_lv_pmos w=5u l=0.13u ng=1 m=1    ; TG PMOS: tau 1.5 ns with Cs at slow_1p08V_0C
+XCWA1 SA VSSA cparasitic C=15f                            ; estimated wire load: summing node
+XCWA2 OUTP VSSA cparasitic C=20f                          ; estimated wire load: output
+XCWA3 QA VSSA cparasitic C=10f                            ; estimated wire load: replica node
 * ---- side B (mirror of side A: SB = INP, OUTN, the n plates of the DACs) ----
 XCSB1 SB BSB cap_cmim w=12.86u l=12.86u m=1              ; Cs unit 1 of 2
 XCSB2 SB BSB cap_cmim w=12.86u l=12.86u m=1              ; Cs unit 2
@@ -126,6 +129,9 @@ XM4B1 B4B P2D VINN VSSA sg13_lv_nmos w=5u l=0.5u ng=1 m=1     ; TG NMOS: L 0.5 c
 XM4B2 B4B P2DB VINN VDDA sg13_lv_pmos w=5u l=0.13u ng=1 m=1    ; TG PMOS: tau 1.5 ns with Cs at slow_1p08V_0C
 XM4B3 B4B P1D VINP VSSA sg13_lv_nmos w=5u l=0.5u ng=1 m=1     ; TG NMOS: L 0.5 conducts best at 0.6 V (Vth falls with L)
 XM4B4 B4B P1DB VINP VDDA sg13_lv_pmos w=5u l=0.13u ng=1 m=1    ; TG PMOS: tau 1.5 ns with Cs at slow_1p08V_0C
+XCWB1 SB VSSA cparasitic C=15f                            ; estimated wire load: summing node
+XCWB2 OUTN VSSA cparasitic C=20f                          ; estimated wire load: output
+XCWB3 QB VSSA cparasitic C=10f                            ; estimated wire load: replica node
 * ---- charge compensation of the output-side switches (Cint1 floats in P1) ----
 * When P2D falls, the channel of the output-side transmission gate (its NMOS holds ~4x the PMOS's
 * charge) lands on IA2 with IA1 already floating: both plates fell ~0.35 V, IA1 went below ground,

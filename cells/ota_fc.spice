@@ -27,4 +27,9 @@ XMCPP OUTP VBPC LP VDDA sg13_lv_pmos w=52u l=0.3u ng=26 m=1     ; PMOS cascode 1
 XMCPN OUTN VBPC LN VDDA sg13_lv_pmos w=52u l=0.3u ng=26 m=1     ; PMOS cascode 130 uA: 26 x 2u/0.3u bias unit
 XMLP  LP VBP VDDA VDDA sg13_lv_pmos w=104u l=1u ng=26 m=1       ; PMOS load 130 uA = Itail/2: 26 x 4u/1u bias unit
 XMLN  LN VBP VDDA VDDA sg13_lv_pmos w=104u l=1u ng=26 m=1       ; PMOS load 130 uA = Itail/2: 26 x 4u/1u bias unit
+XCW1  TAIL VSSA cparasitic C=5f                                 ; estimated wire load
+XCW2  FP VSSA cparasitic C=4f                                   ; estimated wire load
+XCW3  FN VSSA cparasitic C=4f                                   ; estimated wire load
+XCW4  OUTP VSSA cparasitic C=5f                                 ; estimated wire load
+XCW5  OUTN VSSA cparasitic C=5f                                 ; estimated wire load
 .ends ota_fc
