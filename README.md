@@ -32,7 +32,7 @@ estimated wire loads; the modulator top in SPICE with kit standard cells as tran
 doc/ci-time.md; the landing's CI repeats it) at typ = typ_1p20V_27C, slow-hot = slow_1p08V_105C,
 slow-cold = slow_1p08V_0C, fast = fast_1p32V_0C. Worst over the corners unless a corner is named. The
 first integrator is now drawn (doc/layout.md); its row on the extracted netlist is in the second table.
-The rows below are still judged on the schematics, which since lost the drawn cells' estimated wire loads.
+The rows below are still judged on the schematics, with their estimated wire loads.
 
 | row | limit | figure (schematic) | bench |
 |---|---|---|---|

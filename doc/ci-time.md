@@ -26,6 +26,7 @@ its CPU time with one thread a run and no more runs than cores.
 | run B, whole `.ci/run` on two cores, wall and CPU | 69 minutes 19 seconds; 137.2 CPU-minutes (its cells are run A's: mod_eighth at fast stopped early, so about 7 CPU-minutes short of run C): within the 100 minutes the plan allows on two cores, and the 120 of a landing |
 | run D, whole `.ci/run`, wall and CPU | 25 minutes 9 seconds on six cores; 140.9 CPU-minutes (user 140.4, system 0.5); verdict SIGNOFF OPEN, exit 0 |
 | run E, whole `.ci/run`, wall and CPU | 19 minutes 6 seconds on eight cores; 137.7 CPU-minutes; verdict SIGNOFF OPEN, exit 0 |
+| run H (commit 26f862d: int1 drawn, signoff/int1.toml added), whole `.ci/run` on eight cores | 23 minutes 45 seconds; 160.7 CPU-minutes (user 160.0, system 0.7): over the 150 of the plan; verdicts int1 OPEN, levsum FAIL (mod_eighth at fast stopped on 'timestep too small', rows then listed open) |
 | run C, whole `.ci/run`, wall and CPU | 25 minutes 51 seconds on six cores; 143.8 CPU-minutes (user 143.3, system 0.5), within the 150 of the plan |
 
 The reference run checks the settings of the modulator decks: at typ, mod_eighth with reltol 1e-3, trtol

@@ -218,3 +218,10 @@ schematic simulations; the bench and corner are named.
     fault that fails to build is no catch. Fix for this landing: levsum lists ota_fc and cmfb_sc by
     their schematics (int2 and the OTA's own benches), int1 by its layout (its extracted netlist holds
     its own OTA and CMFB), and the OTA faults stay schematic slips.
+52. **Without their estimated wire loads the schematics stopped converging** (a whole run at commit
+    7a4987b, which had taken the cparasitic loads out of the drawn cells): ota_ac at fast_1p32V_0C and one
+    of int1_psr's twelve samples found no operating point, and mod_eighth stopped on 'timestep too
+    small' at two corners. The few-fF loads on the OTA's internal nodes and the summing nodes had been
+    holding those nodes for the simulator. Fix: the schematics keep them for the simulations that still
+    use the schematics, and LVS compares the layout with the netlists less those loads (written by
+    `make layout`).
