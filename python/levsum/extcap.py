@@ -119,13 +119,18 @@ def _side(net, side):
     return net if side == "A" else SIDE_B[net]
 
 
+def group_nets(g, side):
+    """A group's top net and set of bottom nets on one side, upper case."""
+    top, bottoms, _ = GROUPS[g]
+    return _side(top, side).upper(), {_side(b, side).upper() for b in bottoms}
+
+
 def group_caps(mims):
     """{(group, side): (farads, units)} from the MIM devices."""
     out = {}
-    for g, (top, bottoms, _) in GROUPS.items():
+    for g in GROUPS:
         for side in "AB":
-            t = _side(top, side).upper()
-            bs = {_side(b, side).upper() for b in bottoms}
+            t, bs = group_nets(g, side)
             sel = [c for a, b, c in mims if a.upper() == t and b.upper() in bs]
             if not sel:
                 raise ExtError(f"group {g} of side {side} ({t} over {sorted(bs)}) has no capacitor")
@@ -148,10 +153,9 @@ def figures(text):
     units = sum(caps[k][1] for k in caps)
     out = [("ratio_err_pct", max(ratio)), ("side_err_pct", max(side_err)), ("units", units)]
     extra = []
-    for g, (top, bottoms, _) in GROUPS.items():
+    for g in GROUPS:
         for side in "AB":
-            t = _side(top, side).upper()
-            bs = {_side(b, side).upper() for b in bottoms}
+            t, bs = group_nets(g, side)
             c = sum(v for a, b, v in wires
                     if (a.upper() == t and b.upper() in bs) or (b.upper() == t and a.upper() in bs))
             extra.append(c / caps[(g, side)][0] * 100)
@@ -179,6 +183,7 @@ def main(argv=None):
         return 2
     path = argv[0] if argv else os.environ.get("SIGNOFF_NETLIST", "")
     return report("extcap", lambda: figures(read_netlist(path)), (ExtError,))
+
 
 if __name__ == "__main__":
     sys.exit(main())
