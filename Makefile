@@ -1,6 +1,6 @@
 # Levsum build.
 #   make run        the main job: the modulator at typical with a 1/8 DC input (ones-density, CM error,
-#                   power), from the xschem netlists
+#                   power), the drawn first integrator extracted, the other blocks from the xschem netlists
 #   make test       everything CI runs: check-sch, netlist, pytest, then `signoff run` on each
 #                   configuration in signoff/, and the list of open items (signoff/pending)
 #   make sch        regenerate xschem/NAME.sch and NAME.sym from every cells/NAME.spice
@@ -12,6 +12,9 @@
 #                   to doc/crossings.md (outside CI; tools/crossings.sh)
 #   make layout     draw the first integrator (ota_fc, cmfb_sc, int1) in Magic into build/layout
 #                   (layout/int1.tcl)
+#   make reduced    the drawn cells' netlists that signoff/levsum.toml simulates: Magic's extraction
+#                   (signoff extract), each transistor's fingers one device again
+#                   (tools/reduce_extracted.py), into build/reduced
 #   make venv       the project's Python environment (build/venv: numpy, pytest); every target that
 #                   runs Python makes it first, so a fresh machine needs only make, python3 and its venv
 
@@ -27,7 +30,7 @@ BUILD      := build
 CELLS      := $(sort $(wildcard cells/*.spice))
 NAMES      := $(notdir $(basename $(CELLS)))
 
-.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings layout
+.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings layout reduced
 
 all: check-sch netlist pytest
 
@@ -83,7 +86,7 @@ CONFIGS    := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*
 test: check-sch netlist pytest signoff
 
 # every configuration in signoff/, whole; the open items are printed whatever the verdict
-signoff: netlist layout
+signoff: netlist layout reduced
 	@test -n "$(CONFIGS)" || { echo "signoff: no configuration in signoff/"; exit 1; }
 	@fail=0; for c in $(CONFIGS); do signoff run $$c || fail=1; done; \
 	echo "---- open items (signoff/pending) ----"; cat signoff/pending; exit $$fail
@@ -98,13 +101,24 @@ layout: netlist
 	@# which the schematic simulations keep
 	for n in ota_fc cmfb_sc int1; do grep -v ' cparasitic ' $(BUILD)/xschem/$$n.spice > $(LAYOUT)/$$n.spice; done
 
-run: netlist
+# the drawn cells as signoff/levsum.toml and signoff/int1.toml simulate them: Magic's extraction, flat
+# (signoff extract, with signoff/extract/drawn.toml), with each transistor's fingers merged into one
+# device as the schematic writes it; signoff checks each against the layout before it simulates it
+DRAWN      := ota_fc cmfb_sc int1
+REDUCED    := $(BUILD)/reduced
+reduced: layout
+	@rm -rf $(REDUCED) && mkdir -p $(REDUCED)
+	signoff extract signoff/extract/drawn.toml $(DRAWN) > $(REDUCED)/extract.log 2>&1 \
+	  || { tail -20 $(REDUCED)/extract.log; exit 1; }
+	for n in $(DRAWN); do $(PYTHON) tools/reduce_extracted.py $(BUILD)/extracted/$$n.spice $(REDUCED)/$$n.spice; done
+
+run: reduced
 	signoff sim signoff/levsum.toml mod_eighth --corner typ_1p20V_27C
 
-ron: netlist
+ron: reduced
 	signoff sim signoff/levsum.toml ron_switches --corner slow_1p08V_0C
 
-crossings: netlist
+crossings: reduced
 	tools/crossings.sh
 
 clean:

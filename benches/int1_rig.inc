@@ -28,4 +28,7 @@ XCWP2DB P2DB 0 cparasitic C=30f
 XRST1 RST RST_N VDDD 0 sg13g2_inv_1
 XRST2 RSTB RST VDDD 0 sg13g2_inv_1
 .ends int1_rig
+* int2 is not drawn: its schematic's netlist, included as a level above the listed leaf cells, so
+* that its OTA and CMFB are the listed ota_fc and cmfb_sc (signoff drops the netlist's own copies)
+.include build/xschem/int2.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

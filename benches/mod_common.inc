@@ -14,6 +14,9 @@
 .include benches/fixture.inc
 .include benches/clock.inc
 .include spice/levsum_mod.spice
+* int2 is not drawn: its schematic's netlist, included as a level above the listed leaf cells, so
+* that its OTA and CMFB are the listed ota_fc and cmfb_sc (signoff drops the netlist's own copies)
+.include build/xschem/int2.spice
 .include spice/levsum_logic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 XDUT VDDA 0 VDDD 0 VINP VINN VREFP VREFN CLK RST_N BIT levsum_mod

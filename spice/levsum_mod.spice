@@ -8,8 +8,8 @@
 * the output DFF takes y at P1D's fall), then P2 (both integrators integrate with that y).
 * Three split DACs (refsw): Cr of int1 (SH = P1D, DR = P2D), its replica C4r (SH = P2D, DR = P1D) and
 * Cr2 of int2 (SH = P1D, DR = P2D).
-* Needs the leaf cells (bias_wsc, clkgen, int1, int2, comp, refsw, ota_fc, cmfb_sc),
-* spice/levsum_logic.spice and the kit's standard-cell netlist.
+* Needs the leaf cells (bias_wsc, clkgen, int1, comp, refsw, ota_fc, cmfb_sc), int2 (the netlist of
+* its schematic, build/xschem/int2.spice), spice/levsum_logic.spice and the kit's standard-cell netlist.
 .subckt levsum_mod VDDA VSSA VDDD VSSD VINP VINN VREFP VREFN CLK RST_N BIT
 XBIAS VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI bias_wsc
 XCLK VDDD VSSD CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen

@@ -32,7 +32,9 @@ estimated wire loads; the modulator top in SPICE with kit standard cells as tran
 doc/ci-time.md; the landing's CI repeats it) at typ = typ_1p20V_27C, slow-hot = slow_1p08V_105C,
 slow-cold = slow_1p08V_0C, fast = fast_1p32V_0C. Worst over the corners unless a corner is named. The
 first integrator is now drawn (doc/layout.md); its row on the extracted netlist is in the second table.
-The rows below are still judged on the schematics, with their estimated wire loads.
+The figures below are that schematic run's. signoff/levsum.toml now simulates the drawn cells (int1,
+ota_fc, cmfb_sc, also as int2's OTA and CMFB) from their extracted netlists, with no estimated wire loads
+(`make reduced`; figures at typ in doc/layout.md); the table is renewed by the next whole run.
 
 | row | limit | figure (schematic) | bench |
 |---|---|---|---|
@@ -104,10 +106,14 @@ written to doc/crossings.md).
   standard cells as transistors.
 - `benches/`: plain ngspice decks, one a bench, named as the rows name them; `fixture.inc` (supplies,
   references, input and reset through their source impedances), `clock.inc`, `opstate.inc` (the start
-  state of every transient), `int1_rig.inc` (int1 with int2's sampling network and the DACs).
+  state of every transient), `int1_rig.inc` (int1 with int2's sampling network and the DACs). Benches
+  that hold int2 include its netlist (build/xschem/int2.spice) as a level above the listed leaf cells.
 - `layout/int1.tcl`: the Magic script that draws the first integrator (ota_fc and cmfb_sc as subcells,
   the common-centroid capacitor array, the switches); `make layout` writes build/layout.
 - `tools/layout_png.py`: draws the layout picture of doc/ from a GDS.
+- `tools/reduce_extracted.py`: writes the drawn cells' netlists that signoff simulates (`make reduced`,
+  into build/reduced): Magic's extraction (`signoff extract signoff/extract/drawn.toml`) with each
+  transistor's fingers one device again, every parasitic capacitor kept.
 - `python/levsum/`: measurement code (ones-density, settling, CM error, power, reference state, the
   comparator's trip point, the first integrator's leak) with its tests in `tests/`.
 - `signoff/levsum.toml`: the configuration; `signoff/levsum.limits.toml`: the locked copy of the

@@ -72,6 +72,56 @@ Magic's extraction of int1 (capacitance only), commit 6f6f449:
   switched capacitors 101.2 fF; CMC's stray 26.5 fF against the 5 fF estimated (8 fF of it the sense
   capacitors' bottom plates to the substrate, as the schematic puts the bottom plate on CMC).
 
+## The netlists that the benches simulate (tools/reduce_extracted.py, `make reduced`)
+Magic writes every finger of a transistor as a device of its own, and the rows' end dummies and the
+array's dummy ring as devices too. The schematic writes a transistor once, with ng fingers. Counts at
+commit 7c1fdd1 (its layout), elements of Magic's flat netlist (`signoff extract`) against the
+schematic's:
+
+| cell | MOS instances (extracted / schematic) | of them shorted dummies | MIM instances | parasitic C | nets |
+|---|---|---|---|---|---|
+| int1 (with its OTA and CMFB) | 527 / 78 | 48 | 118 / 78 (40 dummies) | 805 (5593 fF) | 57 / 55 |
+| ota_fc | 416 / 13 | 48 | 0 | 112 (1706 fF) | |
+| cmfb_sc | 32 / 32 | 0 | 6 / 6 | 149 (143 fF) | |
+
+Every PSP instance is evaluated at every time step, so the modulator with int1 extracted as written ran
+at half the schematic's speed: a 40-cycle copy of mod_zero (outside the project) at typ_1p20V_27C
+reached 3.0 us in 5.0 CPU-minutes, where the schematic had finished all 4.3 us in 3.8, and then stopped
+on 'timestep too small' (node vdda). The capacitors are not what costs: the same deck with the fingers
+merged and all 805 capacitors kept took 3.6 CPU-minutes, the schematic's time. There are no extra nets to
+speak of (the extraction names its nets as the schematic does), and no parallel capacitors.
+
+tools/reduce_extracted.py therefore writes Magic's netlist with the fingers of each transistor (same
+model, length, gate, bulk and pair of diffusion nets) as one device, w and ng summed, and as, ad, ps, pd
+summed on their own sides; it leaves out transistors with all four terminals on one net and MIMs with
+both plates on one net (no current, no charge; LVS leaves them out too), and keeps every parasitic
+capacitor: 100% of Magic's capacitance (signoff's pex: 5593, 1706 and 143 fF). One more difference is
+mended on the way: where Magic put a shared diffusion's area on another finger and wrote as = 0, the kit's
+model takes as = 0 as 'not given' and puts its own estimate on both sides (14 fingers of int1, the
+output-side dummy switches on IA2 and IB2); merged, the sums are Magic's, and a device whose source sum
+is still 0 is written drain-first. signoff checks each netlist against the layout before it simulates it.
+
+Runs of `signoff sim ... --corner typ_1p20V_27C` on the cells of commit 7c1fdd1, two at once on the shared
+machine (CPU time, one thread; the schematic's mod_zero took 24.3 minutes here against 11.7 in run C of
+the CI time record, doc/ci-time.md, so the machine ran at about half that speed):
+
+| bench | schematic | extracted (reduced) | Magic's netlist as written |
+|---|---|---|---|
+| mod_zero, CPU time | 24.3 min | 25.7 min | |
+| mod_zero: ones_density | 0.5000 | 0.5000 | |
+| mod_zero: cm_err_mv | 6.674 | 5.203 | |
+| mod_zero: power_mw | 1.4615 | 1.4695 | |
+| mod_zero: sum_cm_mv, sum2_cm_mv | 2.050, -4.767 | 0.495, -4.528 | |
+| mod_zero: vcmo_err_mv, vcmi_err_mv | 1.550, 1.376 | 1.276, 1.236 | |
+| mod_zero: vcmo_ripple_mv, vcmi_ripple_mv | 1.476, 5.038 | 1.673, 3.736 | |
+| int1_step: settle_ns (signoff/levsum.toml) | 22.90 | 25.60 | |
+| int1_step: x1_diff_mv, x1_cm_err_mv, sum_cm_mv | -4.733, -16.30, -11.67 | -0.935, -7.31, -8.64 | |
+| int1_step, CPU time | 3.0 min | 3.2 min | |
+| int1_step: settle_ns, CPU time (signoff/int1.toml) | | 25.59, 3.0 min | 25.75, 5.7 min (int2 listed: its OTA and CMFB on their schematics) |
+
+'Extracted' here is int1, ota_fc and cmfb_sc extracted (int2's OTA and CMFB too), the other blocks on
+their schematics.
+
 ## Open in the layout
 - FP and FN of the OTA are 83 fF apart (the track order is the same in every row; alternating it between
   rows would balance them).
