@@ -1,14 +1,16 @@
 Levsum int1_offset: input-referred offset of the first integrator after autozeroing, no trim
 * int1 in its rig, from its operating state (benches/opstate.inc), zero differential input, y
 * alternating every cycle (a kit flip-flop toggling on P1D's fall, as the output DFF would): the DAC's
-* charge cancels over each pair of cycles, so x1's drift over 16 cycles is s1 x 16 times the
+* charge cancels over each pair of cycles, so x1's drift over 8 cycles is s1 x 8 times the
 * input-referred offset (2 Cs/Cint1 = 0.25 per cycle).
-* offset_mv = |x1(end of P1, cycle 20) - x1(end of P1, cycle 4)| / (0.25 x 16). Noiseless (devices are
+* offset_mv = |x1(end of P1, cycle 12) - x1(end of P1, cycle 4)| / (0.25 x 8). Noiseless (devices are
 * silent in transient); mismatch samples carry the offset. The run starts at the operating state, so
-* four cycles after the reset's release are enough before the first reading.
+* four cycles after the reset's release are enough before the first reading. The drift is linear in
+* the cycles (the leak per cycle is below 3e-4, int1_leak), so 8 cycles read the offset that the 16 of
+* the first version read, at half the cycles (CI time record).
 * So that a dead or railed integrator cannot pass with a zero drift, the bench also prints toggle_mv,
-* |x1(end of P1, cycle 21) - x1(end of P1, cycle 20)|, one bit's step s1 Vref = 125 mV, and x1_cm_err_mv,
-* x1's CM minus VCMO at the end of P1 of cycle 20.
+* |x1(end of P1, cycle 13) - x1(end of P1, cycle 12)|, one bit's step s1 Vref = 125 mV, and x1_cm_err_mv,
+* x1's CM minus VCMO at the end of P1 of cycle 12.
 .param uin=0 trst=150n
 .include benches/fixture.inc
 .include benches/clock.inc
@@ -28,13 +30,13 @@ alterparam ic_vcmo = $&a_vcmo
 alterparam ic_vcmi = $&a_vcmi
 alterparam ic_vbx = $&a_vbx
 reset
-tran 1n 2.2u 0 5n
+tran 1n 1.45u 0 5n
 let outd = v(xdut.x1p) - v(xdut.x1n)
 let x1cm = (v(xdut.x1p) + v(xdut.x1n))/2 - v(xdut.vcmo)
 let half = v(vddd_src)[0]/2
 meas tran ta when v(xdut.p1)=$&half fall=4
-meas tran tb when v(xdut.p1)=$&half fall=20
-meas tran tc when v(xdut.p1)=$&half fall=21
+meas tran tb when v(xdut.p1)=$&half fall=12
+meas tran tc when v(xdut.p1)=$&half fall=13
 let tae = ta - 0.1n
 let tbe = tb - 0.1n
 let tce = tc - 0.1n
@@ -42,7 +44,7 @@ meas tran va find outd at=$&tae
 meas tran vb find outd at=$&tbe
 meas tran vc find outd at=$&tce
 meas tran cmb find x1cm at=$&tbe
-let off = 1000*abs(vb - va)/(0.25*16)
+let off = 1000*abs(vb - va)/(0.25*8)
 let tog = 1000*abs(vc - vb)
 let cme = 1000*cmb
 echo "offset_mv = $&off"

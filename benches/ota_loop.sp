@@ -67,6 +67,8 @@ alter @II1N[acmag] = 0
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+* the loop gain's curve for the datasheet (tools/datasheet_plots.py)
+wrdata loop_d_int1p2.dat tdb tph
 meas ac fu_d_int1p2 when tdb=0 fall=1
 set fu_d_int1p2 = "$&fu_d_int1p2"
 meas ac ph_d_int1p2 find tph at=$fu_d_int1p2
