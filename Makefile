@@ -12,6 +12,10 @@
 #                   to doc/crossings.md (outside CI; tools/crossings.sh)
 #   make layout     draw the first integrator (ota_fc, cmfb_sc, int1) in Magic into build/layout
 #                   (layout/int1.tcl)
+#   make sinc3-sim  the sinc3 decimator's bench in Icarus Verilog and Verilator and its reset test
+#                   (tb/sinc3_sim.py, into build/sinc3_sim): failures, reset_unknowns
+#   make sinc3-flow the decimator through the kit's stock OpenROAD flow and timed at the slow and fast
+#                   corners (flow/sinc3_flow.sh, into build/flow): violations, slacks, area
 #   make venv       the project's Python environment (build/venv: numpy, pytest); every target that
 #                   runs Python makes it first, so a fresh machine needs only make, python3 and its venv
 
@@ -27,7 +31,7 @@ BUILD      := build
 CELLS      := $(sort $(wildcard cells/*.spice))
 NAMES      := $(notdir $(basename $(CELLS)))
 
-.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings layout
+.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings layout sinc3-sim sinc3-flow
 
 all: check-sch netlist pytest
 
@@ -107,5 +111,11 @@ ron: netlist
 crossings: netlist
 	tools/crossings.sh
 
+sinc3-sim:
+	$(HOSTPY) tb/sinc3_sim.py
+
+sinc3-flow:
+	flow/sinc3_flow.sh
+
 clean:
-	rm -rf $(BUILD)/xschem
+	rm -rf $(BUILD)/xschem $(BUILD)/sinc3_sim $(BUILD)/flow

@@ -3,7 +3,7 @@
 Levsum is a second-order switched-capacitor delta-sigma modulator IP for on-die supply and temperature
 telemetry, in IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd) at 1.2 V (1.08 to 1.32 V, 0 to 105 C). A 10 MHz
 clock, a 0.5 V differential reference and a differential input give a one-bit stream; a sinc3 decimator
-by 32 (not built yet) turns it into 16-bit words at 312.5 kS/s. The first integrator uses gain-squared
+by 32 (doc/sinc3.md) turns it into 16-bit words at 312.5 kS/s. The first integrator uses gain-squared
 autozeroing (Wang and Harjani, *Design of Modulators for Oversampled Converters*, section 6.3), which
 restores the gain that a folded cascode loses at 1.2 V, and stores the OTA's offset on the sampling
 capacitors in both phases.
@@ -49,7 +49,11 @@ The rows below are still judged on the schematics, with their estimated wire loa
 | bias start-up after 1 us and 100 us ramps and from its dead state | <= 5 us | 5.77 us at slow-hot: unmet, open (3.8 to 5.0 us elsewhere) | bias_start |
 | bias reference current after start-up | >= 1 uA | 3.42 uA (slow-cold) | bias_start |
 | stretch: offset after autozeroing, 12 samples | <= 1 mV | 0.42 mV (typ, worst sample) | int1_offset |
-| SNDR at -6 dBFS (model), model agreement, sinc3 rows | | not built yet: open items | |
+| SNDR at -6 dBFS (model), model agreement | | not built yet: open items | |
+| sinc3: words against the bench's reference, Icarus Verilog and Verilator | 0 failures | 0 in 2 x 1200 words (logic; an ideal MOD2 stood in for the model: doc/sinc3.md) | sinc3_sim |
+| sinc3: unknown outputs after reset (Icarus Verilog) | 0 | 0 | sinc3_sim |
+| sinc3: violations after detailed routing (stock OpenROAD flow, sg13g2_stdcell) | 0 | 0 | sinc3_flow |
+| sinc3: worst setup / hold slack, 100 ns clock, 5% derate | >= 0 ns | setup 67.0 ns (slow), hold 0.107 ns (fast) (routed, OpenRCX: doc/sinc3.md) | sinc3_flow |
 
 The drawn first integrator (`signoff run signoff/int1.toml` at commit 6f6f449; int1 extracted by Magic,
 capacitance only, the bench's other blocks on their schematics):
