@@ -17,7 +17,8 @@ export SINC3_SDC       = $(SINC3_ROOT)/flow/constraint.sdc
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES  = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.1   # ns over the flow's own estimate, for sign-off's fresh extraction
+# hold repaired to 0.1 ns over the flow's own estimate, for a fresh extraction's difference
+export HOLD_SLACK_MARGIN = 0.1
 
 # Port budgets count from the built tree: timing repair after CTS runs in POST_CTS_TCL, once the SDC
 # has been read again with the tree in place.
