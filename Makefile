@@ -15,6 +15,10 @@
 #   make reduced    the drawn cells' netlists that signoff/levsum.toml simulates: Magic's extraction
 #                   (signoff extract), each transistor's fingers one device again
 #                   (tools/reduce_extracted.py), into build/reduced
+#   make sinc3-sim  the sinc3 decimator's bench in Icarus Verilog and Verilator and its reset test
+#                   (tb/sinc3_sim.py, into build/sinc3_sim): failures, reset_unknowns
+#   make sinc3-flow the decimator through the kit's stock OpenROAD flow and timed at the slow and fast
+#                   corners (flow/sinc3_flow.sh, into build/flow): violations, slacks, area
 #   make venv       the project's Python environment (build/venv: numpy, pytest); every target that
 #                   runs Python makes it first, so a fresh machine needs only make, python3 and its venv
 
@@ -30,7 +34,7 @@ BUILD      := build
 CELLS      := $(sort $(wildcard cells/*.spice))
 NAMES      := $(notdir $(basename $(CELLS)))
 
-.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings layout reduced
+.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings layout reduced sinc3-sim sinc3-flow
 
 all: check-sch netlist pytest
 
@@ -121,5 +125,11 @@ ron: reduced
 crossings: reduced
 	tools/crossings.sh
 
+sinc3-sim:
+	$(HOSTPY) tb/sinc3_sim.py
+
+sinc3-flow:
+	flow/sinc3_flow.sh
+
 clean:
-	rm -rf $(BUILD)/xschem
+	rm -rf $(BUILD)/xschem $(BUILD)/sinc3_sim $(BUILD)/flow
