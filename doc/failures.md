@@ -225,3 +225,24 @@ schematic simulations; the bench and corner are named.
     holding those nodes for the simulator. Fix: the schematics keep them for the simulations that still
     use the schematics, and LVS compares the layout with the netlists less those loads (written by
     `make layout`).
+53. **Magic's extracted netlist doubled the modulator decks' time.** Magic writes each finger as its own
+    transistor (int1 527 PSP devices against the schematic's 78, ota_fc 416 against 13, with 48 shorted
+    end dummies each), and every device is evaluated at every time step: a 40-cycle copy of mod_zero on
+    it reached 3.0 us in 5.0 CPU-minutes (against 4.3 us in 3.8 on the schematic) and then stopped on
+    'timestep too small'. The 805 parasitic capacitors were not the cost. Magic also wrote as=0 on 14
+    fingers, which the kit's model replaces with its own estimate. Fix: tools/reduce_extracted.py merges
+    the fingers (w, ng and the junction sums on the right side), drops shorted dummies and dummy MIMs and
+    keeps every capacitor (100% of Magic's capacitance); mod_zero at typ then took 25.7 CPU-minutes
+    against 24.3 on the schematic, run side by side on the session's machine.
+54. **mod_eighth at fast_1p32V_0C stopped on 'timestep too small' ("trouble with node vdda")** in run H
+    (commit 26f862d) at 15.7 us, and again in this session on the same schematics (`signoff sim`, 15.71
+    us). Every stop fell within half a nanosecond of a CLK rising edge. Tried on the schematics, each at
+    fast_1p32V_0C: a 4 ns largest step (stopped at 2.31 us), trtol 10 (6.01 us), abstol 1e-11 with vntol
+    1e-5 (3.41 us), the KLU solver (15.61 us), 100 pF from VDDA to ground (4.01 us), itl4 500 (4.01 us),
+    gmin 1e-10 (2.71 us), a clock source with smooth tanh edges (9.1 ns), the bias's rppd resistors or
+    the clock generator's replaced by ideal ones for the test (2.31 us; ran past 8 us once, stopped at
+    4.71 us with a 5 ns step), and C3's plates swapped back (2.71 us). The decoupling capacitor not
+    helping shows that VDDA is only the first free node in ngspice's order when the whole Newton
+    solution fails, not the cause; the cause was not found on the schematics. On the drawn cells'
+    extracted netlists (entry 53) the same deck ran through at fast_1p32V_0C (density 0.5625, VCMI
+    ripple 4.23 mV), so the rows it left open are judged again; the deck stays as it was.
