@@ -10,6 +10,9 @@
 #   make ron        the switch on-resistance deck at slow_1p08V_0C (review item plan-3; outside CI)
 #   make crossings  each block's shortest bench at the crossings of the specification's ranges, written
 #                   to doc/crossings.md (outside CI; tools/crossings.sh)
+#   make model-sweep  the model's SNDR against input amplitude (-80 to 0 dBFS) and its stable DC
+#                   input range at typ, parameters from that corner's block simulations, written to
+#                   build/model_sweep.md (outside CI; recorded in doc/model.md)
 #   make layout     draw the first integrator (ota_fc, cmfb_sc, int1) in Magic into build/layout
 #                   (layout/int1.tcl)
 #   make venv       the project's Python environment (build/venv: numpy, pytest); every target that
@@ -27,7 +30,7 @@ BUILD      := build
 CELLS      := $(sort $(wildcard cells/*.spice))
 NAMES      := $(notdir $(basename $(CELLS)))
 
-.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings layout
+.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings layout model-sweep
 
 all: check-sch netlist pytest
 
@@ -103,6 +106,12 @@ run: netlist
 
 ron: netlist
 	signoff sim signoff/levsum.toml ron_switches --corner slow_1p08V_0C
+
+SWEEP_DIR  := $(BUILD)/signoff/levsum.sim.model_sweep/spec/model_sweep/typ_1p20V_27C
+model-sweep: netlist
+	signoff sim signoff/levsum.toml model_sweep --corner typ_1p20V_27C
+	cp $(SWEEP_DIR)/model_sweep.md $(BUILD)/model_sweep.md
+	@echo "model-sweep: $(BUILD)/model_sweep.md"
 
 crossings: netlist
 	tools/crossings.sh

@@ -30,6 +30,7 @@
 // bit_out (1 is y = +1) takes y[n] after each rising clk; rst_n low clears x1, x2, bit_out, the cycle
 // count and the generator. The typical defaults are the design's values; python/levsum/modelrun.py
 // sets every parameter from the block simulations of a corner.
+`timescale 1ns/1ps
 module levsum_model #(
   parameter real U_DC     = 0.0,     // input as a fraction of the reference: u[n] = U_DC + U_AMP sin(2 pi U_FREQ n)
   parameter real U_AMP    = 0.0,

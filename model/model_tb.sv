@@ -6,8 +6,8 @@
 // held for the first two clock edges; bit k of the file is the bit after the (k+1)-th edge since.
 `timescale 1ns/1ps
 module model_tb;
-  logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic clk;
+  logic rst_n;
   logic bit_out;
   int cycles, fd, k;
   string fname;
@@ -16,9 +16,11 @@ module model_tb;
 `include "levsum_params.svh"
   ) dut (.clk(clk), .rst_n(rst_n), .bit_out(bit_out));
 
+  initial clk = 1'b0;
   always #50 clk = ~clk;             // 10 MHz
 
   initial begin
+    rst_n = 1'b0;
     if (!$value$plusargs("cycles=%d", cycles)) cycles = 65536;
     if (!$value$plusargs("out=%s", fname)) fname = "bits.txt";
     fd = $fopen(fname, "w");

@@ -70,6 +70,12 @@ ETB dcu 0 VALUE={V(X2N) - V(VCMO) + V(VCMI)}
 LDTB dcu xi2.tb 1e11
 EC2 dcv 0 VALUE={0.5*V(X2P) + 0.5*V(X2N) - V(VCMO) + V(VBX)}
 LDC2 dcv xi2.cmc 1e11
+* starting guesses for the operating point (without them it did not converge with int1's Cs at one
+* unit, the planted fault tests/faults/int1_cs_one_unit.patch)
+.nodeset v(VBP)={vdd-0.55} v(VBPC)={vdd-0.72} v(VBN)=0.32 v(VBNC)=0.52 v(VBX)=0.35
+.nodeset v(VCMO)={0.47*vdd} v(VCMI)={0.25*vdd} v(xi1.cmc)=0.35 v(xi2.cmc)=0.35
+.nodeset v(X1P)={0.47*vdd} v(X1N)={0.47*vdd} v(X2P)={0.47*vdd} v(X2N)={0.47*vdd}
+.nodeset v(xi1.sa)={0.25*vdd} v(xi1.sb)={0.25*vdd} v(xi2.ta)={0.25*vdd} v(xi2.tb)={0.25*vdd}
 .control
 op
 let a = 1000*(v(x1p) - v(x1n))

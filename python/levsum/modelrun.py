@@ -257,18 +257,21 @@ def _interval(span, tau, sr):
 def step_response(t, x, t0, t1, fit_hi=0.3, fit_lo=0.01):
     """A step's span, linear time constant and slew rate from the record x over [t0, t1].
 
-    final = x(t1) (the phase's end, where it has settled); span = final - x(t0). tau: least squares of
-    ln|x - final| on the samples after the error last exceeds fit_hi |span|, down to fit_lo |span|.
+    final = x(t1) (the phase's end, where it has settled); span = final - x(t0). tau: the time that
+    ln|x - final|, interpolated between samples, takes from its last fall through fit_hi |span| to its
+    first fall through fit_lo |span| after it, over ln(fit_hi / fit_lo).
     Slew rate: the rate for which the settling model (slew, then tau) takes the measured time from 20%
-    to 80% of the step; if the record is no slower than tau ln 4 there, no slewing is seen and the rate
-    is returned as |span|/tau, the least that a linear step asks for. Returns (span, tau, sr, final).
+    to 80% of the step; if the record is no more than 5% slower than tau ln 4 there (the interpolation
+    between coarse time steps makes up to about 1.5%, and near that boundary the rate is ill-defined
+    and moves the model's step by under 1%), no slewing is seen and the rate is returned as
+    |span|/tau, the least that a linear step asks for. Returns (span, tau, sr, final).
     """
     t, x = np.asarray(t, float), np.asarray(x, float)
     if not (t[0] <= t0 < t1 <= t[-1]):
         raise MeasureError(f"step window [{t0:.6g}, {t1:.6g}] s lies outside the record")
     m = (t > t0) & (t < t1)
-    tt, xx = t[m], x[m]
     final, start = float(np.interp(t1, t, x)), float(np.interp(t0, t, x))
+    tt, xx = np.concatenate(([t0], t[m])), np.concatenate(([start], x[m]))
     span = final - start
     if abs(span) < 1e-3:
         raise MeasureError(f"step of {span * 1e3:.3g} mV: no step to read")
@@ -276,21 +279,21 @@ def step_response(t, x, t0, t1, fit_hi=0.3, fit_lo=0.01):
     big = np.nonzero(e >= fit_hi)[0]
     if big.size == 0:
         raise MeasureError("the record is within the fit's upper bound from the start: no settling seen")
-    sel = np.zeros(e.size, bool)
-    sel[big[-1] + 1:] = True
-    sel &= e > fit_lo
-    if np.count_nonzero(sel) < 3:
-        raise MeasureError(f"only {np.count_nonzero(sel)} samples between {fit_hi:g} and {fit_lo:g} of the step")
-    slope = np.polyfit(tt[sel], np.log(e[sel]), 1)[0]
-    if not slope < 0:
-        raise MeasureError("the error does not decay")
-    tau = -1.0 / slope
+    # ln e, interpolated between samples (exact for an exponential, however coarse the time steps),
+    # from its last fall through fit_hi to its first fall through fit_lo after it
+    le = np.log(np.maximum(e, 1e-30))
+    t_hi = crossing(tt, le, math.log(fit_hi), tt[big[-1]] - 1e-15, False)
+    try:
+        t_lo = crossing(tt, le, math.log(fit_lo), t_hi, False)
+    except MeasureError:
+        raise MeasureError(f"the error never falls below {fit_lo:g} of the step before the phase ends") from None
+    tau = (t_lo - t_hi) / math.log(fit_hi / fit_lo)
     prog = (xx - start) / span
-    t20 = crossing(tt, prog, 0.2, t0, True)
+    t20 = crossing(tt, prog, 0.2, t0 - 1e-15, True)
     t80 = crossing(tt, prog, 0.8, t20, True)
     dt = t80 - t20
     srmax = abs(span) / tau
-    if dt <= _interval(span, tau, srmax):
+    if dt <= 1.05 * _interval(span, tau, srmax):
         return span, tau, srmax, final
     lo, hi = srmax * 1e-4, srmax
     if dt > _interval(span, tau, lo):
