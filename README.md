@@ -49,7 +49,8 @@ The rows below are still judged on the schematics, with their estimated wire loa
 | bias start-up after 1 us and 100 us ramps and from its dead state | <= 5 us | 5.77 us at slow-hot: unmet, open (3.8 to 5.0 us elsewhere) | bias_start |
 | bias reference current after start-up | >= 1 uA | 3.42 uA (slow-cold) | bias_start |
 | stretch: offset after autozeroing, 12 samples | <= 1 mV | 0.42 mV (typ, worst sample) | int1_offset |
-| SNDR at -6 dBFS (model), model agreement, sinc3 rows | | not built yet: open items | |
+| SNDR at -6 dBFS (model, parameters from this corner's schematic block simulations; `signoff sim` at commit 662ff0e, doc/model.md) | >= 66 dB | 67.9 dB (fast); 68.7 to 69.4 dB elsewhere; noiseless SQNR 69.6 to 70.7 dB, so the 72 dB stretch is out of this loop's reach | model |
+| model agreement, sinc3 rows | | not built yet: open items | |
 
 The drawn first integrator (`signoff run signoff/int1.toml` at commit 6f6f449; int1 extracted by Magic,
 capacitance only, the bench's other blocks on their schematics):
@@ -81,7 +82,7 @@ its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that f
 open items, `signoff/pending`, which `make test` prints. Levsum is not signed off yet: the list is not
 empty.
 
-Also needed: ngspice 45, xschem, Magic, netgen and KLayout (the layout, its DRC and LVS), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module,
+Also needed: ngspice 45, Icarus Verilog 13 and Verilator 5 (the model), xschem, Magic, netgen and KLayout (the layout, its DRC and LVS), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module,
 GNU make. make creates the project's Python environment (build/venv, numpy and pytest from PyPI) before
 anything that runs Python. On a fresh machine of the project's kind, two commands do the whole set-up
 and run:
@@ -91,7 +92,8 @@ and run:
 
 `.ci/run` installs what these use and calls `make test`. Outside CI: `make ron` (the switch table's
 deck) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges,
-written to doc/crossings.md).
+written to doc/crossings.md) and `make model-sweep` (the model's SNDR against amplitude and its stable DC
+range at typical, recorded in doc/model.md).
 
 ## Layout of the project
 
@@ -108,8 +110,10 @@ written to doc/crossings.md).
 - `layout/int1.tcl`: the Magic script that draws the first integrator (ota_fc and cmfb_sc as subcells,
   the common-centroid capacitor array, the switches); `make layout` writes build/layout.
 - `tools/layout_png.py`: draws the layout picture of doc/ from a GDS.
+- `model/`: the real-number SystemVerilog model of the modulator (`levsum_model.sv`), its bench top
+  (`model_tb.sv`) and the block decks that give its parameters (`decks/`); doc/model.md.
 - `python/levsum/`: measurement code (ones-density, settling, CM error, power, reference state, the
-  comparator's trip point, the first integrator's leak) with its tests in `tests/`.
+  comparator's trip point, the first integrator's leak), the model's parameter extraction and runs (modelrun.py) and the SNDR (sndr.py) with its tests in `tests/`.
 - `signoff/levsum.toml`: the configuration; `signoff/levsum.limits.toml`: the locked copy of the
   specification's rows; `signoff/int1.toml` (with the locked `signoff/int1.limits.toml`): the drawn first
   integrator; `signoff/pending`: the open items.
