@@ -186,3 +186,30 @@ def test_model_icarus_equals_verilator(tmp_path):
     b = mr.run_model(p, 0.1, 0.4, 101 / 65536, 4000, 1, str(tmp_path), engine="verilator", tag="v")
     assert np.array_equal(a, b)
 
+
+
+def test_bench_needs_signoff(monkeypatch, capsys):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(k, raising=False)
+    assert mr.main([]) == 1
+    out = capsys.readouterr()
+    assert "SIGNOFF_DIR" in out.err and "=" not in out.out
+    assert mr.main(["bogus"]) == 2
+
+
+def test_model_bad_parameter(tmp_path):
+    with pytest.raises(mr.ModelRunError, match="VN1"):
+        mr.run_model({"VN1": float("nan")}, 0.0, 0.0, 0.0, 10, 1, str(tmp_path))
+    with pytest.raises(mr.ModelRunError, match="engine"):
+        mr.run_model({}, 0.0, 0.0, 0.0, 10, 1, str(tmp_path), engine="spice")
+
+
+def test_model_noise_level(tmp_path):
+    # VN1 = 2 mV rms a cycle at the input is (2e-3 / 0.5)^2 of full scale per cycle, white: its share
+    # in the SNDR's 507 noise bins of 32768 against the -6 dBFS tone's 0.125, with the ideal loop's
+    # quantization noise (69.8 dB) added, gives 56.8 dB. A generator with the wrong variance (a factor
+    # of 2 is 3 dB) or noise entering elsewhere misses it; one record spreads by about 0.2 dB.
+    pn = (2e-3 / 0.5) ** 2 * 507 / 32768 + 0.125 / 10 ** 6.98
+    exp = 10 * math.log10(0.125 / pn)
+    got = mr.sndr_run(dict(IDEAL, VN1=2e-3), 0.5, str(tmp_path), seed=5)[0]
+    assert abs(got - exp) < 0.6

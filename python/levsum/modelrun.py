@@ -38,7 +38,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import numpy as np  # noqa: E402
 
 from levsum.leak import fit_ratio  # noqa: E402
-from levsum.measure import MeasureError, trip_point  # noqa: E402
+from levsum.measure import MeasureError, trip_point, worst  # noqa: E402
 from levsum.post import PostError, read_dat  # noqa: E402
 from levsum.sndr import N, SIGNAL_BIN, SNDRError, read_bits, sndr  # noqa: E402
 
@@ -321,7 +321,7 @@ def worst_offset(offsets):
 def _ota(header, netlist, workdir):
     log = run_spice("ota_ac", assemble(os.path.join(ROOT, "benches", "ota_ac.sp"), header, netlist), workdir)
     f = figures_from(log, ("dc_gain_db", "dc_gain_hi_db", "dc_gain_lo_db"), "ota_ac")
-    return f["dc_gain_db"], min(f["dc_gain_hi_db"], f["dc_gain_lo_db"])
+    return f["dc_gain_db"], worst([f["dc_gain_hi_db"], f["dc_gain_lo_db"]], "min")
 
 
 def _tran(header, netlist, workdir, vddd):
