@@ -28,8 +28,9 @@
 // Box-Muller, seeded by SEED, so that every simulator gives the same stream. VN1 = VN2 = 0 gives the
 // noiseless loop (its SQNR).
 // bit_out (1 is y = +1) takes y[n] after each rising clk; rst_n low clears x1, x2, bit_out, the cycle
-// count and the generator. The typical defaults are the design's values; python/levsum/modelrun.py
-// sets every parameter from the block simulations of a corner.
+// count and the generator. The defaults are the design's capacitors and the figures of the model bench
+// at typ_1p20V_27C (doc/model.md; the comparator without mismatch); python/levsum/modelrun.py sets
+// every parameter from the block simulations of the corner it runs at.
 `timescale 1ns/1ps
 module levsum_model #(
   parameter real U_DC     = 0.0,     // input as a fraction of the reference: u[n] = U_DC + U_AMP sin(2 pi U_FREQ n)
@@ -52,28 +53,28 @@ module levsum_model #(
   parameter real CR2_NB   = 0.15,
   parameter real CINT2    = 1.5,
   // OTA gain (V/V) at the output common mode and at the swing's end VSW (V differential)
-  parameter real A0       = 370.0,
-  parameter real ASW      = 330.0,
+  parameter real A0       = 372.0,
+  parameter real ASW      = 331.0,
   parameter real VSW      = 0.4,
-  parameter real VSAT     = 0.7,     // V differential, where an integrator's output clips
+  parameter real VSAT     = 0.728,   // V differential, where an integrator's output clips
   // int1: leak per cycle at X_LEAK, P1 hold error at X_HOLD, Cs2's kick and its recovery
-  parameter real LEAK1    = 1.5e-4,
-  parameter real X_LEAK   = 0.15,
-  parameter real HOLD1    = 4.5e-3,
-  parameter real X_HOLD   = 0.4,
-  parameter real KICK1    = 0.14,
-  parameter real TAU1P    = 2.5e-9,  // s
-  parameter real TS1P     = 45e-9,   // s
+  parameter real LEAK1    = 1.69e-4,
+  parameter real X_LEAK   = 0.138,
+  parameter real HOLD1    = 4.48e-3,
+  parameter real X_HOLD   = 0.387,
+  parameter real KICK1    = 0.190,
+  parameter real TAU1P    = 1.87e-9, // s
+  parameter real TS1P     = 47.9e-9, // s
   // settling in P2: linear time constant (s), slew rate (V/s differential), settling time (s)
-  parameter real TAU1     = 2.2e-9,
-  parameter real SR1      = 60e6,
-  parameter real TS1      = 45e-9,
-  parameter real TAU2     = 2.5e-9,
-  parameter real SR2      = 60e6,
-  parameter real TS2      = 45e-9,
-  parameter real VOS_COMP = 0.0,     // V, the comparator's input offset (y = +1 above it)
-  parameter real VN1      = 0.0,     // V rms per cycle, int1 input-referred noise
-  parameter real VN2      = 0.0      // V rms per cycle, int2 input-referred noise
+  parameter real TAU1     = 1.61e-9,
+  parameter real SR1      = 41.8e6,
+  parameter real TS1      = 47.9e-9,
+  parameter real TAU2     = 2.55e-9,
+  parameter real SR2      = 23.4e6,
+  parameter real TS2      = 47.9e-9,
+  parameter real VOS_COMP = 0.0,     // V, the comparator's input offset (y = +1 above it; 0: no mismatch)
+  parameter real VN1      = 254e-6,  // V rms per cycle, int1 input-referred noise
+  parameter real VN2      = 267e-6   // V rms per cycle, int2 input-referred noise
 ) (
   input  logic clk,
   input  logic rst_n,
