@@ -51,11 +51,11 @@ ota_fc, cmfb_sc, also as int2's OTA and CMFB) from their extracted netlists, wit
 | bias start-up after 1 us and 100 us ramps and from its dead state | <= 5 us | 5.77 us at slow-hot: unmet, open (3.8 to 5.0 us elsewhere) | bias_start |
 | bias reference current after start-up | >= 1 uA | 3.42 uA (slow-cold) | bias_start |
 | stretch: offset after autozeroing, 12 samples | <= 1 mV | 0.42 mV (typ, worst sample) | int1_offset |
-| SNDR at -6 dBFS (model), model agreement | | not built yet: open items | |
 | sinc3: words against the bench's reference, Icarus Verilog and Verilator | 0 failures | 0 in 2 x 1200 words (logic; an ideal MOD2 stood in for the model: doc/sinc3.md) | sinc3_sim |
 | sinc3: unknown outputs after reset (Icarus Verilog) | 0 | 0 | sinc3_sim |
 | sinc3: violations after detailed routing (stock OpenROAD flow, sg13g2_stdcell) | 0 | 0 | sinc3_flow |
 | sinc3: worst setup / hold slack, 100 ns clock, 5% derate | >= 0 ns | setup 67.0 ns (slow), hold 0.107 ns (fast) (routed, OpenRCX: doc/sinc3.md) | sinc3_flow |
+| SNDR at -6 dBFS (model, parameters from this corner's schematic block simulations; `signoff sim` at commit 662ff0e, doc/model.md) | >= 66 dB | 67.9 dB (fast); 68.7 to 69.4 dB elsewhere; noiseless SQNR 69.6 to 70.7 dB, so the 72 dB stretch is out of this loop's reach | model |
 
 The drawn first integrator (`signoff run signoff/int1.toml` at commit 6f6f449; int1 extracted by Magic,
 capacitance only, the bench's other blocks on their schematics):
@@ -87,7 +87,7 @@ its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that f
 open items, `signoff/pending`, which `make test` prints. Levsum is not signed off yet: the list is not
 empty.
 
-Also needed: ngspice 45, xschem, Magic, netgen and KLayout (the layout, its DRC and LVS), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module,
+Also needed: ngspice 45, Icarus Verilog 13 and Verilator 5 (the model), xschem, Magic, netgen and KLayout (the layout, its DRC and LVS), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module,
 GNU make. make creates the project's Python environment (build/venv, numpy and pytest from PyPI) before
 anything that runs Python. On a fresh machine of the project's kind, two commands do the whole set-up
 and run:
@@ -97,7 +97,8 @@ and run:
 
 `.ci/run` installs what these use and calls `make test`. Outside CI: `make ron` (the switch table's
 deck) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges,
-written to doc/crossings.md).
+written to doc/crossings.md) and `make model-sweep` (the model's SNDR against amplitude and its stable DC
+range at typical, recorded in doc/model.md).
 
 ## Layout of the project
 
@@ -118,8 +119,10 @@ written to doc/crossings.md).
 - `tools/reduce_extracted.py`: writes the drawn cells' netlists that signoff simulates (`make reduced`,
   into build/reduced): Magic's extraction (`signoff extract signoff/extract/drawn.toml`) with each
   transistor's fingers one device again, every parasitic capacitor kept.
+- `model/`: the real-number SystemVerilog model of the modulator (`levsum_model.sv`), its bench top
+  (`model_tb.sv`) and the block decks that give its parameters (`decks/`); doc/model.md.
 - `python/levsum/`: measurement code (ones-density, settling, CM error, power, reference state, the
-  comparator's trip point, the first integrator's leak) with its tests in `tests/`.
+  comparator's trip point, the first integrator's leak), the model's parameter extraction and runs (modelrun.py) and the SNDR (sndr.py) with its tests in `tests/`.
 - `signoff/levsum.toml`: the configuration; `signoff/levsum.limits.toml`: the locked copy of the
   specification's rows; `signoff/int1.toml` (with the locked `signoff/int1.limits.toml`): the drawn first
   integrator; `signoff/pending`: the open items.
