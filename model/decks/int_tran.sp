@@ -27,6 +27,8 @@ XB VDDA 0 VBP VBPC VBN VBNC VBX VCMO VCMI bias_wsc
 XC VDDD 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen
 XI1 VDDA 0 VINP VINN CRPA CRPB CRNA CRNB C4RPA C4RPB C4RNA C4RNB X1P X1N VCMI VCMO VBP VBPC
 + VBN VBNC VBX P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB int1
+* int2 is not drawn: its schematic's netlist, a level above the listed (drawn) ota_fc and cmfb_sc
+.include build/xschem/int2.spice
 XI2 VDDA 0 X1P X1N CR2PA CR2PB CR2NA CR2NB X2P X2N VCMI VCMO VBP VBPC
 + VBN VBNC VBX P1 P1B P1D P1DB P2 P2B P2D P2DB RST2 RSTB2 int2
 * the comparator's input load on int2, and the phase lines' estimated wire loads (as the modulator)

@@ -44,6 +44,7 @@ from levsum.sndr import N, SIGNAL_BIN, SNDRError, read_bits, sndr  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DECKS = os.path.join(ROOT, "model", "decks")
+INT2 = os.path.join(ROOT, "build", "xschem", "int2.spice")   # written by `make netlist`
 MODEL_SV = [os.path.join(ROOT, "model", "levsum_model.sv"), os.path.join(ROOT, "model", "model_tb.sv")]
 
 PERIOD = 100e-9
@@ -107,10 +108,11 @@ def _cap(caps, a, b, what):
     return caps[key]
 
 
-def cap_params(text):
-    """The model's capacitor parameters (pF per side; p and n sides averaged where the model takes one)."""
+def cap_params(text, text2=None):
+    """The model's capacitor parameters (pF per side; p and n sides averaged where the model takes one),
+    int1's from `text` and int2's from `text2` (the netlist the benches include for it) or `text`."""
     c1 = read_caps(text, "int1")
-    c2 = read_caps(text, "int2")
+    c2 = read_caps(text if text2 is None else text2, "int2")
     p = {
         "CS1": 0.5 * (_cap(c1, "SA", "BSA", "Cs") + _cap(c1, "SB", "BSB", "Cs")),
         "CR1_PA": _cap(c1, "SA", "CRPA", "Cr half A"), "CR1_PB": _cap(c1, "SA", "CRPB", "Cr half B"),
@@ -402,8 +404,13 @@ def block_params(workdir=None):
     workdir = workdir or _env("SIGNOFF_DIR")
     header, netlist = _env("SIGNOFF_HEADER"), _env("SIGNOFF_NETLIST")
     vdd, vddd = float(_env("SIGNOFF_VDD")), float(_env("SIGNOFF_VDDD"))
-    with open(netlist, encoding="utf-8") as f:
-        p = cap_params(f.read())
+    # int1 is a listed (drawn) cell, in $SIGNOFF_NETLIST; int2 is not drawn and not listed: the decks
+    # include its schematic's netlist as a level above the listed ota_fc and cmfb_sc
+    try:
+        with open(netlist, encoding="utf-8") as f, open(INT2, encoding="utf-8") as f2:
+            p = cap_params(f.read(), f2.read())
+    except OSError as e:
+        raise ModelRunError(f"{e.filename}: {e.strerror}") from None
     try:
         g0, gsw = _ota(header, netlist, workdir)
         tr = _tran(header, netlist, workdir, vddd)
