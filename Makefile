@@ -22,6 +22,8 @@
 #                   (tb/sinc3_sim.py, into build/sinc3_sim): failures, reset_unknowns
 #   make sinc3-flow the decimator through the kit's stock OpenROAD flow and timed at the slow and fast
 #                   corners (flow/sinc3_flow.sh, into build/flow): violations, slacks, area
+#   make datasheet  the datasheet's plots (doc/ds_*.png) from a whole run's folder and the model sweep
+#                   (tools/datasheet_plots.py; installs matplotlib into build/venv)
 #   make venv       the project's Python environment (build/venv: numpy, pytest); every target that
 #                   runs Python makes it first, so a fresh machine needs only make, python3 and its venv
 
@@ -37,7 +39,7 @@ BUILD      := build
 CELLS      := $(sort $(wildcard cells/*.spice))
 NAMES      := $(notdir $(basename $(CELLS)))
 
-.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings layout reduced sinc3-sim sinc3-flow model-sweep
+.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings layout reduced sinc3-sim sinc3-flow model-sweep datasheet
 
 all: check-sch netlist pytest
 
@@ -139,6 +141,14 @@ sinc3-sim:
 
 sinc3-flow:
 	flow/sinc3_flow.sh
+
+# the datasheet's plots (doc/ds_*.png) from a whole run's folder and the model sweep (outside CI):
+#   make datasheet DS_RUN=<that run's build/signoff/levsum> DS_NAME="<the run's name and commit>"
+DS_RUN     ?= $(BUILD)/signoff/levsum
+DS_NAME    ?= signoff run in this work tree
+datasheet: $(VENV)/.ready
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/datasheet_plots.py --levsum $(DS_RUN) --sweep $(BUILD)/model_sweep.md --run "$(DS_NAME)"
 
 clean:
 	rm -rf $(BUILD)/xschem $(BUILD)/sinc3_sim $(BUILD)/flow

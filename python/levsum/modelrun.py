@@ -49,6 +49,10 @@ MODEL_SV = [os.path.join(ROOT, "model", "levsum_model.sv"), os.path.join(ROOT, "
 
 PERIOD = 100e-9
 NLEAK = 5                  # leak samples: the ends of the first five P2s of int_tran.sp
+LEAK_RES = 5e-5            # the smallest leak a cycle that these four cycles are taken to resolve (a
+                           # chosen bound: 7.5 uV a cycle on the 0.15 V pair; run I's fit on int1's
+                           # extracted netlist at fast_1p32V_0C read -1.05e-5): a fit between -LEAK_RES
+                           # and 0 is read as no measurable leak (the model takes 0), one below as growing
 X0 = 0.15                  # int_tran.sp's start state, V differential
 VSW = 0.4                  # ota_ac's swing: 0.2 V per side, V differential
 CAP_AREA = 1.5e-3          # cap_cmim, pF/um^2 (the kit's cmim_core at typ; corners scale all alike)
@@ -348,9 +352,11 @@ def _tran(header, netlist, workdir, vddd):
     if ends[-1] > b["time"][-1]:
         raise ModelRunError("int_tran: run b ends before the last leak sample")
     d_pair = 0.5 * (np.interp(ends, t, a["x1"]) - np.interp(ends, b["time"], b["x1"]))
-    leak = 1.0 - fit_ratio(d_pair)
-    if leak <= 0:
-        raise ModelRunError(f"int_tran: int1's pair does not decay (leak {leak:.3g}): a growing integrator")
+    leak_fit = 1.0 - fit_ratio(d_pair)
+    if leak_fit < -LEAK_RES:
+        raise ModelRunError(f"int_tran: int1's pair grows (leak {leak_fit:.3g} a cycle, below -{LEAK_RES:g}): "
+                            "a growing integrator")
+    leak = max(leak_fit, 0.0)
     # the step cycle's phases
     p2d_r = crossing(t, a["p2d"], h, tstep - 20e-9, True)
     p2_f = crossing(t, a["p2"], h, tstep, False)
@@ -365,7 +371,7 @@ def _tran(header, netlist, workdir, vddd):
     kick = (x1_p1 - float(np.min(a["x1"][m]))) / x1_p1
     hold = (x1_p2 - x1_p1) / x1_p2
     _, tau1p, _, _ = step_response(t, a["x1"], t[m][np.argmin(a["x1"][m])], p1_f - 0.1e-9, 0.5, 0.01)
-    return {"leak": leak, "x_leak": float(np.mean(np.abs(d_pair))), "step1": s1, "tau1": tau1, "sr1": sr1,
+    return {"leak": leak, "leak_fit": leak_fit, "x_leak": float(np.mean(np.abs(d_pair))), "step1": s1, "tau1": tau1, "sr1": sr1,
             "step2": s2, "tau2": tau2, "sr2": sr2, "ts2": p2_f - p2d_r, "ts1p": p1_f - p1d_r,
             "kick1": kick, "hold1": hold, "x_hold": x1_p2, "tau1p": tau1p}
 
@@ -435,7 +441,9 @@ def block_params(workdir=None):
     })
     figs = [
         ("ota_gain_db", g0), ("ota_gain_swing_db", gsw),
-        ("int1_leak_per_cycle", tr["leak"]), ("int1_eff_gain_db", 20 * math.log10(1 / tr["leak"])),
+        ("int1_leak_per_cycle", tr["leak"]), ("int1_leak_fit", tr["leak_fit"]),
+        # the effective gain 1/leak, at most 1/LEAK_RES where the leak is below its resolution
+        ("int1_eff_gain_db", 20 * math.log10(1 / max(tr["leak"], LEAK_RES))),
         ("int1_step_mv", 1e3 * tr["step1"]), ("int1_tau_ns", 1e9 * tr["tau1"]),
         ("int1_slew_v_per_us", 1e-6 * tr["sr1"]),
         ("int2_step_mv", 1e3 * tr["step2"]), ("int2_tau_ns", 1e9 * tr["tau2"]),

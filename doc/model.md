@@ -91,38 +91,71 @@ a higher OSR, a higher order, or a multi-bit quantizer.
 
 ## Amplitude sweep and stable range (`make model-sweep`)
 
-`make model-sweep` at commit 662ff0e, typ_1p20V_27C (parameters as in the typ column above; the
-amplitudes are 10^(dBFS/20), so -6 dBFS is 0.501 here against the bench's 0.5):
+`make model-sweep` at commit 1f25809 (the drawn int1, ota_fc and cmfb_sc simulated from their
+extracted netlists, the other blocks from their schematics), typ_1p20V_27C; the amplitudes are
+10^(dBFS/20), so -6 dBFS is 0.501 here against the bench's 0.5. The same sweep on the schematics (commit
+662ff0e) read within 1 dB of it from -60 dBFS up (68.9 dB at -6 dBFS, peak 69.3 dB at -4 dBFS).
 
 | input (dBFS) | SNDR (dB) | SQNR, noiseless (dB) |
 |---|---|---|
-| -80 | -4.3 | -5.4 |
-| -70 | 5.8 | 5.7 |
-| -60 | 16.9 | 16.8 |
-| -50 | 25.2 | 25.0 |
-| -40 | 32.9 | 33.4 |
-| -30 | 46.2 | 46.3 |
-| -20 | 56.4 | 58.1 |
-| -12 | 63.3 | 66.3 |
-| -9 | 66.2 | 67.7 |
-| -6 | 68.9 | 69.6 |
-| -4 | 69.3 | 70.9 |
-| -3 | 68.4 | 70.5 |
-| -2 | 66.7 | 66.9 |
-| -1 | 60.4 | 60.1 |
-| 0 | 38.7 | 38.6 |
+| -80 | -4.00 | -5.88 |
+| -70 | 5.42 | 8.91 |
+| -60 | 17.39 | 17.15 |
+| -50 | 24.46 | 24.09 |
+| -40 | 32.71 | 33.18 |
+| -30 | 46.48 | 47.07 |
+| -20 | 56.59 | 58.26 |
+| -12 | 63.96 | 65.38 |
+| -9 | 66.53 | 68.51 |
+| -6 | 68.81 | 69.71 |
+| -4 | 68.66 | 70.82 |
+| -3 | 69.28 | 69.93 |
+| -2 | 67.37 | 67.06 |
+| -1 | 60.02 | 59.88 |
+| 0 | 38.41 | 38.28 |
 
-Peak SNDR 69.3 dB at -4 dBFS; above -2 dBFS the one-bit loop overloads (38.7 dB at 0 dBFS). No run
-failed. Stable DC range: at every DC input tried, +-0.50, 0.60, 0.70, 0.75, 0.80, 0.85, 0.90 and
-0.95 of the reference, the ones-density over the last 2^14 of 2^15 cycles is (1 + u)/2 within
-0.0002. Since the model clips its states at +-VSAT, this says that the loop follows the input, not
-how far the transistor integrators' outputs swing there; inputs beyond 0.95 were not tried.
+Peak SNDR 69.3 dB at -3 dBFS; above -2 dBFS the one-bit loop overloads (38.4 dB at 0 dBFS). No run
+failed. Stable DC range: the ones-density over the last 2^14 of 2^15 cycles against (1 + u)/2:
+
+| DC input u | ones-density | follows (within 0.01 of (1 + u)/2) |
+|---|---|---|
+| +0.50 | 0.7500 | yes |
+| -0.50 | 0.2500 | yes |
+| +0.60 | 0.8000 | yes |
+| -0.60 | 0.2001 | yes |
+| +0.70 | 0.8500 | yes |
+| -0.70 | 0.1500 | yes |
+| +0.75 | 0.8750 | yes |
+| -0.75 | 0.1250 | yes |
+| +0.80 | 0.9000 | yes |
+| -0.80 | 0.1000 | yes |
+| +0.85 | 0.9250 | yes |
+| -0.85 | 0.0750 | yes |
+| +0.90 | 0.9500 | yes |
+| -0.90 | 0.0500 | yes |
+| +0.95 | 0.9750 | yes |
+| -0.95 | 0.0250 | yes |
+
+Since the model clips its states at +-VSAT, this says that the loop follows the input, not how far the
+transistor integrators' outputs swing there; inputs beyond 0.95 were not tried.
 
 ## The planted fault that moves the model
 
+`tests/faults/int2_cs2_small.patch` draws int2's Cs2 at the 0.3 pF unit's size (14.1 um square) in
+place of 0.6 pF on both sides: x1 enters the second integrator at half its coefficient (0.2 for 0.4)
+while the DAC's Cr2/Cint2 stays 0.2, the loop's noise shaping is no longer the designed one, and the
+model, which reads int2's capacitors from the netlist the benches include, reads 65.05 dB at
+typ_1p20V_27C against 68.8 to 69.0 without it (the sweep above; the model bench on the schematics), by
+`signoff sim ... model` on a patched copy with the cells and code of commit 1f25809:
+below the row's 66 dB. It is the [[fault]] with fails = "spec:sndr".
+
+Before int1 was simulated from its layout, the fault was on int1:
 `tests/faults/int1_cs_one_unit.patch` draws int1's Cs as one 0.25 pF unit a side in place of two.
 The model reads the halved input coefficient (2 Cs/Cint1 = 0.125) from the netlist, its tone comes
 out at -12.04 dBFS, and `sndr_db` falls below the row's 66 dB at every corner: 64.51 dB at
 typ_1p20V_27C and 64.55 at slow_1p08V_0C (a copy of the project with the patch applied, `signoff sim
 ... model`, with the code of this landing), 64.45 at slow_1p08V_105C and 63.30 at fast_1p32V_0C (the
-same, with the code before the slew fit's 5% margin; typ read 64.51 with both).
+same, with the code before the slew fit's 5% margin; typ read 64.51 with both). Now that int1 is
+simulated extracted, that slip in the schematic alone no longer reaches the model's block simulations
+(the patched schematic is not an extraction of the drawn cell), so it stays as a listed miss in
+signoff/pending.
