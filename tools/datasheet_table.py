@@ -85,17 +85,28 @@ def worst(vals, lo, hi):
     return min(vals, key=lambda v: margin(v, lo, hi))
 
 
+# benches that hold none of the drawn cells (int1, ota_fc, cmfb_sc): every block in them is a schematic
+NO_DRAWN = {"bias_start", "clkgen_gaps", "comp_decide", "comp_offset", "refsw_tau", "logic_path",
+            "ron_switches"}
+
+
 def source(row, nets):
+    """What the row's figure comes from: signoff's netlist column says 'schematic' wherever a bench
+    still holds an undrawn block, so the drawn cells are named from the bench."""
     bench = row["figure"].split(".")[0]
-    if bench == "model":
-        return "model (parameters from block simulations)"
     if bench.startswith("sinc3"):
         return "logic (RTL, routed layout)" if bench == "sinc3_flow" else "logic (RTL)"
-    kinds = sorted(set(nets))
-    text = ", ".join("extracted int1, OTA, CMFB; others schematic" if k == "extracted" else k for k in kinds)
+    if set(nets) <= {"extracted", "layout"}:
+        drawn = "extracted layout"
+    elif bench in NO_DRAWN:
+        drawn = "schematic"
+    else:
+        drawn = "extracted int1, OTA, CMFB; other blocks schematic"
+    if bench == "model":
+        return "model (parameters from block simulations: " + drawn + ")"
     if row["name"].startswith("agree"):
-        text = "model against " + text
-    return text
+        return "model against transistors (" + drawn + ")"
+    return drawn
 
 
 def fmt(v):

@@ -26,58 +26,21 @@ reference), so a bit moves no common-mode charge into a summing node.
 
 ## Results
 
-Every figure is from a schematic simulation (xschem netlists of the leaf cells with junction areas and
-estimated wire loads; the modulator top in SPICE with kit standard cells as transistors), made by
-`signoff run signoff/levsum.toml` in a clean clone at commit b962792 (run C of the CI time record,
-doc/ci-time.md; the landing's CI repeats it) at typ = typ_1p20V_27C, slow-hot = slow_1p08V_105C,
-slow-cold = slow_1p08V_0C, fast = fast_1p32V_0C. Worst over the corners unless a corner is named. The
-first integrator is now drawn (doc/layout.md); its row on the extracted netlist is in the second table.
-The figures below are that schematic run's. signoff/levsum.toml now simulates the drawn cells (int1,
-ota_fc, cmfb_sc, also as int2's OTA and CMFB) from their extracted netlists, with no estimated wire loads
-(`make reduced`; figures at typ in doc/layout.md); the table is renewed by the next whole run.
+doc/datasheet.md holds every row of both configurations at every corner, with its margin, what each
+figure comes from (the model, the schematics, the drawn cells' extracted netlists) and the run that made
+it; the table below is the same table, written by tools/datasheet_table.py from that run. In
+signoff/levsum.toml the drawn first integrator (int1, with its OTA and CMFB) and the OTA and CMFB of the
+second integrator are simulated from their extracted netlists (`make reduced`), every other block from
+its schematic; the model takes its parameters from block simulations at the same corner in the same
+bench. typ = typ_1p20V_27C, slow-hot = slow_1p08V_105C, slow-cold = slow_1p08V_0C, fast =
+fast_1p32V_0C; a '-' is a corner the row does not run at; the margin is the worst figure's distance to
+its limit (negative where missed). Rows missed or without a value are in `signoff/pending`, each with its
+figure and reason.
 
-| row | limit | figure (schematic) | bench |
-|---|---|---|---|
-| ones-density at 1/8 of the reference, 256 cycles after 32 (after a 5 us reset) | 0.5525 to 0.5725 | 0.5625 at every corner | mod_eighth |
-| ones-density at zero | 0.49 to 0.51 | 0.5000 (typ) | mod_zero |
-| ones-density at 1/4 of the reference | 0.615 to 0.635 | 0.6250 (typ) | mod_quarter |
-| integrators' output CM error, end of every phase | <= 30 mV | 8.63 mV (slow-hot); 3.95 mV and up elsewhere | mod_eighth |
-| power: VDDA, VDDD, VREFP and VREFN | <= 2.8 mW | 1.46 mW (typ) | mod_eighth |
-| OTA DC gain | >= 48 dB | 48.8 dB (slow-hot) to 52.7 dB | ota_ac |
-| int1 full-scale step to 0.1% of its stretched phase's final value, driving int2's sampling network | <= 40 ns | 29.9 ns (slow-hot); 20.0 ns and up elsewhere | int1_step |
-| differential loop phase margin, four networks, Tian's probe on the integrators' own networks | >= 55 deg | 78.5 deg (fast) | ota_loop |
-| common-mode loop phase margin | >= 55 deg | 89.4 deg (fast) | ota_loop |
-| supply rejection at 100 kHz, 12 mismatch samples | >= 50 dB | 69.1 dB (typ, worst sample) | int1_psr |
-| bias start-up after 1 us and 100 us ramps and from its dead state | <= 5 us | 5.77 us at slow-hot: unmet, open (3.8 to 5.0 us elsewhere) | bias_start |
-| bias reference current after start-up | >= 1 uA | 3.42 uA (slow-cold) | bias_start |
-| stretch: offset after autozeroing, 12 samples | <= 1 mV | 0.42 mV (typ, worst sample) | int1_offset |
-| sinc3: words against the bench's reference, Icarus Verilog and Verilator | 0 failures | 0 in 2 x 1200 words (logic; an ideal MOD2 stood in for the model: doc/sinc3.md) | sinc3_sim |
-| sinc3: unknown outputs after reset (Icarus Verilog) | 0 | 0 | sinc3_sim |
-| sinc3: violations after detailed routing (stock OpenROAD flow, sg13g2_stdcell) | 0 | 0 | sinc3_flow |
-| sinc3: worst setup / hold slack, 100 ns clock, 5% derate | >= 0 ns | setup 67.0 ns (slow), hold 0.107 ns (fast) (routed, OpenRCX: doc/sinc3.md) | sinc3_flow |
-| SNDR at -6 dBFS (model, parameters from this corner's schematic block simulations; `signoff sim` at commit 662ff0e, doc/model.md) | >= 66 dB | 67.9 dB (fast); 68.7 to 69.4 dB elsewhere; noiseless SQNR 69.6 to 70.7 dB, so the 72 dB stretch is out of this loop's reach | model |
-
-The drawn first integrator (`signoff run signoff/int1.toml` at commit 6f6f449; int1 extracted by Magic,
-capacitance only, the bench's other blocks on their schematics):
-
-| row | limit | figure (extracted int1) | bench |
-|---|---|---|---|
-| DRC (KLayout, the kit's decks), int1, ota_fc, cmfb_sc | no violation | none | drc |
-| LVS (Magic and netgen) | match | match | lvs |
-| int1 full-scale step to 0.1%, extracted | <= 40 ns | 33.3 ns (slow-hot); 22.1 ns (fast) to 32.6 ns | int1_step |
-| capacitor groups against Cint1, extracted, to the drawn units | <= 0.5% | 0.0% | extcap |
-| area of int1 (with its OTA and CMFB) | | 119,530 um2 (349.2 x 342.2 um) | lvs |
-
-The settling row stays open while the bench's other blocks are undrawn (signoff counts it met on the
-schematic until then), and a row on the extraction's own error stands open with a 'tool:' reason
-(signoff/pending).
+@ROWS@
 
 What the gain-squared autozero buys (int1_leak, own row at least 70 dB): the first integrator's effective
-DC gain 1/leak is 71.1 dB at slow-cold and up to 82.2 dB elsewhere, against the OTA's own 48.5 to
-52.6 dB in the same runs (run C).
-
-The project's own rows (design review findings and block budgets) are in `signoff/levsum.toml`; their
-figures, and every open item, are in doc/review.md and `signoff/pending`.
+DC gain 1/leak against the OTA's own gain, in the rows int1_eff_gain and int1_leak_ota_gain above.
 
 ## What the project needs, and how to run it
 
@@ -98,7 +61,9 @@ and run:
 `.ci/run` installs what these use and calls `make test`. Outside CI: `make ron` (the switch table's
 deck) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges,
 written to doc/crossings.md) and `make model-sweep` (the model's SNDR against amplitude and its stable DC
-range at typical, recorded in doc/model.md).
+range at typical, recorded in doc/model.md), `make sinc3-sim` and `make sinc3-flow` (the decimator's
+benches, also in CI), and `make datasheet` (the datasheet's plots from a whole run's folder; it installs
+matplotlib into build/venv).
 
 ## Layout of the project
 
@@ -119,12 +84,18 @@ range at typical, recorded in doc/model.md).
 - `tools/reduce_extracted.py`: writes the drawn cells' netlists that signoff simulates (`make reduced`,
   into build/reduced): Magic's extraction (`signoff extract signoff/extract/drawn.toml`) with each
   transistor's fingers one device again, every parasitic capacitor kept.
+- `tools/datasheet_table.py`, `tools/datasheet_plots.py`: the datasheet's table of rows and its plots,
+  from a whole run's figures and files.
+- `rtl/sinc3.sv`: the sinc3 decimator; `tb/`: its self-checking bench, its reset test and their script;
+  `flow/`: its run of the kit's stock OpenROAD flow (one script and its settings); doc/sinc3.md.
 - `model/`: the real-number SystemVerilog model of the modulator (`levsum_model.sv`), its bench top
   (`model_tb.sv`) and the block decks that give its parameters (`decks/`); doc/model.md.
 - `python/levsum/`: measurement code (ones-density, settling, CM error, power, reference state, the
-  comparator's trip point, the first integrator's leak), the model's parameter extraction and runs (modelrun.py) and the SNDR (sndr.py) with its tests in `tests/`.
+  comparator's trip point, the first integrator's leak), the model's parameter extraction and runs (modelrun.py), the modulator benches with the model's
+  agreement (modbench.py) and the SNDR (sndr.py), with their tests in `tests/`.
 - `signoff/levsum.toml`: the configuration; `signoff/levsum.limits.toml`: the locked copy of the
   specification's rows; `signoff/int1.toml` (with the locked `signoff/int1.limits.toml`): the drawn first
   integrator; `signoff/pending`: the open items.
 - `doc/`: the design review record (review.md, and design_review.rst for the plan's second review), the
-  switch table, the failure notes, the CI time record, the crossings.
+  switch table, the failure notes, the CI time record, the crossings, the layout record, the model
+  (model.md), the decimator (sinc3.md) and the datasheet (datasheet.md, with its plots ds_*.png).

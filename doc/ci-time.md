@@ -35,3 +35,25 @@ trtol 7 and a 1 ns largest step (same cells, same deck otherwise): ones-density 
 cm_err_mv 6.678 and 6.277 (0.40 mV apart); sum_cm_mv 2.053 and 2.021; sum2_cm_mv -4.759 and -4.542;
 VCMO error 1.582 and 1.588 mV, VCMI error 1.408 and 1.406 mV, their ripple 1.497 and 1.475 mV (VCMO),
 5.138 and 4.992 mV (VCMI); power 1.4619 and 1.4626 mW. Every CM figure is within 1 mV of the reference.
+
+## This session's machine (runs I and J)
+
+A new machine of the project's kind (8 cores at 2.0 GHz). The same schematic modulator deck (mod_zero
+at typ) took 24.3 CPU-minutes here against 11.7 in run C, run side by side with its extracted twin
+(25.7): this machine runs these decks at about half the speed of the one that made runs A to H, so its
+figures are not comparable with theirs one for one.
+
+- run I: commit 1f25809 (the drawn cells simulated from their reduced extracted netlists in
+  signoff/levsum.toml, the model, the modulator benches with model_diff, the sinc3 decimator and its
+  flow), a clean clone on all eight cores: 59 minutes 59 seconds wall; 381.5 CPU-minutes (user 379.4,
+  system 2.1). int1.toml SIGNOFF OPEN; levsum.toml SIGNOFF FAIL: the model's parameter extraction
+  refused a leak fit of -1.05e-5 a cycle at fast_1p32V_0C (so model and mod_eighth gave no value there),
+  and int1_overshoot's transient stopped at its initial point at three corners. Per run (wall of each
+  simulation, one thread, no more runs than cores): mod_eighth 38 minutes a corner, mod_zero and
+  mod_quarter 33, int1_offset about 4 a sample (12 samples), int1_leak 8 to 9 a corner, int1_step 3 to
+  5 a corner (and again in int1.toml), the model bench about 1 a corner, the sinc3 flow about 6.
+- Against the plan's budgets this is over on every count: 381.5 CPU-minutes against 150, one modulator
+  deck 38 minutes against 15 on one core; on two cores this CI would take over three hours, past the
+  landing's 120 minutes. Not timed on two cores in this session. On the machine of runs A to H the same
+  work would take about half (some 190 CPU-minutes), still over 150: the modulator decks (218
+  CPU-minutes of run I) are the first to shorten.

@@ -246,3 +246,44 @@ schematic simulations; the bench and corner are named.
     solution fails, not the cause; the cause was not found on the schematics. On the drawn cells'
     extracted netlists (entry 53) the same deck ran through at fast_1p32V_0C (density 0.5625, VCMI
     ripple 4.23 mV), so the rows it left open are judged again; the deck stays as it was.
+55. **The model's block decks were too slow for a bench run at every corner** (model bench): an
+    int1_step-style rig took 152 CPU-seconds and the leak bench 410 at typ. Fix: one transient for the
+    leak pair and both steps, with the DAC plates driven from bench sources, at reltol 1e-3 and trtol 14
+    (27 s; the leak read within 0.01% of its value at reltol 1e-4).
+56. **The frozen-P2 .noise of x1 read 2.4e-8 V^2, about five times the budget**: the output node carries
+    the QA-to-VCMI switch's noise through C3, which no capacitor keeps. Fix: the noise is read across
+    Cint1 and Cint2, the charge that is kept.
+57. **A silent ngspice error in the model's noise deck**: a .noise input source with no AC value aborted
+    the analysis, and the next echo printed the previous figure under the new name, with exit 0. Fix:
+    modelrun fails on any error line in ngspice's output.
+58. **The model's first leak sample was wrong**: the partial first P2 after the start state read the leak
+    at 5.5e-5 against 1.7e-4. Fix: that P2 is skipped.
+59. **The model's time-constant fits were too coarse**: with 2 ns time steps the P1 recovery had two
+    samples to fit, and the P2 tau read 1.8 or 3.7 ns with the tolerance. Fix: ln(error) is interpolated
+    between samples and its fall timed from 30% to 1%.
+60. **The model's slew measure misread linear steps**: a 0.3% excess in the 20-80% time turned 125 V/us
+    into 91 V/us. Fix: a 5% margin before a step counts as slewing.
+61. **The model's noise deck railed under the planted fault** (x1 at -1.09 V at its operating point); the
+    railed-point check caught it. Fix: starting guesses (.nodeset) in that deck.
+62. **Icarus Verilog 13 misread `$isunknown({a, b})`** after its first evaluation in the sinc3 bench (known
+    values reported unknown from the second call; reproduced in a ten-line test). Fix: the bench tests
+    `(^{dout, dvalid}) === 1'bx`.
+63. **The first logic fault patch was empty**: `git diff` of a file that git did not track yet writes
+    nothing. Fix: the patch is made with `diff -u` and its labels.
+64. **The model refused a leak at fast_1p32V_0C on the extracted int1** (run I, commit 1f25809): the
+    leak pair's fit read -1.05e-5 a cycle, which the parameter extraction took for a growing integrator,
+    so the model and mod_eighth gave no value at that corner. With the gain-squared autozero on the drawn
+    int1 the leak is of the order of 1e-5 (2e-5 at typ, 3e-7 at slow_1p08V_105C in the same run), below
+    what five cycles at reltol 1e-3 resolve. Fix: a stated resolution of 5e-5 a cycle; a fit between
+    -5e-5 and 0 is read as no measurable leak, and below -5e-5 still fails.
+65. **int1_overshoot's transient stopped at its initial time point on the extracted cells** (run I,
+    'timestep too small', trouble with node lvdda) at slow_1p08V_105C, slow_1p08V_0C and fast_1p32V_0C;
+    it ran at every corner on the schematics. The deck holds the frozen loop networks (for the margin's
+    .ac) beside the switched rig, and both go into the transient. Not mended in this session: the two rows
+    stand in signoff/pending.
+66. **The two OTA faults and int1's Cs fault stopped reaching their rows** once ota_fc and int1 were
+    simulated from their layouts: a schematic-only patch makes every run of a bench that holds the drawn
+    cell give no value ('is not an extraction of this cell'), which is no catch. The short-length cascode
+    is now also a fault of signoff/int1.toml, where LVS catches it; the model fault moved to int2 (not
+    drawn), whose Cs2 at half size takes the model's SNDR to 65.0 dB at typ; the three stay in
+    signoff/levsum.toml as listed misses.
