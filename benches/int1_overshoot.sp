@@ -87,6 +87,12 @@ set ospredv = "$&ospred"
 alterparam ic_vcmo = $x1cmv
 alterparam ic_vcmi = $sacmv
 alterparam ic_vbx = $cmclv
+* the frozen loop networks idle through the transient at their DC point; their 1e11 H DC paths (a short
+* at DC, open at the probe's frequencies) become 1 uH, the same short at DC: at 1e11 H the inductors'
+* branch equations dwarf every other term of the transient's matrix, and with the drawn cells extracted
+* its first time point failed to converge at slow_1p08V_105C, slow_1p08V_0C and fast_1p32V_0C
+* (doc/failures.md)
+alterparam ldc=1u
 reset
 save v(xdut.x1p) v(xdut.x1n) v(xdut.xi1.sa) v(xdut.xi1.sb) v(xdut.xi1.cmc) v(xdut.p2) v(xdut.p2d)
 + v(xdut.vcmo) v(xdut.vcmi) v(vddd_src)

@@ -279,8 +279,13 @@ schematic simulations; the bench and corner are named.
 65. **int1_overshoot's transient stopped at its initial time point on the extracted cells** (run I,
     'timestep too small', trouble with node lvdda) at slow_1p08V_105C, slow_1p08V_0C and fast_1p32V_0C;
     it ran at every corner on the schematics. The deck holds the frozen loop networks (for the margin's
-    .ac) beside the switched rig, and both go into the transient. Not mended in this session: the two rows
-    stand in signoff/pending.
+    .ac) beside the switched rig, and both go into the transient. Cause: those networks' bench-only DC
+    paths are 1e11 H inductors (a short at DC, open at the probe's frequencies); in a transient an
+    inductor's branch equation carries L over the time step, some 1e23 at the first step, and the
+    matrix could not be solved to tolerance there (gmin at 1e-10 S let three corners through and stopped
+    typ_1p20V_27C instead). Fix: the deck sets those inductors to 1 uH before its transient (still a
+    short at DC, so the idle networks keep their point). `signoff sim` at all four corners on the
+    extracted cells: overshoot -0.45 to -0.01% against a predicted 0, step 15.54 to 15.58 mV.
 66. **The two OTA faults and int1's Cs fault stopped reaching their rows** once ota_fc and int1 were
     simulated from their layouts: a schematic-only patch makes every run of a bench that holds the drawn
     cell give no value ('is not an extraction of this cell'), which is no catch. The short-length cascode
