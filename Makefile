@@ -22,8 +22,10 @@
 #                   (tb/sinc3_sim.py, into build/sinc3_sim): failures, reset_unknowns
 #   make sinc3-flow the decimator through the kit's stock OpenROAD flow and timed at the slow and fast
 #                   corners (flow/sinc3_flow.sh, into build/flow): violations, slacks, area
-#   make datasheet  the datasheet's plots (doc/ds_*.png) from a whole run's folder and the model sweep
-#                   (tools/datasheet_plots.py; installs matplotlib into build/venv)
+#   make datasheet  the datasheet's plots (doc/ds_*.png) and its table of rows (in doc/datasheet.md and
+#                   README.md) from a whole run's folder (DS_RUN = its build/signoff/levsum, DS_NAME = the
+#                   run's name) and the model sweep (tools/datasheet_plots.py, tools/datasheet_table.py;
+#                   installs matplotlib into build/venv)
 #   make venv       the project's Python environment (build/venv: numpy, pytest); every target that
 #                   runs Python makes it first, so a fresh machine needs only make, python3 and its venv
 
@@ -149,6 +151,8 @@ DS_NAME    ?= signoff run in this work tree
 datasheet: $(VENV)/.ready
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/datasheet_plots.py --levsum $(DS_RUN) --sweep $(BUILD)/model_sweep.md --run "$(DS_NAME)"
+	$(PYTHON) tools/datasheet_table.py --run "$(DS_NAME)" --into doc/datasheet.md --into README.md \
+	  signoff/levsum.toml=$(DS_RUN)/spec/values.csv signoff/int1.toml=$(DS_RUN)/../int1/spec/values.csv
 
 clean:
 	rm -rf $(BUILD)/xschem $(BUILD)/sinc3_sim $(BUILD)/flow

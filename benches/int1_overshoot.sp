@@ -26,6 +26,10 @@ Levsum int1_overshoot: small-step overshoot of the first integrator against its 
 *   step_mv       the measured step (x1 at this P2's fall minus the previous P2's), against the ideal
 *                 +15.625 mV
 *   vcmo_v, vcmi_v, x1_cm_err_mv, sum_cm_err_mv, cmc_v  the state at the measured P2's rise
+* With both bit lines low the summing nodes' CM is not where it runs in operation: it falls by some 25 mV
+* a cycle in P2 (sum_cm_err_mv -28 to -34 mV at the measured P2's rise, about -90 mV at its end; `signoff
+* sim` at the four corners), where with y alternating it stays within 3 mV of VCMI (int1_offset). A state
+* of this bench alone; the small step is read in it, the margin at the networks' operating point.
 .param uin=0.125 trst=0
 .include benches/fixture.inc
 .include benches/clock.inc

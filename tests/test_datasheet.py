@@ -82,3 +82,20 @@ def test_plot_readers_refuse_garbled(tmp_path):
     s.write_text("| input (dBFS) | SNDR (dB) | SQNR (dB) |\n|---|---|---|\n| -6 | 68.9 | 70.2 |\n")
     with pytest.raises(dp.PlotError):       # fewer than five rows: not the sweep's table
         dp.read_sweep(str(s))
+
+
+def test_splice_replaces_between_markers_only():
+    text = "head\n" + dt.BEGIN + "\nold table\n" + dt.END + "\ntail\n"
+    out = dt.splice(text, "| a |\n| b |\n")
+    assert out == "head\n" + dt.BEGIN + "\n| a |\n| b |\n" + dt.END + "\ntail\n"
+    # the markers survive, so a second splice replaces the first
+    assert dt.splice(out, "| c |\n") == "head\n" + dt.BEGIN + "\n| c |\n" + dt.END + "\ntail\n"
+
+
+def test_splice_without_markers_fails():
+    with pytest.raises(dt.TableError):
+        dt.splice("no markers here\n", "| a |\n")
+    with pytest.raises(dt.TableError):
+        dt.splice(dt.END + "\n" + dt.BEGIN + "\n", "| a |\n")
+    with pytest.raises(dt.TableError):
+        dt.splice(dt.BEGIN + "\n" + dt.BEGIN + "\n" + dt.END + "\n", "| a |\n")

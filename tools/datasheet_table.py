@@ -8,8 +8,10 @@ For every [[spec]] row of the configuration and its includes, one line: the limi
 corner (the worst sample where the row has samples), the margin of the worst figure to its limit (in
 the row's unit; negative where missed), what the figure comes from (the model, the schematic, the
 extracted layout, or the logic, from the run's netlist column and the row's bench), and the run.
-Prints Markdown on standard output. A row with no figure in the run is printed as 'no value'; a missing
-file, an unreadable line or a row of the file not in the configuration stops it with exit 1.
+Prints Markdown on standard output; with --into FILE (repeatable) it writes the table into each file
+instead, between the lines BEGIN and END below, which each file must hold once. A row with no figure in
+the run is printed as 'no value'; a missing file, an unreadable line, a row of the file not in the
+configuration or a file without its markers stops it with exit 1 and writes nothing.
 """
 
 import argparse
@@ -24,8 +26,23 @@ SHORT = {"typ_1p20V_27C": "typ", "slow_1p08V_105C": "slow-hot", "slow_1p08V_0C":
          "fast_1p32V_0C": "fast"}
 
 
+BEGIN = "<!-- rows: written by tools/datasheet_table.py from the run named in the table -->"
+END = "<!-- end of rows -->"
+
+
 class TableError(Exception):
     pass
+
+
+def splice(text, block, name="file"):
+    """text with everything between its BEGIN and END lines replaced by block."""
+    lines = text.split("\n")
+    if lines.count(BEGIN) != 1 or lines.count(END) != 1:
+        raise TableError(f"{name}: needs the lines {BEGIN!r} and {END!r} once each")
+    b, e = lines.index(BEGIN), lines.index(END)
+    if e < b:
+        raise TableError(f"{name}: the end marker stands before the begin marker")
+    return "\n".join(lines[:b + 1] + block.rstrip("\n").split("\n") + lines[e:])
 
 
 def load_rows(config):
@@ -156,6 +173,7 @@ def table(pairs, run):
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--run", required=True)
+    ap.add_argument("--into", action="append", default=[], help="a file to write the table into")
     ap.add_argument("pairs", nargs="+", help="CONFIG=VALUES.csv")
     a = ap.parse_args(argv)
     try:
@@ -164,8 +182,17 @@ def main(argv=None):
             if "=" not in p:
                 raise TableError(f"{p}: expected CONFIG=VALUES.csv")
             pairs.append(tuple(p.split("=", 1)))
-        sys.stdout.write("<!-- written by tools/datasheet_table.py from the run named in the table -->\n")
-        sys.stdout.write(table(pairs, a.run))
+        block = table(pairs, a.run)
+        if not a.into:
+            sys.stdout.write(BEGIN + "\n" + block + END + "\n")
+            return 0
+        new = {}
+        for path in a.into:
+            with open(path) as f:
+                new[path] = splice(f.read(), block, path)
+        for path, text in new.items():
+            with open(path, "w") as f:
+                f.write(text)
     except TableError as e:
         print(f"datasheet_table: error: {e}", file=sys.stderr)
         return 1

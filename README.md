@@ -37,7 +37,8 @@ fast_1p32V_0C; a '-' is a corner the row does not run at; the margin is the wors
 its limit (negative where missed). Rows missed or without a value are in `signoff/pending`, each with its
 figure and reason.
 
-@ROWS@
+<!-- rows: written by tools/datasheet_table.py from the run named in the table -->
+<!-- end of rows -->
 
 What the gain-squared autozero buys (int1_leak, own row at least 70 dB): the first integrator's effective
 DC gain 1/leak against the OTA's own gain, in the rows int1_eff_gain and int1_leak_ota_gain above.

@@ -79,7 +79,8 @@ its LSB is always 0 (doc/sinc3.md).
 
 ## Rows
 
-@ROWS@
+<!-- rows: written by tools/datasheet_table.py from the run named in the table -->
+<!-- end of rows -->
 
 ## Power and area
 

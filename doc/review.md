@@ -13,7 +13,7 @@ Unless a row says otherwise, figures come from `signoff run signoff/levsum.toml`
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| plan-1 | The .ac benches had no DC operating point: summing nodes and the CMFB's CMC node see only capacitors and gates, so gain, margin and supply rejection would be judged at a railed point. | ota_ac, ota_loop and int1_psr give each capacitor-only node a bench-only DC path (1e11 H, a short at DC, open at the measured frequencies) that closes the loop the node has in operation, print their operating point as own rows, and repeat their figure with the paths x10. | ota_ac: differential output about 0 mV, CM error -0.6 to +7.1 mV, x10 change at most 5e-5 dB, every corner; int1_psr over 12 samples at typ: -0.99 to +0.60 mV, -4.2 to +8.7 mV, x10 change at most 4.8e-5 dB; ota_loop: CM error -0.6 to +7.2 mV. The check of .op against the end-of-phase voltages of a clocked transient is not run yet (open item f1_op_vs_tran). |
+| plan-1 | The .ac benches had no DC operating point: summing nodes and the CMFB's CMC node see only capacitors and gates, so gain, margin and supply rejection would be judged at a railed point. | ota_ac, ota_loop and int1_psr give each capacitor-only node a bench-only DC path (1e11 H, a short at DC, open at the measured frequencies) that closes the loop the node has in operation, print their operating point as own rows, and repeat their figure with the paths x10. | ota_ac: differential output about 0 mV, CM error -0.6 to +7.1 mV, x10 change at most 5e-5 dB, every corner; int1_psr over 12 samples at typ: -0.99 to +0.60 mV, -4.2 to +8.7 mV, x10 change at most 4.8e-5 dB; ota_loop: CM error -0.6 to +7.2 mV. The operating point against a clocked transient: int1_offset holds ota_loop's networks beside the clocked rig (y alternating, as in operation) and compares x1's CM, the summing nodes' CM and the CMC node at the end of P2 of cycle 12 with the P2 network's operating point, own rows within 5 mV at every corner: x1's CM -0.4 to +3.5 mV, summing nodes -1.9 to +1.0 mV, CMC -0.11 to +0.34 mV (`signoff sim` of int1_offset at the four corners, no mismatch, drawn cells extracted). |
 | plan-2 | int1 drives int2's sampling capacitor in P1 through the weak C3 loop: the P1 recovery, not only the P2 step, can miss the settling row. | int1_step runs int1 with int2's real switched sampling network and prints the worse of the P2 step and the P1 recovery. | see cut-3 |
 | plan-3 | Switches passing mid-rail levels barely conduct at 1.08 V slow-cold. | ron_switches (`make ron`, outside CI) and cmfb_tau: the switch table (doc/switches.md). | Every mid-rail switch is a transmission gate of an L = 0.5 um NMOS (its threshold falls with length) and an L = 0.13 um PMOS; worst tau 1.93 ns (int1's output-side gate with 4 pF); the CMFB's gates now 1.20 ns at slow-cold (cmfb_tau, row cmfb_switch_tau). No bootstrapped switch is needed. |
 | plan-4 | The output register clocked at P2's rise would race the comparator's reset and the DAC. | clkgen_gaps prints the gaps as own rows; logic_path runs clkgen, comp, the output register, its drivers and three refsw. | Non-overlap 1.14 ns and up (at least 0.5), P to PD 0.39 ns and up (0.3), P1D-fall to P2D-rise 1.17 ns and up (1.0), lost time 2.59 ns at most (3; the first cut's 3.43 ns is closed by the RC delay stages), edges 0.27 ns at most (0.3); y_margin 0.90 ns and up (0.2); every corner. |
