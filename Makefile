@@ -148,9 +148,11 @@ sinc3-flow:
 #   make datasheet DS_RUN=<that run's build/signoff/levsum> DS_NAME="<the run's name and commit>"
 DS_RUN     ?= $(BUILD)/signoff/levsum
 DS_NAME    ?= signoff run in this work tree
+SWEEP_NAME ?= make model-sweep in this work tree
 datasheet: $(VENV)/.ready
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) tools/datasheet_plots.py --levsum $(DS_RUN) --sweep $(BUILD)/model_sweep.md --run "$(DS_NAME)"
+	$(PYTHON) tools/datasheet_plots.py --levsum $(DS_RUN) --sweep $(BUILD)/model_sweep.md --run "$(DS_NAME)" \
+	  --sweep-run "$(SWEEP_NAME)"
 	$(PYTHON) tools/datasheet_table.py --run "$(DS_NAME)" --into doc/datasheet.md --into README.md \
 	  signoff/levsum.toml=$(DS_RUN)/spec/values.csv signoff/int1.toml=$(DS_RUN)/../int1/spec/values.csv
 

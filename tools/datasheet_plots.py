@@ -4,7 +4,8 @@
     python3 tools/datasheet_plots.py --levsum DIR --sweep FILE --run "NAME" [--out doc]
 
 DIR is the run's build/signoff/levsum folder (its spec/BENCH/CORNER/ subfolders); FILE the
-model_sweep.md that `make model-sweep` writes. --run names the run in every plot's title. Plots:
+model_sweep.md that `make model-sweep` writes. --run names the run in every plot's title but the
+sweep's, which --sweep-run names. Plots:
   ds_spectrum.png   the model's output spectrum at -6 dBFS, typ (bench model: model_sndr/bits.txt),
                     Hann window as python/levsum/sndr.py, in dBFS per bin;
   ds_sndr_amp.png   the model's SNDR and noiseless SQNR against input amplitude (the sweep's table);
@@ -75,6 +76,7 @@ def main(argv=None):
     ap.add_argument("--levsum", required=True)
     ap.add_argument("--sweep", required=True)
     ap.add_argument("--run", required=True)
+    ap.add_argument("--sweep-run", required=True, help="names the model sweep's own run")
     ap.add_argument("--out", default="doc")
     a = ap.parse_args(argv)
     import matplotlib
@@ -109,7 +111,7 @@ def main(argv=None):
         ax.set_xlabel("input (dBFS)")
         ax.set_ylabel("dB")
         ax.legend(fontsize=8)
-        ax.set_title(f"model SNDR against amplitude, typ (make model-sweep)\n{a.run}", fontsize=9)
+        ax.set_title(f"model SNDR against amplitude, typ (make model-sweep)\n{a.sweep_run}", fontsize=9)
         fig.tight_layout()
         fig.savefig(os.path.join(a.out, "ds_sndr_amp.png"))
         plt.close(fig)

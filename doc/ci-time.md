@@ -36,9 +36,9 @@ cm_err_mv 6.678 and 6.277 (0.40 mV apart); sum_cm_mv 2.053 and 2.021; sum2_cm_mv
 VCMO error 1.582 and 1.588 mV, VCMI error 1.408 and 1.406 mV, their ripple 1.497 and 1.475 mV (VCMO),
 5.138 and 4.992 mV (VCMI); power 1.4619 and 1.4626 mW. Every CM figure is within 1 mV of the reference.
 
-## This session's machine (runs I and J)
+## A slower machine (run I)
 
-A new machine of the project's kind (8 cores at 2.0 GHz). The same schematic modulator deck (mod_zero
+A machine of the project's kind (8 cores at 2.0 GHz) that a later session ran on. The same schematic modulator deck (mod_zero
 at typ) took 24.3 CPU-minutes here against 11.7 in run C, run side by side with its extracted twin
 (25.7): this machine runs these decks at about half the speed of the one that made runs A to H, so its
 figures are not comparable with theirs one for one.
@@ -57,3 +57,20 @@ figures are not comparable with theirs one for one.
   landing's 120 minutes. Not timed on two cores in this session. On the machine of runs A to H the same
   work would take about half (some 190 CPU-minutes), still over 150: the modulator decks (218
   CPU-minutes of run I) are the first to shorten.
+
+## Run K
+
+Another machine of the project's kind (8 cores, AMD EPYC), about twice as fast on these decks as the
+machine of run I.
+
+- run K: commit d315888 (run I's benches and cells, with the model's leak resolution), a clean clone on
+  all eight cores: 29 minutes 52 seconds wall; 172.0 CPU-minutes (user 170.7, system 1.2); int1.toml
+  SIGNOFF OPEN, levsum.toml SIGNOFF OPEN, exit 0. Per run (wall of each simulation or command bench,
+  one thread a run): mod_eighth 18.6 to 19.4 minutes a corner (its deck, the model's block simulations
+  and the model), mod_zero and mod_quarter 16.6 minutes each, int1_offset 1.7 to 2.7 minutes a sample
+  (12 samples), int1_leak 3.7 to 4.2 a corner, int1_step 2.0 to 2.4 a corner in levsum.toml and 1.3 to
+  1.8 in int1.toml, the model bench 0.4 to 0.6 a corner, the sinc3 flow 2.9, the faults 2.4 in all. The
+  modulator decks are 110 of the 172 CPU-minutes.
+- Against the plan's budgets: 172 CPU-minutes against 150; one modulator deck alone (its ngspice run,
+  288 cycles) 15.9 and 16.0 minutes (mod_quarter, mod_zero) against 15, mod_eighth's (338 cycles with
+  its 5 us reset) 18.2 to 18.9.

@@ -292,3 +292,12 @@ schematic simulations; the bench and corner are named.
     is now also a fault of signoff/int1.toml, where LVS catches it; the model fault moved to int2 (not
     drawn), whose Cs2 at half size takes the model's SNDR to 65.0 dB at typ; the three stay in
     signoff/levsum.toml as listed misses.
+67. **The clock generator's rail excursion, a fourth attempt** (clk_rail_excursion, 54.1 mV at
+    slow_1p08V_0C against 50): a 6 fF cap_cmim load on ck and on ckbd took ck below the limit, and the
+    worst node moved to n22 (phase 2's second inverter) at 51.3 mV; with n12 and n22 loaded the same way
+    every node stayed within 41 mV at three corners, but the clock generator's operating point at
+    slow_1p08V_0C no longer converged (dynamic and true gmin stepping and source stepping failed, the
+    NOR loop's start). Cause: each stage whose input edge is fast against its own output load couples
+    that edge through its gate-drain capacitance before it switches; a load moves the worst case to the
+    next such stage. Not adopted (`signoff sim` of clkgen_gaps on a copy at the four corners); the row
+    stays open.

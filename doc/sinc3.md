@@ -91,13 +91,15 @@ typ_1p20V_27C` at commit 5c42817, on the 8-core session machine):
 
 The setup slack is set by the port budgets (30 ns from an input into the first integrator); the
 worst hold path is `dvalid` to its output port against a zero hold budget. The same run at commit
-2ed932e gave the same figures in 229 s wall, 335 s CPU.
+2ed932e gave the same figures in 229 s wall, 335 s CPU; run K of the CI time record (commit d315888, a
+faster machine) again the same, in 170 s wall, 193 s CPU.
 
 ![sinc3 after the flow: all layers of 6_final.gds](sinc3_layout.png)
 
 The picture is drawn by tools/layout_png.py from that run's 6_final.gds.
 
-The bench figures (failures = 0, reset_unknowns = 0: `signoff sim signoff/levsum.toml sinc3_sim --corner
-typ_1p20V_27C` at commit 5c42817) were made with an ideal MOD2 of the model's interface standing in for
-`model/levsum_model.sv`, which this commit does not hold; the sine and DC channels are to be run again
-with the model itself (the run pattern channel and the reset test use no model).
+The bench figures with the modulator model itself (model/levsum_model.sv) feeding the decimator and
+the bench's reference: failures = 0 in 1200 words in Icarus Verilog and 0 in 1200 in Verilator,
+reset_unknowns = 0 over 265 samples of the 17 output bits (bench sinc3_sim in run K of the CI time
+record, commit d315888). The first figures (commit 5c42817) were made with an ideal MOD2 of the
+model's interface standing in for the model, before it was merged.
