@@ -74,3 +74,16 @@ machine of run I.
 - Against the plan's budgets: 172 CPU-minutes against 150; one modulator deck alone (its ngspice run,
   288 cycles) 15.9 and 16.0 minutes (mod_quarter, mod_zero) against 15, mod_eighth's (338 cycles with
   its 5 us reset) 18.2 to 18.9.
+
+Settings tried on the modulator decks on run K's machine, outside CI, each a whole deck from run K's
+files (one thread a run, several at once): against the committed reltol 1e-3, trtol 14 and 5 ns
+largest step (mod_zero at typ: 13.6 minutes here, 48,226 accepted time points, 281,774 Newton
+iterations; the same figures as run K to the last digit), trapezoidal integration and a 10 ns largest
+step each stopped on 'timestep too small' (at 6.01 us); abstol 1e-10 with vntol 1e-5 saved 4%;
+trtol 30 (9.6 minutes) and reltol 2e-3 (9.9 minutes, 32,860 points) ran mod_zero through with every
+figure within 0.35 mV of the committed settings' (density equal), but mod_eighth stopped on 'timestep
+too small' with trtol 30 at fast_1p32V_0C and with reltol 2e-3 at slow_1p08V_105C, slow_1p08V_0C and
+fast_1p32V_0C; both together stopped mod_zero. ngspice's KLU solver failed the operating point of
+int1_overshoot (gmin and source stepping). The decks sit at the edge of convergence at their clock
+edges: no setting was adopted, and the speed must still come from the circuit (the clock generator's
+edges) or from fewer simulated cycles.

@@ -184,7 +184,7 @@ its operating point, so their sum is an estimate of the split, not a second meas
 | what | power | from |
 |---|---|---|
 | the modulator: VDDA, VDDD, VREFP and VREFN, mean over the 256 counted cycles at 1/8 of the reference (row power) | 1.470 mW | mod_eighth |
-| one OTA (folded cascode, with its CMFB's share of bias): two in the modulator (row ota_power) | 0.674 mW each, 1.349 mW both | ota_ac |
+| one folded-cascode OTA at its operating point, two in the modulator (row ota_power) | 0.674 mW each, 1.349 mW both | ota_ac |
 | bias (self-biased beta multiplier, start-up, VCMO/VCMI divider; row bias_power) | 56.9 uW | bias_start |
 | clock generator at 10 MHz into its switch loads (row clk_power) | 31.6 uW | clkgen_gaps |
 | comparator at 10 MHz (row comp_power) | 8.2 uW | comp_decide |
