@@ -20,7 +20,7 @@ Unless a row says otherwise, figures come from `signoff run signoff/levsum.toml`
 | plan-5 | int1's settling budget missed 40 ns at the slow corners. | int1_settling at every corner. | see cut-3 |
 | plan-6 | Loop margins were planned in int1's integration phase only; int2's hold phase and the CM loops are worse. | ota_loop probes all four networks (int1 and int2, P1 and P2), differential and CM. | see cut-5 |
 | plan-7 | cmfb_sc had no positive supply: NMOS switches alone cannot pass VREFP or the outputs. | cmfb_cm clocks the OTA with cmfb_sc and prints the CM error at the end of each phase; cm_hold in the modulator. | cmfb_cm: 1.1 to 5.5 mV in both phases at every corner (budget 15 mV); cm_hold in the modulator 3.9 to 8.6 mV (limit 30). |
-| plan-8 | Quantization noise was budgeted 4x low. | the model's noiseless SQNR | open: the model is not built yet. |
+| plan-8 | Quantization noise was budgeted 4x low. | the model's noiseless SQNR, printed by the model bench beside its SNDR at every corner (the model's parameters from that corner's block simulations) | Run K of the CI time record: noiseless SQNR 69.7 to 70.8 dB at -6 dBFS, SNDR 68.6 to 69.5 dB against the 66 dB row; the 72 dB stretch row is out of this loop's reach (doc/model.md) and stays a missed stretch row. |
 | plan-9 | An output CM at 0.6 V starves the PMOS loads at slow-hot; the model, taking gain at the CM, would be optimistic. | ota_ac prints the gain at the CM and with the outputs at +-0.2 V per side. | At the CM 48.8 to 52.7 dB. At +-0.2 V per side 50.2 to 52.1 dB except slow-hot, 38.8 dB: unmet and open, with three recorded attempts and the headroom analysis in the open items. |
 | plan-10 | CI load: six long transistor transients, and an offset that a 256-cycle density cannot resolve. | the CI time record (doc/ci-time.md); int1_offset reads the offset from x1's drift. | see cut-9 |
 
