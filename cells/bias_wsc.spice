@@ -5,8 +5,7 @@
 * VBN/VBNC (NMOS sinks and cascodes) by low-voltage cascode replicas (VBNC from a cascode unit on
 * a triode device, so the folding node tracks the sinks' saturation over temperature); VBX is a replica of the
 * OTA's CM-control sink (its nominal CMC level). VCMO = 0.47 VDDA and VCMI = 0.25 VDDA come from one
-* rppd divider (~10 uA), decoupled by 15 pF (VCMO) and 20 pF (VCMI). A start-up pulls the core on and turns off once biased; a boost charges VBN's
-* large gate load at start-up and turns itself off near VBN's level.
+* rppd divider (~10 uA), decoupled by 15 pF (VCMO) and 20 pF (VCMI). A start-up pulls the core on and turns off once biased.
 * Unclocked. Ports: VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI
 .subckt bias_wsc VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI
 * ---- beta multiplier core ----
@@ -35,18 +34,6 @@ XMNCB NC1 VBNC VSSA VSSA sg13_lv_nmos w=1.2u l=2u ng=1 m=1      ; triode: sets t
 XMP5  VBX VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1          ; 5 uA into the VBX replica
 XMNXC VBX VBNC YX VSSA sg13_lv_nmos w=4u l=0.6u ng=1 m=1         ; cascode replica: unit of the OTA cascodes
 XMNX  YX VBX VSSA VSSA sg13_lv_nmos w=4u l=1u ng=1 m=1           ; CM-control replica: unit of the OTA CMC sinks, L 1 for CM speed
-* ---- VBN start-up boost: VBN carries the gates of the OTAs' fixed sinks (about 90 pF), which the
-* 5 uA replica alone slewed in 5.9 us at slow_1p08V_105C. While VBN is below its level a PMOS charges it;
-* a detector (the fixed-sink replica's unit on VBN) against a load from VBP turns it off. Hysteresis: the
-* load is 1.25 + 3.75 uA while boosting (off near the level) and 1.25 uA after (the detector's 5 uA at
-* the level then holds BG1 firmly low, so nothing of the boost is left on and VBN is as without it).
-XMBD  BG1 VBN VSSA VSSA sg13_lv_nmos w=12u l=6u ng=1 m=1         ; detector: the fixed-sink replica's unit, 5 uA at VBN's level
-XMBL  BG1 VBP VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1 m=1          ; load ~1.25 uA (a quarter of XMP3): the detector wins 4:1 at the level
-XMBS  BL BG2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 m=1        ; hysteresis switch: on while boosting
-XMBL2 BG1 VBP BL VDDA sg13_lv_pmos w=3u l=1u ng=1 m=1            ; extra load ~3.75 uA while boosting: lets go close to the level
-XMBIN BG2 BG1 VSSA VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1      ; inverter: BG2 low (boost on) while BG1 is high
-XMBIP BG2 BG1 VDDA VDDA sg13_lv_pmos w=1u l=0.5u ng=1 m=1        ; inverter, 2:1
-XMBB  VBN BG2 VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1 m=1        ; boost: at full gate drive, tens of times the replica's 5 uA into VBN
 * ---- decoupling of the gate lines (supply-referred: Vgs held under supply ripple) ----
 XCBP  VDDA VBP cap_cmim w=20u l=20u m=1                          ; 0.6 pF: VBP follows VDDA ripple
 XCBPC VDDA VBPC cap_cmim w=20u l=20u m=1                         ; 0.6 pF: VBPC follows VDDA ripple

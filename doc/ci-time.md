@@ -87,3 +87,19 @@ fast_1p32V_0C; both together stopped mod_zero. ngspice's KLU solver failed the o
 int1_overshoot (gmin and source stepping). The decks sit at the edge of convergence at their clock
 edges: no setting was adopted, and the speed must still come from the circuit (the clock generator's
 edges) or from fewer simulated cycles.
+
+## Runs L and N
+
+- run L: commit 4dd6d97 (run K plus int1_overshoot's transient mended, int1_offset's check of the .ac
+  benches' operating point at every corner, the clock-generator fault), a clean clone pinned to two
+  cores (`taskset -c 0,1`), the two-core timing: see below.
+- run N: commit 1d1c350 (run L's commit plus a start-up boost in bias_wsc), a clean clone pinned to six
+  cores (`taskset -c 2-7`) while run L held the other two: 37 minutes 17 seconds wall; 197.8
+  CPU-minutes (user 196.6, system 1.1); int1.toml SIGNOFF OPEN; levsum.toml SIGNOFF FAIL: with the boost,
+  mod_eighth stopped on 'timestep too small' at fast_1p32V_0C and int1_psr's operating point failed in
+  mismatch sample 7 (failure note 69; the boost is reverted). Its other figures: the operating point
+  against the clocked rig within 3.6 mV (x1's CM), 1.9 mV (summing nodes) and 0.35 mV (CMC) at every
+  corner; int1_overshoot measured at every corner (-0.45 to -0.01% against 0 predicted, step 15.54 to
+  15.58 mV); the clock-generator fault caught. The 26 CPU-minutes over run K are the int1_offset
+  deck's loop networks and its three nominal corners, the clock-generator fault's four corners, and
+  the failed runs' retries.

@@ -301,7 +301,7 @@ schematic simulations; the bench and corner are named.
     that edge through its gate-drain capacitance before it switches; a load moves the worst case to the
     next such stage. Not adopted (`signoff sim` of clkgen_gaps on a copy at the four corners); the row
     stays open.
-68. **A slew booster on VBN did not let go at first** (bias_startup_time, 5.91 us at slow_1p08V_105C against 5):
+68. **A slew booster on VBN did not let go** (bias_startup_time, 5.91 us at slow_1p08V_105C against 5):
     a detector NMOS on VBN against a 1.25 uA load from VBP drove, through an inverter, a PMOS that
     charges VBN while it is low. At the sink replica's size the detector let go at 0.17 V, while VBP was
     still rising, and the start-up read 5.23 us at slow_1p08V_105C; at a third of that size it read 2.4
@@ -309,10 +309,16 @@ schematic simulations; the bench and corner are named.
     only, so its output sat mid-rail: the inverter drew crowbar current and the booster stayed partly on
     (the bias at 69.5 uW at typ against 60, VBN 2 mV high). Cause: a level detector close to the line's
     own level has no margin to switch off cleanly, and VBN's last microseconds are its replica's time
-    constant (90 pF over the cascoded diode's 1/gm), not slewing. Fix: hysteresis. The detector is the
-    sink replica's unit again, and its load is 1.25 uA plus 3.75 uA through a PMOS switch that is on only
-    while the boost is: the boost lets go close to VBN's level, and then the detector's 5 uA against
-    1.25 uA holds it firmly off. `signoff sim` of bias_start at the four corners: 2.8 to 4.0 us, VBN
-    equal to the cell without the boost to 2 uV, the bias at 58.8 uW at typ; with the planted start-up
-    fault the row reads 7.0 to 26.9 us at typ, slow_1p08V_0C and fast_1p32V_0C, so that fault is
-    caught again.
+    constant (90 pF over the cascoded diode's 1/gm), not slewing. Not adopted (`signoff sim` of
+    bias_start at the four corners on a copy).
+69. **The same booster with hysteresis met its row and broke two benches** (commit 1d1c350, run N of
+    the CI time record): the detector at the sink replica's size, its load 1.25 uA plus 3.75 uA through
+    a PMOS switch that is on only while the boost is, so that it lets go close to VBN's level and then
+    stays firmly off. bias_start read 2.8 to 4.0 us at every corner with VBN equal to the cell without
+    the boost to 2 uV and the bias at 58.8 uW at typ, and the planted start-up fault read 7.0 to 26.9 us
+    (caught); but in the whole run mod_eighth stopped on 'timestep too small' at fast_1p32V_0C (20.2 us)
+    and int1_psr's operating point failed in mismatch sample 7 (gmin and source stepping). Cause: the
+    boost with hysteresis is a latch, so every operating point has a second DC state to find or miss,
+    and the modulator's transient, at the edge of convergence at its clock edges, met a new stop.
+    Reverted; the row stays open. Next: less gate on VBN (smaller sinks at the same current density) or
+    a boost armed by a one-shot at power-up, whose DC state is defined.

@@ -13,7 +13,7 @@ Unless a row says otherwise, figures come from `signoff run signoff/levsum.toml`
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| plan-1 | The .ac benches had no DC operating point: summing nodes and the CMFB's CMC node see only capacitors and gates, so gain, margin and supply rejection would be judged at a railed point. | ota_ac, ota_loop and int1_psr give each capacitor-only node a bench-only DC path (1e11 H, a short at DC, open at the measured frequencies) that closes the loop the node has in operation, print their operating point as own rows, and repeat their figure with the paths x10. | ota_ac: differential output about 0 mV, CM error -0.6 to +7.1 mV, x10 change at most 5e-5 dB, every corner; int1_psr over 12 samples at typ: -0.99 to +0.60 mV, -4.2 to +8.7 mV, x10 change at most 4.8e-5 dB; ota_loop: CM error -0.6 to +7.2 mV. The operating point against a clocked transient: int1_offset holds ota_loop's networks beside the clocked rig (y alternating, as in operation) and compares x1's CM, the summing nodes' CM and the CMC node at the end of P2 of cycle 12 with the P2 network's operating point, own rows within 5 mV at every corner: x1's CM -0.4 to +3.5 mV, summing nodes -1.9 to +1.0 mV, CMC -0.11 to +0.34 mV (`signoff sim` of int1_offset at the four corners, no mismatch, drawn cells extracted). |
+| plan-1 | The .ac benches had no DC operating point: summing nodes and the CMFB's CMC node see only capacitors and gates, so gain, margin and supply rejection would be judged at a railed point. | ota_ac, ota_loop and int1_psr give each capacitor-only node a bench-only DC path (1e11 H, a short at DC, open at the measured frequencies) that closes the loop the node has in operation, print their operating point as own rows, and repeat their figure with the paths x10. | ota_ac: differential output about 0 mV, CM error -0.6 to +7.1 mV, x10 change at most 5e-5 dB, every corner; int1_psr over 12 samples at typ: -0.99 to +0.60 mV, -4.2 to +8.7 mV, x10 change at most 4.8e-5 dB; ota_loop: CM error -0.6 to +7.2 mV. The operating point against a clocked transient: int1_op_tran holds ota_loop's networks beside the clocked rig (y alternating, as in operation) and compares x1's CM, the summing nodes' CM and the CMC node at the end of P2 of cycle 8 with the P2 network's operating point, own rows within 5 mV at every corner, with the references' state and the rig's bit step as rows: x1's CM -0.3 to +3.5 mV, summing nodes -1.9 to +1.7 mV, CMC -0.08 to +0.35 mV (`signoff sim` of int1_op_tran at the four corners, drawn cells extracted; the same check inside int1_offset in run N of the CI time record gave -0.4 to +3.5, -1.9 to +1.0 and -0.11 to +0.34 mV, and cost that bench 60% more time in each of its 12 samples, so it stands alone). |
 | plan-2 | int1 drives int2's sampling capacitor in P1 through the weak C3 loop: the P1 recovery, not only the P2 step, can miss the settling row. | int1_step runs int1 with int2's real switched sampling network and prints the worse of the P2 step and the P1 recovery. | see cut-3 |
 | plan-3 | Switches passing mid-rail levels barely conduct at 1.08 V slow-cold. | ron_switches (`make ron`, outside CI) and cmfb_tau: the switch table (doc/switches.md). | Every mid-rail switch is a transmission gate of an L = 0.5 um NMOS (its threshold falls with length) and an L = 0.13 um PMOS; worst tau 1.93 ns (int1's output-side gate with 4 pF); the CMFB's gates now 1.20 ns at slow-cold (cmfb_tau, row cmfb_switch_tau). No bootstrapped switch is needed. |
 | plan-4 | The output register clocked at P2's rise would race the comparator's reset and the DAC. | clkgen_gaps prints the gaps as own rows; logic_path runs clkgen, comp, the output register, its drivers and three refsw. | Non-overlap 1.14 ns and up (at least 0.5), P to PD 0.39 ns and up (0.3), P1D-fall to P2D-rise 1.17 ns and up (1.0), lost time 2.59 ns at most (3; the first cut's 3.43 ns is closed by the RC delay stages), edges 0.27 ns at most (0.3); y_margin 0.90 ns and up (0.2); every corner. |
@@ -33,7 +33,7 @@ Unless a row says otherwise, figures come from `signoff run signoff/levsum.toml`
 | cut-3 | int1_step read settling against the output 0.1 ns before the phase ended, so it could never report 'not settled'. | The bench clock stretches the measured P2 and the P1 after it to 300 ns; the final value is read at their ends; the bench prints the error 40 ns after each phase's rise and the step (own row, 250 mV within 5%); a record that has not settled by the end of its phase fails (tests). | settle_ns 20.0 to 29.9 ns over the corners (slow-hot the worst; the first cut read 46.5 ns at slow-cold by the old method, 55.5 against the true final value); the step 241 to 253 mV. |
 | cut-4 | The CM loop was about 25 times slower than the differential loop. | ota_loop prints the CM over the differential unity-gain frequency in every network (own row: at least 1/3). | CM over DM unity-gain frequency 0.38 to 0.78 in every network at every corner (the first cut: 0.04 to 0.19), after 0.4 pF sense caps and short, few CMC sinks. |
 | cut-5 | The P2 step overshot 20 to 44% while the old ota_loop, on ideal networks, reported 58.5 deg. | ota_loop rebuilt on the integrators' own devices (kit capacitors, switch transistors frozen in phase, real bias and CMFB) with Tian's two-injection probe; the phase at 10 kHz against its ideal (own row); int1_overshoot: a 1/16 step against the overshoot that the measured margin predicts (own row). | Differential margins 78.5 to 92.4 deg, CM 89.4 to 94.7 deg; phase at 10 kHz within 2.4 deg of its ideal; int1_overshoot: the 1/16 step overshoots -0.43 to +0.32% against the 0% the margin predicts (agreement within 5 points), its step 15.56 to 15.68 mV against 15.625. The large step's overshoot of the first cut came from the pumped CM references and the slow CM loop, both closed. |
-| cut-6 | bias_start passed a bias whose start-up it never exercised. | A third run holds the core in its zero-current state with the supply up and releases it; iref and VBN after every run; a planted fault with the start-up disabled. | The dead-state run catches a disabled start-up (6.2 to 28.1 us at typ, fast and slow-cold with the start-up off, in a variant of the bias). The OTAs' larger sinks load VBN with about 90 pF, which left the row itself open at slow-hot (5.77 us on the schematics, 5.91 us in run K of the CI time record); a start-up boost on VBN with hysteresis (bias_wsc) now meets it at every corner, 2.8 to 4.0 us, and the planted fault reads 7.0 to 26.9 us at typ, fast and slow-cold (`signoff sim` of bias_start on the cell and on a patched copy; the whole run is named in the datasheet). iref 3.42 uA and up, VBN 0.285 to 0.317 V after every run. |
+| cut-6 | bias_start passed a bias whose start-up it never exercised. | A third run holds the core in its zero-current state with the supply up and releases it; iref and VBN after every run; a planted fault with the start-up disabled. | The dead-state run catches a disabled start-up (6.2 to 28.1 us at typ, fast and slow-cold with the start-up off, in a variant of the bias). On the landing's cells the row itself is open at slow-hot (5.77 us): the OTAs' larger sinks load VBN with about 90 pF; so the planted fault cannot be judged yet (open items bias_startup_time, faults:bias_startup_off). iref 3.42 uA and up, VBN 0.285 to 0.317 V after every run. |
 | cut-7 | Block benches missed their real loads: the phases' loads and the comparator's input CM and VBN. | clkgen_gaps, comp_decide and logic_path carry phase loads measured from the cells' charge; comp_decide, logic_path and comp_offset run the comparator at VCMO with bias_wsc's VBN and int2's 3 pF output load. | Measured phase loads 55 to 237 fF per line (plus 30 fF wire) in place of 300 to 900 fF; comp_decide at VCMO with the bias's VBN: 1.85 to 3.70 ns (the first tail gave 7.3 ns at slow-cold: failure note 17), kickback 0.87 mV at most with int2's 3.02 pF; the comparator's offset over 12 samples: sigma 6.1 mV (comp_offset, own row at most 10 mV). |
 | cut-8 | VCMO and VCMI came from a 235 kohm string with 10 pF: every SC reset draws on them. | Divider at twice the current (22 and 29 kohm source), 20 pF on VCMI and 15 pF on VCMO, sized from the charge per cycle (cells/bias_wsc.spice); their ripple over the counted cycles is an own row (5 mV). | VCMO ripple 1.1 to 2.2 mV; VCMI ripple 5.0 to 6.1 mV against its 5 mV row: open (mod_vcmi_ripple) with its attempts. |
 | cut-9 | One 288-cycle deck took 40 to 44 CPU-minutes; CI 359 CPU-minutes. | A clock generator with RC delay stages within the rails; the modulator runs at reltol 1e-3, trtol 14, 5 ns largest step, against a reltol 1e-4 reference; shorter int1_offset and int1_leak. | Run C: a 288-cycle deck 11.6 to 11.7 minutes, mod_eighth with its 5 us reset 12.8 to 14.5 minutes, every corner; CI 143.8 CPU-minutes, 25.9 minutes on six cores; run B on two cores 69.3 minutes. Against the reltol 1e-4 reference at typ every CM figure agrees within 0.4 mV and the density is equal (CI time record). |
