@@ -99,3 +99,16 @@ def test_splice_without_markers_fails():
         dt.splice(dt.END + "\n" + dt.BEGIN + "\n", "| a |\n")
     with pytest.raises(dt.TableError):
         dt.splice(dt.BEGIN + "\n" + dt.BEGIN + "\n" + dt.END + "\n", "| a |\n")
+
+
+def test_table_reads_a_statistic_row_and_refuses_an_unknown_corner(tmp_path):
+    cfg = _config(tmp_path)
+    vals = tmp_path / "values.csv"
+    vals.write_text("row,where,value,unit,netlist\n"
+                    '"settle","typ_1p20V_27C, sigma of 12 samples",6.5,ns,schematic\n')
+    out = dt.table([(str(cfg), str(vals))], "run X")
+    settle = [ln for ln in out.splitlines() if ln.startswith("| settle ")][0]
+    assert "| 6.5 |" in settle and "| 33.5 |" in settle
+    vals.write_text("row,where,value,unit,netlist\nsettle,nokit_corner,6.5,ns,schematic\n")
+    with pytest.raises(dt.TableError):
+        dt.table([(str(cfg), str(vals))], "run X")

@@ -80,7 +80,10 @@ def load_values(path):
                     v = float(r["value"])
                 except ValueError:
                     raise TableError(f"{path}: row {r['row']}: value {r['value']!r} is not a number") from None
-                corner = r["where"].split(" ")[0]
+                # "typ_1p20V_27C", "typ_1p20V_27C sample 3" or "typ_1p20V_27C, sigma of 12 samples"
+                corner = r["where"].replace(",", " ").split(" ")[0]
+                if corner not in CORNERS:
+                    raise TableError(f"{path}: row {r['row']}: {r['where']!r} names no corner of the table")
                 out.setdefault(r["row"], {}).setdefault(corner, []).append((v, r["netlist"]))
     except OSError as e:
         raise TableError(f"{path}: {e.strerror}") from None

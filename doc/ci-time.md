@@ -88,7 +88,7 @@ int1_overshoot (gmin and source stepping). The decks sit at the edge of converge
 edges: no setting was adopted, and the speed must still come from the circuit (the clock generator's
 edges) or from fewer simulated cycles.
 
-## Runs L and N
+## Runs L, N and P
 
 - run L: commit 4dd6d97 (run K plus int1_overshoot's transient mended, int1_offset's check of the .ac
   benches' operating point at every corner, the clock-generator fault), a clean clone pinned to two
@@ -103,3 +103,12 @@ edges) or from fewer simulated cycles.
   15.58 mV); the clock-generator fault caught. The 26 CPU-minutes over run K are the int1_offset
   deck's loop networks and its three nominal corners, the clock-generator fault's four corners, and
   the failed runs' retries.
+- run P: commit 3c0d690 (run L's commit with the operating-point check in its own bench int1_op_tran,
+  the boost of run N reverted), a clean clone pinned to six cores (`taskset -c 2-7`) while run L held
+  the other two: 32 minutes 4 seconds wall; 166.9 CPU-minutes (user 165.8, system 1.1); int1.toml
+  SIGNOFF OPEN, levsum.toml SIGNOFF OPEN, exit 0. Per run, one thread a run and at most six at once:
+  mod_eighth's deck 13.5 to 14.2 minutes a corner, mod_zero's and mod_quarter's 12.0 and 11.9 (one
+  288-cycle deck within the plan's 15 minutes on this machine; in run K, eight runs at once on eight
+  cores, the same decks took 15.9 to 18.9), int1_offset 1.6 a sample, int1_leak 3.5 a corner,
+  int1_op_tran 1.9 a corner, int1_step 1.5 a corner in each configuration. The modulator decks are 79
+  of the 167 CPU-minutes; CI is 17 CPU-minutes over the plan's 150.
