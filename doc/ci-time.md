@@ -92,7 +92,12 @@ edges) or from fewer simulated cycles.
 
 - run L: commit 4dd6d97 (run K plus int1_overshoot's transient mended, int1_offset's check of the .ac
   benches' operating point at every corner, the clock-generator fault), a clean clone pinned to two
-  cores (`taskset -c 0,1`), the two-core timing: see below.
+  cores (`taskset -c 0,1`), the two-core timing, while runs N and P held the other six: 1 hour 36
+  minutes 2 seconds wall; 188.2 CPU-minutes (user 187.1, system 1.1); int1.toml and levsum.toml SIGNOFF
+  OPEN, exit 0: within the plan's 100 minutes on two cores and the landing's 120. Its int1_offset
+  carried the loop networks in every sample (run N's figures for that bench); run P's commit, with
+  the check in its own bench, costs 21 CPU-minutes less, about 10 minutes of two-core wall by the
+  same ratio (not timed on two cores).
 - run N: commit 1d1c350 (run L's commit plus a start-up boost in bias_wsc), a clean clone pinned to six
   cores (`taskset -c 2-7`) while run L held the other two: 37 minutes 17 seconds wall; 197.8
   CPU-minutes (user 196.6, system 1.1); int1.toml SIGNOFF OPEN; levsum.toml SIGNOFF FAIL: with the boost,
