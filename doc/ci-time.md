@@ -117,3 +117,6 @@ edges) or from fewer simulated cycles.
   cores, the same decks took 15.9 to 18.9), int1_offset 1.6 a sample, int1_leak 3.5 a corner,
   int1_op_tran 1.9 a corner, int1_step 1.5 a corner in each configuration. The modulator decks are 79
   of the 167 CPU-minutes; CI is 17 CPU-minutes over the plan's 150.
+- run Q: commit a896f4f (run P's cells and benches; docs and the datasheet table's reader since), a
+  clean clone on all eight cores: 26 minutes 18 seconds wall; 167.3 CPU-minutes; int1.toml and
+  levsum.toml SIGNOFF OPEN, exit 0.
