@@ -71,6 +71,17 @@ def read_sweep(path):
     return np.array(rows, dtype=float)
 
 
+def finish(fig, ax, xlabel, ylabel, title, path, legend_size=None):
+    """Label the (lower) axes, put the legend on ax, title it and write the figure to path."""
+    fig.axes[-1].set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    if legend_size:
+        ax.legend(fontsize=legend_size)
+    ax.set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--levsum", required=True)
@@ -94,13 +105,10 @@ def main(argv=None):
         fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
         ax.semilogx(f[1:], dbfs[1:], lw=0.6)
         ax.axvline(BAND_BIN * FS / N, color="k", ls="--", lw=0.8)
-        ax.set_xlabel("frequency (Hz)")
-        ax.set_ylabel("dBFS per bin (Hann)")
-        ax.set_title(f"model, -6 dBFS at {SIGNAL_BIN * FS / N / 1e3:.1f} kHz, typ: SNDR {s:.1f} dB\n{a.run}",
-                     fontsize=9)
         ax.set_ylim(-160, 5)
-        fig.tight_layout()
-        fig.savefig(os.path.join(a.out, "ds_spectrum.png"))
+        finish(fig, ax, "frequency (Hz)", "dBFS per bin (Hann)",
+               f"model, -6 dBFS at {SIGNAL_BIN * FS / N / 1e3:.1f} kHz, typ: SNDR {s:.1f} dB\n{a.run}",
+               os.path.join(a.out, "ds_spectrum.png"))
         plt.close(fig)
         # 2. SNDR against amplitude
         sw = read_sweep(a.sweep)
@@ -108,12 +116,9 @@ def main(argv=None):
         ax.plot(sw[:, 0], sw[:, 1], "o-", ms=3, label="SNDR (model, with its noise)")
         ax.plot(sw[:, 0], sw[:, 2], "s--", ms=3, label="SQNR (model, noiseless)")
         ax.axhline(66, color="k", lw=0.8, ls=":")
-        ax.set_xlabel("input (dBFS)")
-        ax.set_ylabel("dB")
-        ax.legend(fontsize=8)
-        ax.set_title(f"model SNDR against amplitude, typ (make model-sweep)\n{a.sweep_run}", fontsize=9)
-        fig.tight_layout()
-        fig.savefig(os.path.join(a.out, "ds_sndr_amp.png"))
+        finish(fig, ax, "input (dBFS)", "dB",
+               f"model SNDR against amplitude, typ (make model-sweep)\n{a.sweep_run}",
+               os.path.join(a.out, "ds_sndr_amp.png"), legend_size=8)
         plt.close(fig)
         # 3. the first integrator's step at every corner
         fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -122,12 +127,9 @@ def main(argv=None):
             t, v = d[:, 0], d[:, 1]
             m = (t > 290e-9) & (t < 560e-9)
             ax.plot(t[m] * 1e9, v[m] * 1e3, lw=0.8, label=c)
-        ax.set_xlabel("time (ns)")
-        ax.set_ylabel("x1 differential (mV)")
-        ax.legend(fontsize=7)
-        ax.set_title(f"int1 full-scale step (drawn int1, extracted), every corner\n{a.run}", fontsize=9)
-        fig.tight_layout()
-        fig.savefig(os.path.join(a.out, "ds_int1_step.png"))
+        finish(fig, ax, "time (ns)", "x1 differential (mV)",
+               f"int1 full-scale step (drawn int1, extracted), every corner\n{a.run}",
+               os.path.join(a.out, "ds_int1_step.png"), legend_size=7)
         plt.close(fig)
         # 4. the OTA's differential loop gain in int1's P2 network
         fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
@@ -138,13 +140,10 @@ def main(argv=None):
             ax1.semilogx(fr, db, lw=0.8, label=c)
             ax2.semilogx(fr, ph, lw=0.8)
         ax1.axhline(0, color="k", lw=0.6)
-        ax1.set_ylabel("loop gain (dB)")
         ax2.set_ylabel("phase (deg)")
-        ax2.set_xlabel("frequency (Hz)")
-        ax1.legend(fontsize=7)
-        ax1.set_title(f"differential loop gain, int1 in P2 (drawn OTA, extracted)\n{a.run}", fontsize=9)
-        fig.tight_layout()
-        fig.savefig(os.path.join(a.out, "ds_ota_loop.png"))
+        finish(fig, ax1, "frequency (Hz)", "loop gain (dB)",
+               f"differential loop gain, int1 in P2 (drawn OTA, extracted)\n{a.run}",
+               os.path.join(a.out, "ds_ota_loop.png"), legend_size=7)
         plt.close(fig)
     except Exception as e:  # noqa: BLE001 - any unreadable input stops the plots
         print(f"datasheet_plots: error: {e}", file=sys.stderr)

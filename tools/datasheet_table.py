@@ -191,10 +191,13 @@ def main(argv=None):
             return 0
         new = {}
         for path in a.into:
-            with open(path) as f:
-                new[path] = splice(f.read(), block, path)
+            try:
+                with open(path, encoding="utf-8") as f:
+                    new[path] = splice(f.read(), block, path)
+            except OSError as e:
+                raise TableError(f"{path}: {e.strerror}") from None
         for path, text in new.items():
-            with open(path, "w") as f:
+            with open(path, "w", encoding="utf-8") as f:
                 f.write(text)
     except TableError as e:
         print(f"datasheet_table: error: {e}", file=sys.stderr)
