@@ -120,3 +120,6 @@ edges) or from fewer simulated cycles.
 - run Q: commit a896f4f (run P's cells and benches; docs and the datasheet table's reader since), a
   clean clone on all eight cores: 26 minutes 18 seconds wall; 167.3 CPU-minutes; int1.toml and
   levsum.toml SIGNOFF OPEN, exit 0.
+- run R: commit 6b15be9 (run Q's plus a tidier datasheet plot script and a fault comment moved), a
+  clean clone on all eight cores: 27 minutes 20 seconds wall; 174.3 CPU-minutes (user 173.1, system
+  1.1); int1.toml and levsum.toml SIGNOFF OPEN, exit 0.
