@@ -2,10 +2,13 @@
 * A PMOS beta multiplier (K = 8, rppd in the source of the wide device) sets Iref ~5 uA with
 * gm of its unit PMOS ~ 1/R, at the input pair's length and current density, so the OTA input
 * gm tracks 1/R over corners. Mirrors give VBP/VBPC (PMOS current sources and cascodes) and
-* VBN/VBNC (NMOS sinks and cascodes) by low-voltage cascode replicas (VBNC from a cascode unit on
-* a triode device, so the folding node tracks the sinks' saturation over temperature); VBX is a replica of the
-* OTA's CM-control sink (its nominal CMC level). VCMO = 0.47 VDDA and VCMI = 0.25 VDDA come from one
-* rppd divider (~10 uA), decoupled by 15 pF (VCMO) and 20 pF (VCMI). A start-up pulls the core on and turns off once biased.
+* VBN/VBNC (NMOS sinks and cascodes) by low-voltage cascode replicas of the OTA's own units (VBNC from a
+* cascode unit on a triode device, so the folding node tracks the sinks' saturation over temperature); VBX is
+* a replica of the OTA's CM-control sink (its nominal CMC level). VBN carries the gates of both OTAs' fixed
+* sinks (90 to 160 pF): a follower drives it from the replica's drain, so the line settles in the loop's time
+* (crossover 1.5 to 3.2 MHz) rather than in the replica's C/gm (0.9 to 1.6 us); the loop is linear, with one
+* DC state. VCMO = 0.47 VDDA and VCMI = 0.25 VDDA come from one rppd divider (~10 uA), decoupled by 15 pF
+* (VCMO) and 20 pF (VCMI). A start-up pulls the core on and turns off once biased.
 * Unclocked. Ports: VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI
 .subckt bias_wsc VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI
 * ---- beta multiplier core ----
@@ -21,18 +24,29 @@ XMS3  NA SU VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1 m=1          ; kicks the PMO
 * ---- VBP, VBPC: PMOS source and cascode gates ----
 XMN3  VBP NB VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1           ; 5 uA into the VBP replica
 XMPBC VBP VBPC YP VDDA sg13_lv_pmos w=2u l=0.3u ng=1 m=1         ; cascode replica: sets the source's Vds as in OTA
-XMPB  YP VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1           ; source replica: unit of OTA tail (60) and loads (14)
+XMPB  YP VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1           ; source replica: unit of OTA tail (52) and loads (26)
 XMN4  VBPC NB VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1          ; 5 uA into the VBPC diode
 XMPCD VBPC VBPC VDDA VDDA sg13_lv_pmos w=1u l=1.5u ng=1 m=1      ; low W/L diode: sources ~0.2 V in saturation
 * ---- VBN, VBNC, VBX: NMOS sink, cascode and CM-control gates ----
-XMP3  VBN VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1          ; 5 uA into the VBN replica
-XMNNC VBN VBNC YN VSSA sg13_lv_nmos w=4u l=0.6u ng=1 m=1         ; cascode replica: unit of the OTA cascodes
+* VBN loop: XMNN's current against XMP3's 5 uA sets the replica's drain ND; ND drives the follower XMNF,
+* whose source is VBN, XMNN's gate: one inversion (XMNN) and a follower, negative feedback, no latch.
+* VBN's 90-160 pF is the dominant pole (follower's gm over it), ND (~20 fF) the second: phase margin 62
+* to 71 deg, loop gain 39 to 44 dB (bias_loop, both OTAs on VBN). An RC from ND to ground only slowed ND
+* and cut the margin to 7-24 deg. The cascode replica now runs saturated (its drain at ND, not at VBN).
+XMP3  ND VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1           ; 5 uA into the VBN replica
+XMNNC ND VBNC YN VSSA sg13_lv_nmos w=4u l=1u ng=1 m=1            ; cascode replica: unit of the OTA cascodes (4u/1u), saturated
 XMNN  YN VBN VSSA VSSA sg13_lv_nmos w=12u l=6u ng=1 m=1          ; fixed-sink replica: unit of the OTA fixed sinks, L 6 for ro
+XMNF  NF ND VBN VSSA sg13_lv_nmos w=1u l=0.5u ng=1 m=1           ; follower: small, so ND's pole stays above the crossover
+XMPFL NF VBP VDDA VDDA sg13_lv_pmos w=24u l=1u ng=6 m=1          ; follower's slew limit, 6 units (30 uA): unlimited, it overshot VBN by 0.2 V
+XMNFS VBN NB VSSA VSSA sg13_lv_nmos w=0.5u l=4u ng=1 m=1         ; follower's sink, 0.35-0.55 uA: low gm keeps the crossover low
 XMP4  VBNC VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1         ; 5 uA into the VBNC diode
-XMNCD VBNC VBNC NC1 VSSA sg13_lv_nmos w=2u l=0.6u ng=1 m=1      ; VBNC = Vgs of a cascode unit + Vds of XMNCB
-XMNCB NC1 VBNC VSSA VSSA sg13_lv_nmos w=1.2u l=2u ng=1 m=1      ; triode: sets the sinks' Vds ~0.2-0.26 V
+* The folding node (the fixed sinks' Vds) is VBNC less an OTA cascode's Vgs: held where the OTA was
+* designed (within 4 mV), it gives the fixed sinks Vds - Vdsat = 53 mV at slow_1p08V_105C (Vds 0.250 V)
+* and 33 mV at slow_1p08V_0C (0.170 V), 48 mV typ, 52 mV fast (operating point of bias_start's circuit).
+XMNCD VBNC VBNC NC1 VSSA sg13_lv_nmos w=4u l=1u ng=1 m=1         ; VBNC = Vgs of a cascode unit (4u/1u as the OTA's) + Vds of XMNCB
+XMNCB NC1 VBNC VSSA VSSA sg13_lv_nmos w=1.2u l=2.4u ng=1 m=1     ; triode, 0.14-0.22 V: L 2.4 puts VBNC, so the folding node, at its design level
 XMP5  VBX VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1          ; 5 uA into the VBX replica
-XMNXC VBX VBNC YX VSSA sg13_lv_nmos w=4u l=0.6u ng=1 m=1         ; cascode replica: unit of the OTA cascodes
+XMNXC VBX VBNC YX VSSA sg13_lv_nmos w=4u l=1u ng=1 m=1           ; cascode replica: unit of the OTA cascodes; drain at VBX, triode at slow_1p08V_105C
 XMNX  YX VBX VSSA VSSA sg13_lv_nmos w=4u l=1u ng=1 m=1           ; CM-control replica: unit of the OTA CMC sinks, L 1 for CM speed
 * ---- decoupling of the gate lines (supply-referred: Vgs held under supply ripple) ----
 XCBP  VDDA VBP cap_cmim w=20u l=20u m=1                          ; 0.6 pF: VBP follows VDDA ripple
