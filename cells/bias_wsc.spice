@@ -6,7 +6,7 @@
 * cascode unit on a triode device, so the folding node tracks the sinks' saturation over temperature); VBX is
 * a replica of the OTA's CM-control sink (its nominal CMC level). VBN carries the gates of both OTAs' fixed
 * sinks (90 to 160 pF): a follower drives it from the replica's drain, so the line settles in the loop's time
-* (crossover 1.5 to 3.2 MHz) rather than in the replica's C/gm (0.9 to 1.6 us); the loop is linear, with one
+* (crossover 1.3 to 3.9 MHz) rather than in the replica's C/gm (0.9 to 1.6 us); the loop is linear, with one
 * DC state. VCMO = 0.47 VDDA and VCMI = 0.25 VDDA come from one rppd divider (~10 uA), decoupled by 15 pF
 * (VCMO) and 20 pF (VCMI). A start-up pulls the core on and turns off once biased.
 * Unclocked. Ports: VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI
@@ -30,10 +30,14 @@ XMPCD VBPC VBPC VDDA VDDA sg13_lv_pmos w=1u l=1.5u ng=1 m=1      ; low W/L diode
 * ---- VBN, VBNC, VBX: NMOS sink, cascode and CM-control gates ----
 * VBN loop: XMNN's current against XMP3's 5 uA sets the replica's drain ND; ND drives the follower XMNF,
 * whose source is VBN, XMNN's gate: one inversion (XMNN) and a follower, negative feedback, no latch.
-* VBN's 90-160 pF is the dominant pole (follower's gm over it), ND (~20 fF) the second: phase margin 62
-* to 71 deg, loop gain 39 to 44 dB (bias_loop, both OTAs on VBN). An RC from ND to ground only slowed ND
+* VBN's 90-160 pF is the dominant pole (follower's gm over it), ND (~20 fF) the second: phase margin 66
+* to 79 deg, loop gain 39 to 44 dB (bias_loop, both OTAs on VBN). An RC from ND to ground only slowed ND
 * and cut the margin to 7-24 deg. The cascode replica now runs saturated (its drain at ND, not at VBN).
-XMP3  ND VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1           ; 5 uA into the VBN replica
+* XMP3 is 4.1 um wide, not the 4 um unit: with its drain at ND (0.25-0.36 V above VBN, where the drain
+* sat without the follower) its channel-length modulation gives about 2.5% less current, the fixed sinks
+* 2-3 mV less on VBN and the CMFB's CM error (cmfb_cm) up to 8.5 mV typ and 11.3 mV slow_1p08V_105C;
+* 4.1 um restores VBN within 1 mV of that level, and cmfb_cm to 0.2-5.3 mV at the four corners.
+XMP3  ND VBP VDDA VDDA sg13_lv_pmos w=4.1u l=1u ng=1 m=1         ; ~5 uA into the VBN replica, as before the follower
 XMNNC ND VBNC YN VSSA sg13_lv_nmos w=4u l=1u ng=1 m=1            ; cascode replica: unit of the OTA cascodes (4u/1u), saturated
 XMNN  YN VBN VSSA VSSA sg13_lv_nmos w=12u l=6u ng=1 m=1          ; fixed-sink replica: unit of the OTA fixed sinks, L 6 for ro
 XMNF  NF ND VBN VSSA sg13_lv_nmos w=1u l=0.5u ng=1 m=1           ; follower: small, so ND's pole stays above the crossover
