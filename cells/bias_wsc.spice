@@ -4,10 +4,10 @@
 * gm tracks 1/R over corners. Mirrors give VBP/VBPC (PMOS current sources and cascodes) and
 * VBN/VBNC (NMOS sinks and cascodes) by low-voltage cascode replicas of the OTA's own units (VBNC from a
 * cascode unit on a triode device, so the folding node tracks the sinks' saturation over temperature); VBX is
-* a replica of the OTA's CM-control sink (its nominal CMC level). VBN carries the gates of both OTAs' fixed
-* sinks (90 to 160 pF): a follower drives it from the replica's drain, so the line settles in the loop's time
-* (crossover 1.3 to 3.9 MHz) rather than in the replica's C/gm (0.9 to 1.6 us); the loop is linear, with one
-* DC state. VCMO = 0.47 VDDA and VCMI = 0.25 VDDA come from one rppd divider (~10 uA), decoupled by 15 pF
+* a replica of the OTA's CM-control sink (its nominal CMC level). VBN carries the gates of both OTAs'
+* fixed sinks (90 to 160 pF): a boost (detector, follower) charges it at start-up and is off at the
+* operating point, where the replica's diode alone holds VBN; no latch, one DC state. VCMO = 0.47 VDDA
+* and VCMI = 0.25 VDDA come from one rppd divider (~10 uA), decoupled by 15 pF
 * (VCMO) and 20 pF (VCMI). A start-up pulls the core on and turns off once biased.
 * Unclocked. Ports: VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI
 .subckt bias_wsc VDDA VSSA VBP VBPC VBN VBNC VBX VCMO VCMI
@@ -28,21 +28,21 @@ XMPB  YP VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1           ; source replic
 XMN4  VBPC NB VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1          ; 5 uA into the VBPC diode
 XMPCD VBPC VBPC VDDA VDDA sg13_lv_pmos w=1u l=1.5u ng=1 m=1      ; low W/L diode: sources ~0.2 V in saturation
 * ---- VBN, VBNC, VBX: NMOS sink, cascode and CM-control gates ----
-* VBN loop: XMNN's current against XMP3's 5 uA sets the replica's drain ND; ND drives the follower XMNF,
-* whose source is VBN, XMNN's gate: one inversion (XMNN) and a follower, negative feedback, no latch.
-* VBN's 90-160 pF is the dominant pole (follower's gm over it), ND (~20 fF) the second: phase margin 66
-* to 79 deg, loop gain 39 to 44 dB (bias_loop, both OTAs on VBN). An RC from ND to ground only slowed ND
-* and cut the margin to 7-24 deg. The cascode replica now runs saturated (its drain at ND, not at VBN).
-* XMP3 is 4.1 um wide, not the 4 um unit: with its drain at ND (0.25-0.36 V above VBN, where the drain
-* sat without the follower) its channel-length modulation gives about 2.5% less current, the fixed sinks
-* 2-3 mV less on VBN and the CMFB's CM error (cmfb_cm) up to 8.5 mV typ and 11.3 mV slow_1p08V_105C;
-* 4.1 um restores VBN within 1 mV of that level, and cmfb_cm to 0.2-5.3 mV at the four corners.
-XMP3  ND VBP VDDA VDDA sg13_lv_pmos w=4.1u l=1u ng=1 m=1         ; ~5 uA into the VBN replica, as before the follower
-XMNNC ND VBNC YN VSSA sg13_lv_nmos w=4u l=1u ng=1 m=1            ; cascode replica: unit of the OTA cascodes (4u/1u), saturated
+* VBN: the diode-connected replica sets it (one pole, stable with any load on VBN, from the cell's own
+* 0.6 pF to both OTAs' 90-160 pF). A boost charges VBN while it is low: a detector (a quarter of the
+* sink unit on VBN) against a load ~0.7 times its current at VBN's level drives the follower XMNF; the
+* detector wins near the level and pulls ND to 0.05-0.06 V, 0.24-0.26 V under VBN, so at the operating
+* point the follower is off and VBN is the replica's alone. No latch: VBN up only turns the boost off.
+* A follower sourcing VBN from the replica's drain as VBN's driver (a loop through ND and VBN) met the
+* start-up at 62-79 deg of margin with both OTAs on VBN but oscillated with the cell alone (crossover
+* ~ loop gain x gm / C, 0.29-0.37 V on VBN): VBN's load differs between the benches.
+XMP3  VBN VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1          ; 5 uA into the VBN replica
+XMNNC VBN VBNC YN VSSA sg13_lv_nmos w=4u l=1u ng=1 m=1           ; cascode replica: unit of the OTA cascodes (4u/1u); drain at VBN, triode
 XMNN  YN VBN VSSA VSSA sg13_lv_nmos w=12u l=6u ng=1 m=1          ; fixed-sink replica: unit of the OTA fixed sinks, L 6 for ro
-XMNF  NF ND VBN VSSA sg13_lv_nmos w=1u l=0.5u ng=1 m=1           ; follower: small, so ND's pole stays above the crossover
-XMPFL NF VBP VDDA VDDA sg13_lv_pmos w=24u l=1u ng=6 m=1          ; follower's slew limit, 6 units (30 uA): unlimited, it overshot VBN by 0.2 V
-XMNFS VBN NB VSSA VSSA sg13_lv_nmos w=0.5u l=4u ng=1 m=1         ; follower's sink, 0.35-0.55 uA: low gm keeps the crossover low
+XMND  ND VBN VSSA VSSA sg13_lv_nmos w=3u l=6u ng=1 m=1           ; boost detector: a quarter of the sink unit, ~1.4 uA at VBN's level
+XMPD  ND VBP VDDA VDDA sg13_lv_pmos w=1.5u l=4u ng=1 m=1         ; detector load ~1 uA: at 2.5u the boost stayed on at slow_1p08V_0C
+XMNF  NF ND VBN VSSA sg13_lv_nmos w=1u l=0.5u ng=1 m=1           ; boost follower: charges VBN while ND is high
+XMPFL NF VBP VDDA VDDA sg13_lv_pmos w=24u l=1u ng=6 m=1          ; boost limit, 6 units (30 uA): VBN does not overshoot before the detector acts
 XMP4  VBNC VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1         ; 5 uA into the VBNC diode
 * The folding node (the fixed sinks' Vds) is VBNC less an OTA cascode's Vgs: held where the OTA was
 * designed (within 4 mV), it gives the fixed sinks Vds - Vdsat = 53 mV at slow_1p08V_105C (Vds 0.250 V)
