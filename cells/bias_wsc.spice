@@ -42,7 +42,7 @@ XMNN  YN VBN VSSA VSSA sg13_lv_nmos w=12u l=6u ng=1 m=1          ; fixed-sink re
 XMND  ND VBN VSSA VSSA sg13_lv_nmos w=3u l=6u ng=1 m=1           ; boost detector: a quarter of the sink unit, ~1.4 uA at VBN's level
 XMPD  ND VBP VDDA VDDA sg13_lv_pmos w=1.5u l=4u ng=1 m=1         ; detector load ~1 uA: at 2.5u the boost stayed on at slow_1p08V_0C
 XMNF  NF ND VBN VSSA sg13_lv_nmos w=1u l=0.5u ng=1 m=1           ; boost follower: charges VBN while ND is high
-XMPFL NF VBP VDDA VDDA sg13_lv_pmos w=24u l=1u ng=6 m=1          ; boost limit, 6 units (30 uA): VBN does not overshoot before the detector acts
+XMPFL NF VBP VDDA VDDA sg13_lv_pmos w=12u l=1u ng=3 m=1          ; boost limit, 3 units (15 uA): with 6 int1_psr lost an op (sample 3)
 XMP4  VBNC VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 m=1         ; 5 uA into the VBNC diode
 * The folding node (the fixed sinks' Vds) is VBNC less an OTA cascode's Vgs: held where the OTA was
 * designed (within 4 mV), it gives the fixed sinks Vds - Vdsat = 53 mV at slow_1p08V_105C (Vds 0.250 V)
