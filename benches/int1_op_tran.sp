@@ -1,11 +1,13 @@
 Levsum int1_op_tran: the .ac benches' operating point against the clocked first integrator
 * Review item plan-1: ota_ac, ota_loop, int1_overshoot and int1_psr measure at an operating point that
 * bench-only DC paths (1e11 H, a short at DC) give the capacitor-only nodes; this bench checks that point
-* against the circuit running clocked. One deck holds both: int1's rig (int1 with its bias, clock
-* generator, both DACs, int2's sampling network), zero input, y alternating every cycle (a kit flip-flop
-* toggling on P1D's fall, as the output DFF would), started from its operating state (benches/opstate.inc)
-* with the reset released at 150 ns; and ota_loop's frozen loop networks (benches/int_loop_net.inc, int1
-* and int2, no node shared with the rig), whose operating point is the one those benches measure in.
+* against the circuit running clocked. Two decks, run one after the other by python/levsum/rigbench.py:
+* the first (benches/int1_op_tran_net.sp) holds ota_loop's frozen loop networks (benches/int_loop_net.inc,
+* int1 and int2) alone and gives int1's P2 network's operating point, the one those benches measure in;
+* this second deck holds int1's rig (int1 with its bias, clock generator, both DACs, int2's sampling
+* network), zero input, y alternating every cycle (a kit flip-flop toggling on P1D's fall, as the output
+* DFF would), started from its operating state (benches/opstate.inc) with the reset released at 150 ns,
+* and receives the network's levels as @NET_X1_CM_V@, @NET_SUM_CM_V@ and @NET_CMC_V@ (volts).
 * Figures, at the end of P2 of cycle 8 after the release (0.1 ns before P2 falls), each minus the same
 * nodes of int1's P2 network at its operating point, in mV:
 *   op_x1_cm_diff_mv    x1's common mode
@@ -22,25 +24,16 @@ Levsum int1_op_tran: the .ac benches' operating point against the clocked first 
 XDUT VDDA VDDD VINP VINN VREFP VREFN CLK Y YB RST_N int1_rig
 .include benches/int1_rig.inc
 .include benches/opstate.inc
-.include benches/int_loop_net.inc
 XTOG Y YB xdut.p1db YB RST_N VDDD 0 sg13g2_dfrbp_1
 .control
-* the loop networks' DC paths at 1 uH, a short at DC as at ota_loop's 1e11 H, so their operating point is
-* the same; they idle through the transient, where 1e11 H inductors would dwarf the rest of its matrix
-* (doc/failures.md)
-alterparam ldc=1u
-reset
 save v(xdut.x1p) v(xdut.x1n) v(xdut.p1) v(xdut.p2) v(vddd_src) v(VDDA) v(xdut.vcmo) v(xdut.vcmi)
-+ v(xdut.vbx) v(xdut.xi1.sa) v(xdut.xi1.sb) v(xdut.xi1.cmc) v(l1outp) v(l1outn) v(l1sa) v(l1sb) v(l1cmx)
-* first point (the operating point of a 10 ps transient): int1's P2 network at its operating point, and
-* the bias's VCMO, VCMI and VBX for the rig's start state
++ v(xdut.vbx) v(xdut.xi1.sa) v(xdut.xi1.sb) v(xdut.xi1.cmc)
+* first point (the operating point of a 10 ps transient): the bias's VCMO, VCMI and VBX for the rig's
+* start state
 tran 10p 10p
-let opx1 = 0.5*(v(l1outp)[0] + v(l1outn)[0])
-let opsa = 0.5*(v(l1sa)[0] + v(l1sb)[0])
-let opcmc = v(l1cmx)[0]
-set opx1v = "$&opx1"
-set opsav = "$&opsa"
-set opcmcv = "$&opcmc"
+set opx1v = "@NET_X1_CM_V@"
+set opsav = "@NET_SUM_CM_V@"
+set opcmcv = "@NET_CMC_V@"
 let a_vcmo = v(xdut.vcmo)[0]
 let a_vcmi = v(xdut.vcmi)[0]
 let a_vbx = v(xdut.vbx)[0]

@@ -7,10 +7,13 @@ Levsum int1_overshoot: small-step overshoot of the first integrator against its 
 * differential a cycle, 1/16 of the largest one-cycle step (int1_step's 0.25 V): far from slewing, a
 * clean small-signal closed-loop step (with y = +-1 the reference and input packets, 0.5 pC each, enter
 * at different rates and their difference, not the loop, shapes the first nanoseconds).
-* Start state: the same deck holds the frozen loop networks (benches/int_loop_net.inc, no node shared
-* with the rig); their .op gives this corner's VCMO, VCMI and CMC levels, which are set as .ic on the
-* rig's outputs, summing nodes and CMC nodes (benches/opstate.inc) before the transient, so the run
-* starts at the operating state. The third full P2 is measured.
+* Two decks, run one after the other by python/levsum/rigbench.py. The first
+* (benches/int1_overshoot_net.sp) holds ota_loop's frozen loop networks (benches/int_loop_net.inc)
+* alone: their .op gives this corner's VCMO, VCMI and CMC levels, and their .ac the margin below. This
+* second deck holds the rig alone; it receives those levels (@NET_X1_CM_V@, @NET_SUM_CM_V@, @NET_CMC_V@)
+* and sets them as .ic on the rig's outputs, summing nodes and CMC nodes (benches/opstate.inc) before
+* the transient, so the run starts at the operating state; it receives the overshoot the margin predicts
+* (@OS_PRED_PCT@) for os_agree_pct. The third full P2 is measured.
 * Figures:
 *   os_meas_pct   overshoot of x1 past its true final value, in % of the step, between P2D's rise and
 *                 P2's fall; the true final value is the charge balance: x1 at the end of the previous
@@ -36,67 +39,20 @@ Levsum int1_overshoot: small-step overshoot of the first integrator against its 
 XDUT VDDA VDDD VINP VINN VREFP VREFN CLK Y YB RST_N int1_rig
 .include benches/int1_rig.inc
 .include benches/opstate.inc
-.include benches/int_loop_net.inc
 * the bit lines both low: the DAC plates float in DR (no reference charge)
 VY_S y_src 0 0
 RY y_src Y 100
 VYB_S yb_src 0 0
 RYB yb_src YB 100
-* convergence aid for the loop networks' .op and .ac only: the rig's summing and CMC nodes see only
-* capacitors and gates in that operating point (the .ic holds them only in the transient's), so the
-* simulator's 10 Gohm shunt from each node (30 pA at a summing node, 0.75 uV a cycle on Cint1) lets it
-* converge; the transient's start state is set by the .ic, not by the shunt
-.option rshunt=1e10
 .control
-* ---- the loop: int1 in P2, Tian's two injections at the OTA's inputs ----
-alterparam p2on=1
-reset
-op
-let x1cm = 0.5*(v(l1outp)+v(l1outn))
-let sacm = 0.5*(v(l1sa)+v(l1sb))
-let cmcl = v(l1cmx)
-set x1cmv = "$&x1cm"
-set sacmv = "$&sacm"
-set cmclv = "$&cmcl"
-alter @VI1P[acmag] = 1
-alter @VI1N[acmag] = 1
-ac dec 20 1k 10g
-let tv = -(v(l1sb)-v(l1sa))/(v(l1xp)-v(l1xn))
-alter @VI1P[acmag] = 0
-alter @VI1N[acmag] = 0
-alter @II1P[acmag] = 1
-alter @II1N[acmag] = 1
-ac dec 20 1k 10g
-let ti = (i(VI1P)-i(VI1N))/(i(VS1P)-i(VS1N))
-alter @II1P[acmag] = 0
-alter @II1N[acmag] = 0
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-set fuv = "$&fu"
-meas ac phu find tph at=$fuv
-set phuv = "$&phu"
-let pm = 180 + $phuv
-set pmv = "$&pm"
-let tpm = tan(pm*pi/180)
-let z2 = 1/sqrt((4/(tpm*tpm) + 2)^2 - 4)
-let zeta = sqrt(z2)
-let ospred = 0
-if zeta < 1
-  let ospred = 100*exp(-pi*zeta/sqrt(1 - z2))
-end
-set ospredv = "$&ospred"
+set x1cmv = "@NET_X1_CM_V@"
+set sacmv = "@NET_SUM_CM_V@"
+set cmclv = "@NET_CMC_V@"
+set ospredv = "@OS_PRED_PCT@"
 * ---- the step, from the operating state ----
 alterparam ic_vcmo = $x1cmv
 alterparam ic_vcmi = $sacmv
 alterparam ic_vbx = $cmclv
-* the frozen loop networks idle through the transient at their DC point; their 1e11 H DC paths (a short
-* at DC, open at the probe's frequencies) become 1 uH, the same short at DC: at 1e11 H the inductors'
-* branch equations dwarf every other term of the transient's matrix, and with the drawn cells extracted
-* its first time point failed to converge at slow_1p08V_105C, slow_1p08V_0C and fast_1p32V_0C
-* (doc/failures.md)
-alterparam ldc=1u
 reset
 save v(xdut.x1p) v(xdut.x1n) v(xdut.xi1.sa) v(xdut.xi1.sb) v(xdut.xi1.cmc) v(xdut.p2) v(xdut.p2d)
 + v(xdut.vcmo) v(xdut.vcmi) v(vddd_src)
@@ -131,8 +87,6 @@ let agree = osm - $ospredv
 let stepmv = ($vendv - $v0v)*1000
 let x1cmemv = x1cme*1000
 let sacmemv = sacme*1000
-echo "pm_int1p2_deg = $pmv"
-echo "os_pred_pct = $ospredv"
 echo "os_meas_pct = $&osm"
 echo "os_agree_pct = $&agree"
 echo "step_mv = $&stepmv"
