@@ -56,7 +56,10 @@ alterparam ic_vbx = $cmclv
 reset
 save v(xdut.x1p) v(xdut.x1n) v(xdut.xi1.sa) v(xdut.xi1.sb) v(xdut.xi1.cmc) v(xdut.p2) v(xdut.p2d)
 + v(xdut.vcmo) v(xdut.vcmi) v(vddd_src)
-tran 0.1n 330n
+* largest step 1 ns: with the print step alone (0.1 ns) ngspice capped every step at 0.1 ns over the
+* whole 330 ns; the steps are now the truncation error's, and the figures stay those of the 0.1 ns cap
+* (typ_1p20V_27C: os_meas_pct -0.20608 both ways, step_mv 15.568 against 15.567)
+tran 0.1n 330n 0 1n
 let outd = v(xdut.x1p) - v(xdut.x1n)
 let half = v(vddd_src)[0]/2
 meas tran tp2r when v(xdut.p2)=$&half rise=1 td=250n
