@@ -41,7 +41,8 @@ alterparam ic_vcmo = $&a_vcmo
 alterparam ic_vcmi = $&a_vcmi
 alterparam ic_vbx = $&a_vbx
 reset
-tran 1n 0.95u 0 5n
+* to 0.85 us: the last instant read, P2's fall of cycle 8 after the release, is at 0.81 us
+tran 1n 0.85u 0 5n
 let half = v(vddd_src)[0]/2
 meas tran tp1a when v(xdut.p1)=$&half fall=7
 meas tran tp1b when v(xdut.p1)=$&half fall=8
