@@ -13,6 +13,10 @@
 #   make model-sweep  the model's SNDR against input amplitude (-80 to 0 dBFS) and its stable DC
 #                   input range at typ, parameters from that corner's block simulations, written to
 #                   build/model_sweep.md (outside CI; recorded in doc/model.md)
+#   make dc-sweep   the modulator on transistors at typ at ten DC inputs (-1/2 to 1/2 in eighths, and
+#                   0.3), each run to its 288th cycle, one thread a run and all side by side: each
+#                   input's ones-density against (1 + u)/2 within 0.01, written to build/dc_sweep.md
+#                   (outside CI; python/levsum/dcsweep.py); exits non-zero if any input fails
 #   make layout     draw the first integrator (ota_fc, cmfb_sc, int1) in Magic into build/layout
 #                   (layout/int1.tcl)
 #   make reduced    the drawn cells' netlists that signoff/levsum.toml simulates: Magic's extraction
@@ -41,7 +45,7 @@ BUILD      := build
 CELLS      := $(sort $(wildcard cells/*.spice))
 NAMES      := $(notdir $(basename $(CELLS)))
 
-.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings layout reduced sinc3-sim sinc3-flow model-sweep datasheet
+.PHONY: all sch netlist check-sch pytest test signoff run ron clean venv crossings layout reduced sinc3-sim sinc3-flow model-sweep dc-sweep datasheet
 
 all: check-sch netlist pytest
 
@@ -134,6 +138,16 @@ model-sweep: reduced
 	signoff sim signoff/levsum.toml model_sweep --corner typ_1p20V_27C
 	cp $(SWEEP_DIR)/model_sweep.md $(BUILD)/model_sweep.md
 	@echo "model-sweep: $(BUILD)/model_sweep.md"
+
+DC_INPUTS  ?= -0.5,-0.375,-0.25,-0.125,0,0.125,0.25,0.375,0.5,0.3
+DC_CORES   ?= 10
+DC_DIR     := $(BUILD)/signoff/dc_sweep
+dc-sweep: reduced
+	signoff sim signoff/levsum.toml mod_dc --corner typ_1p20V_27C --at uin=$(DC_INPUTS) -j $(DC_CORES) \
+	  --out $(DC_DIR) || echo "dc-sweep: signoff sim reported a failure; the table judges each input"
+	$(PYTHON) python/levsum/dcsweep.py table $(DC_DIR)/spec/mod_dc $(BUILD)/dc_sweep.md --inputs $(DC_INPUTS) \
+	  --corner typ_1p20V_27C --command "make dc-sweep DC_INPUTS=$(DC_INPUTS)" \
+	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with uncommitted changes')"
 
 crossings: reduced
 	tools/crossings.sh

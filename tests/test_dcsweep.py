@@ -1,0 +1,86 @@
+"""Tests of python/levsum/dcsweep.py: the DC sweep's density reader, its verdict and its table."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
+
+from levsum import dcsweep  # noqa: E402
+
+
+def test_target_density_known_answers():
+    # (1 + u)/2: a swapped sign (0.3 -> 0.35) or a lost factor of 2 (0.3 -> 1.3, 0.65 -> 0.8) fails
+    assert dcsweep.target_density(0.3) == pytest.approx(0.65)
+    assert dcsweep.target_density(-0.5) == pytest.approx(0.25)
+    assert dcsweep.target_density(0.0) == pytest.approx(0.5)
+
+
+def test_read_figures_and_judge_pass():
+    text = "noise line\nuin = 0.3\ncpu_s = 812.5\nones_density = 0.652344\ndensity_err = 0.00234\n"
+    figs = dcsweep.read_figures(text)
+    dens, err, verdict, cpu, why = dcsweep.judge(0.3, figs)
+    assert (dens, verdict, cpu) == (0.652344, "pass", 812.5)
+    assert err == pytest.approx(0.002344)
+
+
+def test_judge_fails_outside_tolerance_either_side():
+    # 0.011 above or below (1 + u)/2 fails; 0.009 either side passes
+    for d, expect in ((0.641, "pass"), (0.659, "pass"), (0.639, "fail"), (0.661, "fail")):
+        assert dcsweep.judge(0.3, {"uin": 0.3, "ones_density": d})[2] == expect
+
+
+def test_judge_sign_of_input_matters():
+    # the density of u = +0.25 read as that of u = -0.25 must fail
+    assert dcsweep.judge(-0.25, {"uin": -0.25, "ones_density": 0.625})[2] == "fail"
+    assert dcsweep.judge(0.25, {"uin": 0.25, "ones_density": 0.625})[2] == "pass"
+
+
+def test_no_density_or_wrong_input_fails():
+    # a run that stopped prints its CPU time but no density
+    dens, err, verdict, cpu, why = dcsweep.judge(0.3, {"uin": 0.3, "cpu_s": 600.0})
+    assert (dens, verdict, cpu) == (None, "fail", 600.0) and "no density" in why
+    assert dcsweep.judge(0.3, {"uin": 0.25, "ones_density": 0.65})[2] == "fail"
+    assert dcsweep.judge(0.3, {"ones_density": 0.65})[2] == "fail"
+
+
+def test_read_figures_garbled_fails():
+    with pytest.raises(dcsweep.SweepError):
+        dcsweep.read_figures("ones_density = nan\n")
+    with pytest.raises(dcsweep.SweepError):
+        dcsweep.read_figures("ones_density = 0.5\nones_density = 0.6\n")
+
+
+def test_cell_sources():
+    text = ("* The cells of bench mod_dc\n* ota_fc, extracted by the project\n* ota_fc\n"
+            ".subckt ota_fc A B\n.ends\n* comp\n.subckt comp A B\n.ends\n")
+    assert dcsweep.cell_sources(text) == (["ota_fc"], ["comp"])
+
+
+def _run(root, corner, s, text):
+    d = root / f"{corner}_uin_{s}"
+    d.mkdir()
+    (d / "command.log").write_text(text)
+
+
+def test_table_passes_and_fails(tmp_path):
+    c = "typ_1p20V_27C"
+    _run(tmp_path, c, "0.3", "uin = 0.3\nones_density = 0.652344\ncpu_s = 700\n")
+    _run(tmp_path, c, "-0.5", "uin = -0.5\nones_density = 0.25\ncpu_s = 690\n")
+    text, ok = dcsweep.table(str(tmp_path), ["0.3", "-0.5"], c, "make dc-sweep", "abc1234")
+    assert ok and "| +0.3000 | 0.6500 | 0.6523 | +0.0023 | pass |" in text
+    # a missing input (its run folder absent) fails the whole table
+    text, ok = dcsweep.table(str(tmp_path), ["0.3", "-0.5", "0.5"], c, "make dc-sweep", "abc1234")
+    assert not ok and "| +0.5000 | 0.7500 | - | - | fail |" in text
+
+
+def test_main_table_exit_code(tmp_path):
+    c = "typ_1p20V_27C"
+    _run(tmp_path, c, "0", "uin = 0\ncpu_s = 300\nError: timestep too small\n")
+    out = tmp_path / "t.md"
+    assert dcsweep.main(["table", str(tmp_path), str(out), "--inputs", "0"]) == 1
+    assert "fail" in out.read_text()
+    _run(tmp_path, c, "0.125", "uin = 0.125\nones_density = 0.5625\n")
+    assert dcsweep.main(["table", str(tmp_path), str(out), "--inputs", "0.125"]) == 0
+    assert dcsweep.main(["table", str(tmp_path), str(out), "--inputs", "one"]) == 2
