@@ -123,3 +123,65 @@ edges) or from fewer simulated cycles.
 - run R: commit 6b15be9 (run Q's plus a tidier datasheet plot script and a fault comment moved), a
   clean clone on all eight cores: 27 minutes 20 seconds wall; 174.3 CPU-minutes (user 173.1, system
   1.1); int1.toml and levsum.toml SIGNOFF OPEN, exit 0.
+
+## Runs S and T: where the time goes, on a slower machine
+
+The machine of runs S and T (8 cores, AMD EPYC at about 2.0 GHz) runs these decks about 2.3 times
+slower than the one of run P (mod_eighth 32.5 minutes a corner against 13.5 to 14.2), so its
+CPU-minutes are not comparable with runs A to R one for one; the two are compared with each other.
+
+- run S: commit 54963bb (the cells and benches of run R), a clean clone pinned to four cores
+  (`taskset -c 4-7`, CI=true, an empty HOME) while other simulations held the other four: 1 hour 42
+  minutes 53 seconds wall; 352.9 CPU-minutes (user 351.6, system 1.6); int1.toml and levsum.toml
+  SIGNOFF OPEN, exit 0.
+
+Time by bench in run S: the wall time of each simulation (its run folder's first file to its last),
+one thread a run, summed over its corners and samples; the four cores were shared with the other
+work at times, so the sum (377 minutes) is above the CPU time.
+
+| bench (configuration) | runs | minutes in all | longest run |
+|---|---|---|---|
+| mod_eighth (levsum) | 4 | 129.1 | 32.5 |
+| int1_offset (levsum) | 12 | 39.4 | 4.3 |
+| int1_op_tran (levsum) | 4 | 32.2 | 8.7 |
+| int1_leak (levsum) | 4 | 29.2 | 9.4 |
+| mod_zero (levsum) | 1 | 25.9 | 25.9 |
+| mod_quarter (levsum) | 1 | 25.7 | 25.7 |
+| planted faults (levsum), seven | 7 | 19.1 | 5.9 |
+| int1_overshoot (levsum) | 4 | 14.7 | 4.2 |
+| int1_step (levsum) | 4 | 13.4 | 3.6 |
+| int1_step (int1) | 4 | 12.1 | 3.6 |
+| logic_path | 4 | 6.1 | 1.7 |
+| clkgen_gaps | 4 | 5.4 | 1.5 |
+| comp_offset | 12 | 4.4 | 0.5 |
+| refsw_tau | 4 | 4.3 | 1.5 |
+| sinc3_flow | 1 | 4.1 | 4.1 |
+| model | 4 | 4.0 | 1.1 |
+| comp_decide | 4 | 2.7 | 0.8 |
+| ota_loop | 4 | 2.5 | 0.8 |
+| cmfb_cm, bias_start, int1_psr (12), sinc3_sim, ota_ac, cmfb_tau | | 2.8 | |
+
+The modulator decks are 48% of it, the first integrator's clocked rig benches (int1_offset,
+int1_op_tran, int1_leak, int1_overshoot, int1_step twice) 37%. Both spend their time points on the
+clock generator: in a 42-cycle modulator deck the clock generator alone (its loads, the deck's
+settings) makes 6,504 of the 7,002 accepted points and 36,501 of the 40,859 Newton iterations, about
+67 points in the 4 ns after each CLK edge, half of them where its four RC delay ramps start; every
+point then evaluates the whole modulator (206 of 241 CPU-seconds in device evaluation). The kit's
+resistors and capacitors in place of ideal ones, and the estimated wire loads, change the count by
+nothing; trtol does (30 in place of 14: 35% fewer iterations, but it stops at other corners).
+
+Shortened after run S, each figure unchanged within a small part of its row's room (old against new
+at the four corners, `signoff sim`):
+- int1_op_tran and int1_overshoot are command benches (python/levsum/rigbench.py) of two decks each:
+  ota_loop's frozen networks alone (their operating point, and the margin for int1_overshoot), then
+  the clocked rig alone with those levels written in. The networks had doubled the devices of every
+  transient point. int1_op_tran: 226 to 260 s a corner to 164 to 209 s, figures within 0.002 mV;
+  int1_overshoot, whose transient also now takes a 1 ns largest step in place of the 0.1 ns print step:
+  138 to 193 s to 76 to 91 s, os_agree within 0.015 points, the step within 0.001 mV.
+- int1_offset: the reset released at 50 ns in place of 150 ns and the drift read at the same instants
+  from the release (falls 3 and 11 of P1), the transient 1.2 us in place of 1.45: 244 to 187 s a
+  sample, offset within 0.0004 mV over three samples, the bit's step equal to every digit.
+Together about 16% of the rig benches' time, 6% of run S. The modulator decks are unchanged: a faster
+deck needs a clock generator with fewer sequential transitions a CLK edge or delay ramps that start
+smoothly, checked against clkgen_gaps and a reltol 1e-4 reference run; not done yet. The plans' aim of
+120 CPU-minutes on run P's machine is about 283 on this one; run S is 353.

@@ -322,3 +322,48 @@ schematic simulations; the bench and corner are named.
     and the modulator's transient, at the edge of convergence at its clock edges, met a new stop.
     Reverted; the row stays open. Next: less gate on VBN (smaller sinks at the same current density) or
     a boost armed by a one-shot at power-up, whose DC state is defined.
+
+## The bias start-up met, the modulator's stop located, shorter rig benches
+70. **A follower driving VBN oscillated with a light load** (bias_wsc, a first version: VBN sourced by
+    an NMOS follower whose gate is the sink replica's drain). With no limit on the follower's current the
+    start-up took 10.0 to 17.5 us (bias_start): the follower pushed VBN to 0.52 V while VBNC was still
+    low, and its 2 uA sink then took VBN down at 18 mV/us. With the current limited to 30 uA it met the
+    row (2.5 to 3.95 us) and the VBN loop showed 62 to 79 deg of margin with both OTAs on VBN, but with
+    the bias cell alone (0.6 pF on VBN) VBN swung between 0.29 and 0.37 V, and comp_decide, where VBN
+    carries only the comparator's tail, drew 34% more power. Cause: the loop's crossover is its DC gain
+    (about 40 dB through the cascoded replica) times the follower's gm over VBN's capacitance, so no
+    fixed compensation holds it over a load that ranges from 0.6 to 160 pF; an RC on the replica's drain
+    (50 to 200 kohm, 0.3 to 1 pF) gave 7 to 24 deg. Fix: VBN stays on its diode-connected replica
+    (stable with any load), and a boost with no loop of its own at the operating point charges it while
+    it is low (entry 71).
+71. **The VBN boost at 30 uA cost int1_psr an operating point** (mismatch sample 3: gmin, source
+    stepping and the transient operating point all failed). Cause: the boost's follower, off at the
+    operating point (its gate 0.24 V below VBN), is one more device whose off state gmin stepping has to
+    find with the rest; the larger its limit device the harder. Fix: the limit at 15 uA (3 units): all
+    twelve samples converge (worst supply rejection 66.0 dB) and the start-up still reads 2.5 to 4.1 us.
+    The detector's load at 2.5 um left the boost on at slow_1p08V_0C (its node at 0.55 V, VBN 14 mV
+    high); at 1.5 um the node sits at 0.05 to 0.06 V at every corner.
+72. **Moving the VBN current source's drain moved VBN** (the follower version): its 4 um source,
+    drained at the follower's gate in place of VBN, gave 2.5% less current by channel-length
+    modulation, VBN 1.2 to 2.5 mV lower, and cmfb_cm's CM error rose from 1.0 to 6.0 mV to 3.7 to 11.1 mV.
+    Fix then: that source at 4.1 um. The cell that stands has VBN on its replica again, at the old level
+    within 1 mV.
+73. **A modulator run stops at an untested input** (the modulator deck, u = 0.3 of the reference,
+    typ_1p20V_27C, drawn cells extracted: 'timestep too small' at 19.91 us, 'trouble with node vdda').
+    Located: the last accepted point is CLK's rising-edge breakpoint itself; every attempt at the next
+    step, from 20 ps down to 6e-21 s, runs out its Newton iterations (1,313 in 13 attempts), where the
+    run had needed 5.8 iterations a point up to then. After the stop every device current reads NaN: one
+    Newton solve produced a non-finite iterate, ngspice starts each retry from the failed solve's last
+    iterate, and the kit's PSP and r3_cmc models (compiled through OSDI) have no voltage limiting, so no
+    smaller step recovers. 'vdda' is the first free node of such a solution, not the cause. The same
+    deck restarted from every node's voltage 2 ns before the edge ran through it: the failure needs the
+    run's step history. With itl4 at 10 or 20 it stopped at the same instant; with trtol 10 (32 minutes
+    of CPU here) and with the default 7 (32 minutes) it ran to its end, density 0.6484 against 0.65. Not
+    mended yet: a tighter trtol costs the modulator decks about a third more time, and was shown at one
+    input only; the device whose model first overflows is not identified (ngspice does not print the
+    iterates of a failed solve). Noticed at the stop: the comparator's latch nodes 70 mV beyond the
+    rails and off-stack nodes of a DAC switch and of the output register at -0.11 V.
+74. **int1_overshoot's rig first started from its starting guesses** (the bench split into a network
+    deck and a rig deck): vcmo_v read 0.553 V and x1_cm_err_mv -24.8 against 0.566 V and -1.9 mV. Cause:
+    the rig deck set the levels with alterparam but had no `reset` after them, so the .ic kept the deck's
+    first values. Fix: `reset` after the alterparams.
