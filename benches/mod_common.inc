@@ -48,9 +48,11 @@ alterparam ic_vcmo = $&a_vcmo
 alterparam ic_vcmi = $&a_vcmi
 alterparam ic_vbx = $&a_vbx
 reset
-* reltol 1e-3 and a truncation-error factor trtol of 14 (default 7) for the 288-cycle run: with the
-* clock generator's RC delay stages it no longer stops on 'timestep too small' (doc/failures.md, entry
-* 13); both are checked against a reltol 1e-4, trtol 7 reference run of the same deck (CI time record)
+* reltol 1e-3 and a truncation-error factor trtol of 14 (default 7) for the 288-cycle run, both
+* checked against a reltol 1e-4, trtol 7 reference run of the same deck (CI time record). A run that
+* still stops on 'timestep too small' (one diverged Newton solve, from which ngspice does not go back
+* with the kit's OSDI models: doc/failures.md, entries 13, 73 and 75) is run again whole at trtol 7
+* by python/levsum/modbench.py, which needs this line exactly once
 option reltol=1e-3 trtol=14
 run
 let half = v(vddd_src)[0]/2

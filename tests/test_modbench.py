@@ -61,3 +61,50 @@ def test_flatten_missing_include_fails(tmp_path):
 def test_main_rejects_bad_arguments(capsys):
     assert modbench.main(["benches/mod_eighth.sp"]) == 2
     assert modbench.main(["benches/mod_eighth.sp", "one-eighth"]) == 1
+
+
+DECK = "title\n.tran 1n 1u\n.control\noption reltol=1e-3 trtol=14\nrun\n.endc\n.end\n"
+
+
+def _fake(outcomes, seen):
+    """A stand-in for modelrun.run_spice: writes d/mod/run.log with the next outcome's text and
+    raises for a failed one, as run_spice does."""
+    def spice(name, text, d):
+        seen.append(text)
+        ok, log = outcomes.pop(0)
+        os.makedirs(os.path.join(d, name), exist_ok=True)
+        with open(os.path.join(d, name, "run.log"), "w", encoding="utf-8") as f:
+            f.write(log)
+        if not ok:
+            raise ModelRunError(f"{name}: ngspice exited 1")
+        return log
+    return spice
+
+
+def test_run_deck_first_run_stands(tmp_path):
+    seen = []
+    log, trtol = modbench.run_deck(DECK, str(tmp_path), _fake([(True, "done")], seen))
+    assert (log, trtol) == ("done", 14) and seen == [DECK]
+
+
+def test_run_deck_reruns_a_stop_at_trtol_7(tmp_path):
+    seen = []
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 2.04125e-05, timestep = 6.25e-21\n"
+    log, trtol = modbench.run_deck(DECK, str(tmp_path), _fake([(False, stop), (True, "done")], seen))
+    assert (log, trtol) == ("done", 7)
+    assert "trtol=14" in seen[0] and "trtol=7" in seen[1] and "trtol=14" not in seen[1]
+    assert (tmp_path / "mod" / "run_stopped.log").read_text() == stop
+
+
+def test_run_deck_other_failure_or_second_stop_raises(tmp_path):
+    with pytest.raises(ModelRunError):
+        modbench.run_deck(DECK, str(tmp_path), _fake([(False, "singular matrix")], []))
+    stop = "Timestep too small; time = 1e-06, timestep = 1e-20\n"
+    with pytest.raises(ModelRunError):
+        modbench.run_deck(DECK, str(tmp_path), _fake([(False, stop), (False, stop)], []))
+
+
+def test_run_deck_needs_exactly_one_trtol_line(tmp_path):
+    for deck in (DECK.replace("trtol=14", "trtol=10"), DECK + "option reltol=1e-3 trtol=14\n"):
+        with pytest.raises(ModelRunError):
+            modbench.run_deck(deck, str(tmp_path), _fake([(True, "done")], []))

@@ -5,8 +5,9 @@
         a signoff command bench, run once for each input of `signoff sim ... --at uin=U1,U2,...`
         ($SIGNOFF_UIN): the whole modulator deck DECK (benches/mod_dc.sp) with the corner's kit lines
         and the listed cells, read by python/levsum/post.py mod; prints uin, ones_density (256 bits
-        after 32 settling cycles), density_err (ones_density - (1 + uin)/2) and cpu_s (the ngspice
-        run's CPU time). A run that stops or leaves its output unread prints no density and exits 1.
+        after 32 settling cycles), density_err (ones_density - (1 + uin)/2), deck_trtol (14, or 7
+        where the first run stopped and the rerun of modbench.run_deck made the figures) and cpu_s
+        (the ngspice runs' CPU time, both runs where there were two). A run that stops or leaves its output unread prints no density and exits 1.
     python3 python/levsum/dcsweep.py table RUNS OUT --inputs U1,U2,... [--command CMD] [--commit C]
         reads each input's run under RUNS (signoff sim's spec/BENCH/ folder, one <corner>_uin_<U>
         folder an input) and writes the table OUT: each input's density, its error against
@@ -26,7 +27,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from levsum import modelrun  # noqa: E402
 from levsum.measure import MeasureError  # noqa: E402
-from levsum.modbench import flatten  # noqa: E402
+from levsum.modbench import flatten, run_deck  # noqa: E402
 from levsum.post import PostError, post_mod  # noqa: E402
 
 TOL = 0.01       # |density - (1 + u)/2| allowed over the 256 counted cycles (2.56 bits)
@@ -55,12 +56,13 @@ def run(deck):
         f.write(flatten(deck))
     t0 = _cpu_children()
     try:
-        modelrun.run_spice("mod", modelrun.assemble(flat, header, netlist), d)
+        _, trtol = run_deck(modelrun.assemble(flat, header, netlist), d)
     finally:
         cpu = _cpu_children() - t0
         print(f"cpu_s = {cpu:.6g}")
     density = dict(post_mod(os.path.join(d, "mod")))["ones_density"]
-    return [("uin", uin), ("ones_density", density), ("density_err", density - target_density(uin))]
+    return [("uin", uin), ("ones_density", density), ("density_err", density - target_density(uin)),
+            ("deck_trtol", float(trtol))]
 
 
 _FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -140,6 +142,8 @@ def table(runs, inputs, corner, command, commit):
         else:
             note = ""
         dens, err, verdict, cpu, why = judge(u, figs)
+        if figs.get("deck_trtol") == 7:
+            why = "; ".join(x for x in (why, "stopped at trtol 14, figures from the rerun at trtol 7") if x)
         ok &= verdict == "pass"
         if cells is None:
             try:

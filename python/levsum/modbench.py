@@ -13,6 +13,11 @@ In one run at one corner:
   3. the model (model/levsum_model.sv) at the same DC input UIN for the same cycles after its reset, with
      its seeded noise: model_density over the same 256 cycles after 32, and
      model_diff = |model_density - ones_density|, the agreement row's figure.
+If the transistor run stops on 'timestep too small', it is run once more whole at the default
+truncation-error factor (trtol 7, that of the reference runs) in place of the deck's 14: ngspice
+does not go back to the last accepted solution after a failed Newton solve, and with the kit's models
+compiled through OSDI (no voltage limiting) one diverged solve ends the run (doc/failures.md, entries
+73 and 75). The figure deck_trtol says which run made the figures; a second stop is an error.
 The transistor deck's counted window starts 32 cycles after the first bit that follows the reset's
 release; the model's bit n is the n-th decision after its reset, so both count bits 32 to 287.
 Any failed simulation or unread figure prints no figure and exits 1.
@@ -69,6 +74,40 @@ def flatten(path, root=modelrun.ROOT, depth=0):
     return "\n".join(out) + "\n"
 
 
+_STOP = re.compile(r"timestep too small", re.I)
+_TRTOL = re.compile(r"^(option\s+reltol=1e-3\s+)trtol=14\s*$", re.M)
+TRTOL_DECK, TRTOL_RERUN = 14, 7
+
+
+def tighten(text):
+    """The deck `text` with its one run-time option line 'option reltol=1e-3 trtol=14' at trtol 7."""
+    new, n = _TRTOL.subn(r"\1trtol=7", text)
+    if n != 1:
+        raise modelrun.ModelRunError(f"deck: {n} lines 'option reltol=1e-3 trtol=14', 1 expected")
+    return new
+
+
+def run_deck(text, d, spice=None):
+    """Run the assembled modulator deck `text` in d/mod/; returns (log, trtol of the run that made
+    it). A run that stops on 'timestep too small' is run once more at TRTOL_RERUN (its log kept as
+    d/mod/run_stopped.log); any other failure, or a second stop, raises."""
+    spice = spice or modelrun.run_spice
+    tight = tighten(text)          # checked before the first run: a deck without the line is an error
+    try:
+        return spice("mod", text, d), TRTOL_DECK
+    except modelrun.ModelRunError:
+        log = os.path.join(d, "mod", "run.log")
+        with open(log, encoding="utf-8") as f:
+            first = f.read()
+        if not _STOP.search(first):
+            raise
+        os.replace(log, os.path.join(d, "mod", "run_stopped.log"))
+        m = re.search(r"timestep too small; time = (\S+),", first, re.I)
+        print(f"modbench: the run at trtol {TRTOL_DECK} stopped at {m.group(1) if m else 'an unread time'} s"
+              f" ('timestep too small'); run again at trtol {TRTOL_RERUN}", file=sys.stderr)
+    return spice("mod", tight, d), TRTOL_RERUN
+
+
 def run(deck, uin):
     d = modelrun._env("SIGNOFF_DIR")
     header, netlist = modelrun._env("SIGNOFF_HEADER"), modelrun._env("SIGNOFF_NETLIST")
@@ -76,8 +115,9 @@ def run(deck, uin):
     flat = os.path.join(d, "mod_deck.sp")
     with open(flat, "w", encoding="utf-8") as f:
         f.write(flatten(deck))
-    log = modelrun.run_spice("mod", modelrun.assemble(flat, header, netlist), d)
+    log, trtol = run_deck(modelrun.assemble(flat, header, netlist), d)
     figs = list(modelrun.figures_from(log, ("sum_cm_mv", "sum2_cm_mv"), deck).items())
+    figs += [("deck_trtol", float(trtol))]
     figs += post_mod(os.path.join(d, "mod"))
     density = dict(figs)["ones_density"]
     # 2. the model's parameters, from this corner's block simulations
