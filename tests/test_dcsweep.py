@@ -95,3 +95,18 @@ def test_table_names_a_rerun(tmp_path):
     row03 = [r for r in text.splitlines() if r.startswith("| +0.3000")][0]
     row0 = [r for r in text.splitlines() if r.startswith("| +0.0000")][0]
     assert "rerun at trtol 7" in row03 and "rerun" not in row0
+
+
+def test_run_folder_matched_by_number(tmp_path):
+    c = "typ_1p20V_27C"
+    _run(tmp_path, c, "0.0", "uin = 0\nones_density = 0.5\n")          # signoff's name for '0'
+    _run(tmp_path, c, "-0.125", "uin = -0.125\nones_density = 0.4375\n")
+    text, ok = dcsweep.table(str(tmp_path), ["0", "-0.125"], c, "make dc-sweep", "abc1234")
+    assert ok and "| +0.0000 | 0.5000 | 0.5000 |" in text and "| -0.1250 | 0.4375 | 0.4375 |" in text
+    # +0.125 is not -0.125: the sign is part of the match
+    text, ok = dcsweep.table(str(tmp_path), ["0.125"], c, "make dc-sweep", "abc1234")
+    assert not ok
+    # two folders for one input are an error, not a choice
+    _run(tmp_path, c, "0", "uin = 0\nones_density = 0.5\n")
+    out = tmp_path / "t.md"
+    assert dcsweep.main(["table", str(tmp_path), str(out), "--inputs", "0"]) == 2

@@ -122,6 +122,28 @@ def cell_sources(netlist_text):
     return ext, sch
 
 
+def run_folder(runs, corner, u):
+    """The run folder of input u under runs: signoff sim names it <corner>_uin_<value> with the value
+    as it writes it ('0.0' for an input given as '0'), so the folders are matched by their number.
+    None matched gives the plain name (which then reads as missing); two matching is an error."""
+    pre = f"{corner}_uin_"
+    try:
+        names = os.listdir(runs)
+    except OSError:
+        names = []
+    hits = []
+    for n in names:
+        if n.startswith(pre):
+            try:
+                if float(n[len(pre):]) == u:
+                    hits.append(n)
+            except ValueError:
+                continue
+    if len(hits) > 1:
+        raise SweepError(f"{runs}: {len(hits)} run folders for input {u}: {', '.join(sorted(hits))}")
+    return os.path.join(runs, hits[0] if hits else f"{pre}{u}")
+
+
 def _fmt(x, spec):
     return "-" if x is None else format(x, spec)
 
@@ -131,7 +153,7 @@ def table(runs, inputs, corner, command, commit):
     rows, ok, cells = [], True, None
     for s in inputs:
         u = float(s)
-        d = os.path.join(runs, f"{corner}_uin_{s}")
+        d = run_folder(runs, corner, u)
         try:
             with open(os.path.join(d, "command.log"), encoding="utf-8") as f:
                 figs = read_figures(f.read())
@@ -207,7 +229,11 @@ def main(argv=None):
     if not inputs:
         print("dcsweep: error: no inputs", file=sys.stderr)
         return 2
-    text, ok = table(a.runs, inputs, a.corner, a.command, a.commit)
+    try:
+        text, ok = table(a.runs, inputs, a.corner, a.command, a.commit)
+    except SweepError as e:
+        print(f"dcsweep: error: {e}", file=sys.stderr)
+        return 2
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     with open(a.out, "w", encoding="utf-8") as f:
         f.write(text)
