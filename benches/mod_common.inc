@@ -9,8 +9,8 @@
 * |VCMO - 0.47 VDDA| and |VCMI - 0.25 VDDA| at those phase ends), vcmo_rel_err_mv and vcmi_rel_err_mv
 * (the same at the reset's release, signed), vcmo_ripple_mv and vcmi_ripple_mv (peak-to-peak over the
 * counted cycles), and after a reset of 4.5 us or more vcmo_hold_err_mv and vcmi_hold_err_mv (worst
-* error over its last 4 us). The deck itself prints sum_cm_mv and sum2_cm_mv, each integrator's summing-node CM
-* minus VCMI, mean over the counted cycles.
+* error over its last 4 us), and sum_cm_mv and sum2_cm_mv, each integrator's summing-node CM minus
+* VCMI, mean over the counted cycles.
 .include benches/fixture.inc
 .include benches/clock.inc
 .include spice/levsum_mod.spice
@@ -34,10 +34,15 @@ XLOAD bitq bitqn VDDL BIT RST_N VDDL 0 sg13g2_dfrbp_1
 * at 1 ns in the quiet part of every phase)
 .tran 1n {trst + 28.95u} 0 5n
 .control
+* The control block has five parts, each opened by a line '* @part': python/levsum/modbench.py runs
+* the deck whole, and where a run stops on 'timestep too small' it continues from a checkpoint with a
+* deck of its own made of @save, @run and @record (doc/failures.md, entry 75).
+* @save
 save v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmo) v(xdut.vcmi) v(xdut.vbx)
 + v(xdut.p1) v(xdut.p2) v(xdut.p2d) v(xdut.xi1.sa) v(xdut.xi1.sb) v(xdut.xi2.ta) v(xdut.xi2.tb)
 + v(RST_N) v(VDDA) v(vdda_src) v(vddd_src) v(vrefp_src) v(vrefn_src)
 + vdda_s#branch vddd_s#branch vrefp_s#branch vrefn_s#branch
+* @start
 * first point (the operating point of a 10 ps transient, from the starting guesses): the bias's VCMO,
 * VCMI and VBX, for the start state
 tran 10p 10p
@@ -48,13 +53,29 @@ alterparam ic_vcmo = $&a_vcmo
 alterparam ic_vcmi = $&a_vcmi
 alterparam ic_vbx = $&a_vbx
 reset
+* @run
 * reltol 1e-3 and a truncation-error factor trtol of 14 (default 7) for the 288-cycle run, both
-* checked against a reltol 1e-4, trtol 7 reference run of the same deck (CI time record). A run that
-* still stops on 'timestep too small' (one diverged Newton solve, from which ngspice does not go back
-* with the kit's OSDI models: doc/failures.md, entries 13, 73 and 75) is run again whole at trtol 7
-* by python/levsum/modbench.py, which needs this line exactly once
+* checked against a reltol 1e-4, trtol 7 reference run of the same deck (CI time record)
 option reltol=1e-3 trtol=14
 run
+* @record
+* second review, case 1: the DAC's common-mode charge would lift int1's summing nodes above VCMI;
+* scm1 is their CM minus VCMI (scm2 the same for int2), averaged by post.py over the counted cycles
+let scm1 = (v(xdut.xi1.sa) + v(xdut.xi1.sb))/2 - v(xdut.vcmi)
+let scm2 = (v(xdut.xi2.ta) + v(xdut.xi2.tb))/2 - v(xdut.vcmi)
+let bit = v(bit)
+let x1p = v(xdut.x1p)
+let x1n = v(xdut.x1n)
+let x2p = v(xdut.x2p)
+let x2n = v(xdut.x2n)
+let vcmo = v(xdut.vcmo)
+let vcmi = v(xdut.vcmi)
+let vdda = v(VDDA)
+let ptot = -(v(vdda_src)*vdda_s#branch + v(vddd_src)*vddd_s#branch + v(vrefp_src)*vrefp_s#branch + v(vrefn_src)*vrefn_s#branch)
+set wr_singlescale
+set wr_vecnames
+wrdata mod.dat bit x1p x1n x2p x2n vcmo vcmi vdda ptot scm1 scm2
+* @timing
 let half = v(vddd_src)[0]/2
 meas tran trel when v(RST_N)=$&half rise=1
 * the first P2D rise after reset: cycle 0's bit is sampled 20 ns after it, when BIT is still
@@ -81,28 +102,4 @@ if trel > 4.5u
   let th = trel - 4u
   echo "t_hold_start $&th" >> mod.par
 end
-* second review, case 1: the DAC's common-mode charge would lift int1's summing nodes above VCMI;
-* sum_cm_mv is their mean CM minus VCMI over the counted cycles (sum2_cm_mv the same for int2)
-let scm = (v(xdut.xi1.sa) + v(xdut.xi1.sb))/2 - v(xdut.vcmi)
-let scm2 = (v(xdut.xi2.ta) + v(xdut.xi2.tb))/2 - v(xdut.vcmi)
-let tc0 = tfirst + 32*100n
-let tc1 = tfirst + 287*100n
-meas tran scmavg avg scm from=$&tc0 to=$&tc1
-meas tran scm2avg avg scm2 from=$&tc0 to=$&tc1
-let scmmv = 1000*scmavg
-let scm2mv = 1000*scm2avg
-echo "sum_cm_mv = $&scmmv"
-echo "sum2_cm_mv = $&scm2mv"
-let bit = v(bit)
-let x1p = v(xdut.x1p)
-let x1n = v(xdut.x1n)
-let x2p = v(xdut.x2p)
-let x2n = v(xdut.x2n)
-let vcmo = v(xdut.vcmo)
-let vcmi = v(xdut.vcmi)
-let vdda = v(VDDA)
-let ptot = -(v(vdda_src)*vdda_s#branch + v(vddd_src)*vddd_s#branch + v(vrefp_src)*vrefp_s#branch + v(vrefn_src)*vrefn_s#branch)
-set wr_singlescale
-set wr_vecnames
-wrdata mod.dat bit x1p x1n x2p x2n vcmo vcmi vdda ptot
 .endc

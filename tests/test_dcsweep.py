@@ -88,13 +88,13 @@ def test_main_table_exit_code(tmp_path):
 
 def test_table_names_a_rerun(tmp_path):
     c = "typ_1p20V_27C"
-    _run(tmp_path, c, "0.3", "uin = 0.3\nones_density = 0.648438\ndeck_trtol = 7\ncpu_s = 2900\n")
-    _run(tmp_path, c, "0", "uin = 0\nones_density = 0.5\ndeck_trtol = 14\ncpu_s = 1500\n")
+    _run(tmp_path, c, "0.3", "uin = 0.3\nones_density = 0.648438\nrestarts = 1\ncpu_s = 2900\n")
+    _run(tmp_path, c, "0", "uin = 0\nones_density = 0.5\nrestarts = 0\ncpu_s = 1500\n")
     text, ok = dcsweep.table(str(tmp_path), ["0.3", "0"], c, "make dc-sweep", "abc1234")
     assert ok
     row03 = [r for r in text.splitlines() if r.startswith("| +0.3000")][0]
     row0 = [r for r in text.splitlines() if r.startswith("| +0.0000")][0]
-    assert "rerun at trtol 7" in row03 and "rerun" not in row0
+    assert "continued from 1 checkpoint" in row03 and "continued" not in row0
 
 
 def test_run_folder_matched_by_number(tmp_path):

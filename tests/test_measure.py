@@ -337,6 +337,14 @@ def test_post_mod_case():
     assert f["power_mw"] == pytest.approx(1.5, abs=1e-6)
 
 
+def test_post_mod_summing_node_cm_case():
+    # the counted window only (the whole record would read 2.86 mV), the sign kept
+    rc, f, err = run_post("mod", os.path.join(CASES, "mod"))
+    assert rc == 0, err
+    assert f["sum_cm_mv"] == pytest.approx(2.09472, abs=1e-4)
+    assert f["sum2_cm_mv"] == pytest.approx(-4.5, abs=1e-9)
+
+
 def test_post_mod_references_case():
     # VCMO 4 mV under 0.47 VDDA throughout; VCMI +5 mV at the release, -2 mV at one phase end and a
     # +6 mV spike between phase ends (ripple, not error)
@@ -446,6 +454,7 @@ GARBLE = {
     "negative_power": ("mod", lambda d: _edit(d / "mod.dat", lambda ls: [ls[0]] + [
         " ".join(x.split()[:9] + ["-" + x.split()[9]]) for x in ls[1:]])),
     "missing_vcmi": ("mod", lambda d: _edit(d / "mod.dat", lambda ls: [ls[0].replace("vcmi", "vcmx")] + ls[1:])),
+    "missing_scm2": ("mod", lambda d: _edit(d / "mod.dat", lambda ls: [ls[0].replace("scm2", "scmx")] + ls[1:])),
     "missing_release": ("mod", lambda d: _edit(d / "mod.par", lambda ls: [x for x in ls if not x.startswith("t_release")])),
     "release_outside": ("mod", lambda d: _edit(d / "mod.par", lambda ls: [
         "t_release 5e-6" if x.startswith("t_release") else x for x in ls])),

@@ -63,48 +63,138 @@ def test_main_rejects_bad_arguments(capsys):
     assert modbench.main(["benches/mod_eighth.sp", "one-eighth"]) == 1
 
 
-DECK = "title\n.tran 1n 1u\n.control\noption reltol=1e-3 trtol=14\nrun\n.endc\n.end\n"
+
+DECK = """title
+VCLK_S clk_src 0 PULSE(0 {vddd} 10n 0.2n 0.2n 49.8n 100n)
+VRST_S rst_src 0 PULSE(0 {vddd} {trst} 0.2n 0.2n 1 2)
+RRST rst_src RST_N 50
+XDUT vdda 0 clk RST_N bit levsum_mod
+.ic v(xdut.x1p)={ic_vcmo}
+.nodeset v(xdut.vbn)=0.35
++ v(xdut.vbp)=0.65
+.tran 1n {trst + 28.95u} 0 5n
+.control
+* @save
+save v(bit)
+* @start
+tran 10p 10p
+reset
+* @run
+option reltol=1e-3 trtol=14
+run
+* @record
+wrdata mod.dat bit
+* @timing
+echo "t_first 1e-7" > mod.par
+.endc
+.end
+"""
+DISPLAY = """    bit                 : voltage, real, 3 long
+    clk_src             : voltage, real, 3 long
+    n.xdut.xm1.nsg13_lv_nmos#SI: voltage, real, 3 long
+    rst_n               : voltage, real, 3 long
+    time                : time, real, 3 long [default scale]
+    vclk_s#branch       : current, real, 3 long
+    xdut.x1p            : voltage, real, 3 long
+"""
+STOP = "doAnalyses: TRAN:  Timestep too small; time = 2.04125e-05, timestep = 6.25e-21\n"
 
 
 def _fake(outcomes, seen):
-    """A stand-in for modelrun.run_spice: writes d/mod/run.log with the next outcome's text and
-    raises for a failed one, as run_spice does."""
+    """A stand-in for modelrun.run_spice: the node listing for the first call, then for each run the
+    next outcome (ok, mod.dat rows as (t, bit), checkpoint time or None) written into d/name/, raising
+    for a stopped run as run_spice does."""
     def spice(name, text, d):
-        seen.append(text)
-        ok, log = outcomes.pop(0)
-        os.makedirs(os.path.join(d, name), exist_ok=True)
-        with open(os.path.join(d, name, "run.log"), "w", encoding="utf-8") as f:
-            f.write(log)
+        seen.append((name, text))
+        f = os.path.join(d, name)
+        os.makedirs(f, exist_ok=True)
+        if name == "mod_nodes":
+            return DISPLAY
+        ok, rows, t_ck = outcomes.pop(0)
+        with open(os.path.join(f, "mod.dat"), "w", encoding="utf-8") as g:
+            g.write("time bit\n" + "".join(f"{t:.6e} {b}\n" for t, b in rows))
+        if t_ck is not None:
+            with open(os.path.join(f, "ckpt.par"), "w", encoding="utf-8") as g:
+                g.write(f"t_last {t_ck + 7e-9:.6e}\nt_ck {t_ck:.6e}\n")
+            with open(os.path.join(f, "ckpt.ic"), "w", encoding="utf-8") as g:
+                g.write(".ic v(xdut.x1p)=0.57\n.ic v(bit)=1.2\n")
+        log = "done" if ok else STOP
+        with open(os.path.join(f, "run.log"), "w", encoding="utf-8") as g:
+            g.write(log)
         if not ok:
             raise ModelRunError(f"{name}: ngspice exited 1")
         return log
     return spice
 
 
-def test_run_deck_first_run_stands(tmp_path):
+def test_node_names_and_forced_nodes():
+    assert modbench.node_names(DISPLAY) == ["bit", "clk_src", "rst_n", "xdut.x1p"]
+    assert {"clk_src", "rst_src", "0"} <= modbench.source_nodes(DECK)
+    assert "xdut.x1p" not in modbench.source_nodes(DECK)
+
+
+def test_run_deck_that_goes_through(tmp_path):
     seen = []
-    log, trtol = modbench.run_deck(DECK, str(tmp_path), _fake([(True, "done")], seen))
-    assert (log, trtol) == ("done", 14) and seen == [DECK]
+    n = modbench.run_deck(DECK, str(tmp_path), _fake([(True, [(0, 0), (1e-6, 1)], 95e-9)], seen))
+    assert n == 0 and [x[0] for x in seen] == ["mod_nodes", "mod"]
+    run = seen[1][1]
+    # every node but the sources' is saved and checkpointed; the deck's parts are all there, in order
+    assert "v(xdut.x1p)" in run and "find v(rst_n)" in run and "find v(clk_src)" not in run
+    assert run.index("tran 10p 10p") < run.index("\nrun\n") < run.index("wrdata") < run.index("t_first")
 
 
-def test_run_deck_reruns_a_stop_at_trtol_7(tmp_path):
+def test_run_deck_continues_from_the_checkpoint(tmp_path):
     seen = []
-    stop = "doAnalyses: TRAN:  Timestep too small; time = 2.04125e-05, timestep = 6.25e-21\n"
-    log, trtol = modbench.run_deck(DECK, str(tmp_path), _fake([(False, stop), (True, "done")], seen))
-    assert (log, trtol) == ("done", 7)
-    assert "trtol=14" in seen[0] and "trtol=7" in seen[1] and "trtol=14" not in seen[1]
-    assert (tmp_path / "mod" / "run_stopped.log").read_text() == stop
+    t_ck = 20.305e-6                     # 5 ns before the CLK rise at 20.31 us
+    first = (False, [(0, 0), (20.2e-6, 1), (20.3e-6, 0), (20.4e-6, 1)], t_ck)
+    cont = (True, [(0, 1), (0.1e-6, 0), (8.7e-6, 1)], None)
+    n = modbench.run_deck(DECK, str(tmp_path), _fake([first, cont], seen))
+    assert n == 1 and [x[0] for x in seen] == ["mod_nodes", "mod", "mod_c1"]
+    c = seen[2][1]
+    assert "PULSE(0 {vddd} 5e-09 0.2n" in c                    # rises 5 ns after the deck's zero
+    assert "VRST_S rst_src 0 {vddd}" in c                       # the reset stays released
+    assert ".tran 1n {(trst + 28.95u) - 2.0305e-05} 0 5n" in c
+    assert ".ic v(xdut.x1p)=0.57" in c and "{ic_vcmo}" not in c and ".nodeset" not in c and "+ v(xdut.vbp)" not in c
+    assert "tran 10p 10p" not in c and "t_first" not in c and "wrdata" in c
+    assert "let ck_tl = time[length(time)-1] + 2.0305e-05" in c
+    rec = (tmp_path / "mod" / "mod.dat").read_text().splitlines()
+    times = [float(r.split()[0]) for r in rec[1:]]
+    # the first run's rows before the checkpoint, then the continuation's from it, in order
+    assert rec[0] == "time bit" and times == pytest.approx([0, 20.2e-6, 20.3e-6, t_ck, t_ck + 0.1e-6, t_ck + 8.7e-6])
+    assert [r.split()[1] for r in rec[1:]] == ["0", "1", "0", "1", "0", "1"]
 
 
-def test_run_deck_other_failure_or_second_stop_raises(tmp_path):
-    with pytest.raises(ModelRunError):
-        modbench.run_deck(DECK, str(tmp_path), _fake([(False, "singular matrix")], []))
-    stop = "Timestep too small; time = 1e-06, timestep = 1e-20\n"
-    with pytest.raises(ModelRunError):
-        modbench.run_deck(DECK, str(tmp_path), _fake([(False, stop), (False, stop)], []))
+def test_run_deck_other_failure_or_no_progress_raises(tmp_path):
+    # a failure that is not a stop is passed on
+    spice = _fake([(True, [(0, 0), (1e-6, 1)], None)], [])
+    def singular(name, text, d):
+        if name == "mod":
+            os.makedirs(os.path.join(d, name), exist_ok=True)
+            (tmp_path / "a" / "mod" / "run.log").write_text("singular matrix")
+            raise ModelRunError("mod: singular matrix")
+        return spice(name, text, d)
+    with pytest.raises(ModelRunError, match="singular"):
+        modbench.run_deck(DECK, str(tmp_path / "a"), singular)
+    # a stop that left no checkpoint
+    with pytest.raises(ModelRunError, match="no checkpoint"):
+        modbench.run_deck(DECK, str(tmp_path / "b"), _fake([(False, [(0, 0), (1e-6, 1)], None)], []))
+    # a continuation that stops before its own first checkpoint makes no progress
+    t_ck = 1.105e-6
+    outs = [(False, [(0, 0), (1.2e-6, 1)], t_ck), (False, [(0, 0), (2e-9, 1)], t_ck)]
+    with pytest.raises(ModelRunError, match="before its first checkpoint"):
+        modbench.run_deck(DECK, str(tmp_path / "c"), _fake(outs, []))
 
 
-def test_run_deck_needs_exactly_one_trtol_line(tmp_path):
-    for deck in (DECK.replace("trtol=14", "trtol=10"), DECK + "option reltol=1e-3 trtol=14\n"):
+def test_run_deck_needs_every_part(tmp_path):
+    for deck in (DECK.replace("* @timing\n", ""), DECK.replace("* @record", "* @recrod"),
+                 DECK.replace("* @save\n", "* @save\n* @save\n")):
         with pytest.raises(ModelRunError):
-            modbench.run_deck(deck, str(tmp_path), _fake([(True, "done")], []))
+            modbench.run_deck(deck, str(tmp_path), _fake([(True, [(0, 0), (1e-6, 1)], None)], []))
+
+
+def test_continuation_needs_its_lines():
+    net, parts = modbench.split_deck(DECK)
+    with pytest.raises(ModelRunError):          # not a quiet instant before a CLK rise
+        modbench.continuation(net, parts, ["bit"], "", 20.33e-6)
+    with pytest.raises(ModelRunError):          # a clock that is not the bench's
+        modbench.continuation(net.replace(" 10n 0.2n", " 12n 0.2n"), parts, ["bit"], "", 20.305e-6)

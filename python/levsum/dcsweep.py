@@ -5,9 +5,9 @@
         a signoff command bench, run once for each input of `signoff sim ... --at uin=U1,U2,...`
         ($SIGNOFF_UIN): the whole modulator deck DECK (benches/mod_dc.sp) with the corner's kit lines
         and the listed cells, read by python/levsum/post.py mod; prints uin, ones_density (256 bits
-        after 32 settling cycles), density_err (ones_density - (1 + uin)/2), deck_trtol (14, or 7
-        where the first run stopped and the rerun of modbench.run_deck made the figures) and cpu_s
-        (the ngspice runs' CPU time, both runs where there were two). A run that stops or leaves its output unread prints no density and exits 1.
+        after 32 settling cycles), density_err (ones_density - (1 + uin)/2), restarts (the
+        continuations from checkpoints that modbench.run_deck needed, 0 for a run that went through)
+        and cpu_s (the ngspice runs' CPU time, continuations included). A run that stops or leaves its output unread prints no density and exits 1.
     python3 python/levsum/dcsweep.py table RUNS OUT --inputs U1,U2,... [--command CMD] [--commit C]
         reads each input's run under RUNS (signoff sim's spec/BENCH/ folder, one <corner>_uin_<U>
         folder an input) and writes the table OUT: each input's density, its error against
@@ -56,13 +56,13 @@ def run(deck):
         f.write(flatten(deck))
     t0 = _cpu_children()
     try:
-        _, trtol = run_deck(modelrun.assemble(flat, header, netlist), d)
+        restarts = run_deck(modelrun.assemble(flat, header, netlist), d)
     finally:
         cpu = _cpu_children() - t0
         print(f"cpu_s = {cpu:.6g}")
     density = dict(post_mod(os.path.join(d, "mod")))["ones_density"]
     return [("uin", uin), ("ones_density", density), ("density_err", density - target_density(uin)),
-            ("deck_trtol", float(trtol))]
+            ("restarts", float(restarts))]
 
 
 _FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -164,8 +164,9 @@ def table(runs, inputs, corner, command, commit):
         else:
             note = ""
         dens, err, verdict, cpu, why = judge(u, figs)
-        if figs.get("deck_trtol") == 7:
-            why = "; ".join(x for x in (why, "stopped at trtol 14, figures from the rerun at trtol 7") if x)
+        if figs.get("restarts"):
+            n = int(figs["restarts"])
+            why = "; ".join(x for x in (why, f"stopped, continued from {n} checkpoint{'s' if n > 1 else ''}") if x)
         ok &= verdict == "pass"
         if cells is None:
             try:

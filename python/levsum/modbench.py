@@ -13,11 +13,13 @@ In one run at one corner:
   3. the model (model/levsum_model.sv) at the same DC input UIN for the same cycles after its reset, with
      its seeded noise: model_density over the same 256 cycles after 32, and
      model_diff = |model_density - ones_density|, the agreement row's figure.
-If the transistor run stops on 'timestep too small', it is run once more whole at the default
-truncation-error factor (trtol 7, that of the reference runs) in place of the deck's 14: ngspice
-does not go back to the last accepted solution after a failed Newton solve, and with the kit's models
-compiled through OSDI (no voltage limiting) one diverged solve ends the run (doc/failures.md, entries
-73 and 75). The figure deck_trtol says which run made the figures; a second stop is an error.
+If the transistor run stops on 'timestep too small' (one diverged Newton solve, from which ngspice
+does not go back with the kit's OSDI models: doc/failures.md, entry 75), it is continued from a
+checkpoint: every external node's voltage at the last clock period's quiet end before the stop (5 ns
+before CLK rises), written by the run itself; a continuation deck (the same circuit, its clock and
+reset sources moved to the checkpoint's time, every node started there by .ic) runs to the same end,
+and the records are joined at the checkpoint. At most MAX_RESTARTS continuations; the figure restarts
+says how many were needed.
 The transistor deck's counted window starts 32 cycles after the first bit that follows the reset's
 release; the model's bit n is the n-th decision after its reset, so both count bits 32 to 287.
 Any failed simulation or unread figure prints no figure and exits 1.
@@ -75,37 +77,213 @@ def flatten(path, root=modelrun.ROOT, depth=0):
 
 
 _STOP = re.compile(r"timestep too small", re.I)
-_TRTOL = re.compile(r"^(option\s+reltol=1e-3\s+)trtol=14\s*$", re.M)
-TRTOL_DECK, TRTOL_RERUN = 14, 7
+PARTS = ("save", "start", "run", "record", "timing")
+MAX_RESTARTS = 4
+PERIOD, CLK_RISE, QUIET = 100e-9, 10e-9, 5e-9   # the bench clock (benches/clock.inc): rises at 10 ns + k*100 ns
 
 
-def tighten(text):
-    """The deck `text` with its one run-time option line 'option reltol=1e-3 trtol=14' at trtol 7."""
-    new, n = _TRTOL.subn(r"\1trtol=7", text)
-    if n != 1:
-        raise modelrun.ModelRunError(f"deck: {n} lines 'option reltol=1e-3 trtol=14', 1 expected")
-    return new
+def split_deck(text):
+    """(netlist, {part: text}): the assembled deck's lines before '.control', and its control block's
+    parts, each opened by a line '* @part' (benches/mod_common.inc); every part of PARTS exactly once."""
+    lines = text.splitlines()
+    try:
+        i = next(n for n, ln in enumerate(lines) if ln.strip().lower() == ".control")
+        j = next(n for n, ln in enumerate(lines) if n > i and ln.strip().lower() == ".endc")
+    except StopIteration:
+        raise modelrun.ModelRunError("deck: no .control ... .endc block") from None
+    parts, cur = {}, None
+    for ln in lines[i + 1:j]:
+        m = re.match(r"^\*\s*@(\w+)\s*$", ln)
+        if m:
+            cur = m.group(1)
+            if cur not in PARTS or cur in parts:
+                raise modelrun.ModelRunError(f"deck: control part @{cur} unknown or given twice")
+            parts[cur] = []
+        elif cur is not None:
+            parts[cur].append(ln)
+    missing = [p for p in PARTS if p not in parts]
+    if missing:
+        raise modelrun.ModelRunError(f"deck: control part(s) {' '.join('@' + p for p in missing)} missing")
+    return "\n".join(lines[:i]) + "\n", {k: "\n".join(v) + "\n" for k, v in parts.items()}
+
+
+def source_nodes(netlist):
+    """The nodes of the top level's voltage sources (lower case): an .ic there would fight the source."""
+    out, depth = {"0"}, 0
+    for ln in netlist.splitlines():
+        f = ln.split()
+        if not f:
+            continue
+        k = f[0].lower()
+        if k == ".subckt":
+            depth += 1
+        elif k == ".ends":
+            depth -= 1
+        elif depth == 0 and k.startswith("v") and len(f) >= 3:
+            out.update((f[1].lower(), f[2].lower()))
+    return out
+
+
+def node_names(display_log):
+    """The circuit's node voltages listed by ngspice's `display` (lines 'name : voltage, ...'), the
+    models' internal nodes (names with '#') left out."""
+    names = re.findall(r"^\s+([^\s:]+)\s*:\s*voltage,", display_log, re.M)
+    return sorted({n.lower() for n in names if "#" not in n})
+
+
+def checkpoint_block(nodes, offset):
+    """Control lines that write ckpt.par (t_last: the record's last instant, t_ck: the checkpoint, both
+    absolute) and ckpt.ic (.ic lines of every node at t_ck), t_ck the last quiet instant (QUIET before
+    a CLK rise) at least that long before the record's end; `offset` is the deck's own time zero."""
+    out = ["* checkpoint (python/levsum/modbench.py): where the run stopped, the state it continues from",
+           f"let ck_tl = time[length(time)-1] + {offset:.12g}",
+           f"let ck_t = {PERIOD:.12g}*floor((ck_tl - {CLK_RISE:.12g})/{PERIOD:.12g}) + {CLK_RISE - QUIET:.12g}",
+           f"let ck_loc = ck_t - {offset:.12g}",
+           'echo "t_last $&ck_tl" > ckpt.par',
+           'echo "t_ck $&ck_t" >> ckpt.par',
+           "if ck_loc > 0"]
+    for k, n in enumerate(nodes):
+        out.append(f"  meas tran ck_{k} find v({n}) at=$&ck_loc")
+        out.append(f'  echo ".ic v({n})=$&ck_{k}" {">" if k == 0 else ">>"} ckpt.ic')
+    out.append("end")
+    return "\n".join(out) + "\n"
+
+
+def save_block(nodes):
+    out = []
+    for i in range(0, len(nodes), 12):
+        out.append("save " + " ".join(f"v({n})" for n in nodes[i:i + 12]))
+    return "\n".join(out) + "\n"
+
+
+def continuation(netlist, parts, nodes, ic_text, t_ck):
+    """The deck that continues from the checkpoint at absolute time t_ck: the netlist without its own
+    .ic and .nodeset lines, the clock delayed so that it rises QUIET after the deck's zero, the reset
+    source held released, the end moved back by t_ck, the checkpoint's .ic lines; its control the
+    deck's @save, @run and @record parts and a checkpoint of its own."""
+    if abs((t_ck - (CLK_RISE - QUIET)) / PERIOD - round((t_ck - (CLK_RISE - QUIET)) / PERIOD)) > 1e-6:
+        raise modelrun.ModelRunError(f"checkpoint at {t_ck:.6g} s is not {QUIET:.3g} s before a CLK rise")
+    out, skip, n_clk, n_rst, n_tran = [], False, 0, 0, 0
+    for ln in netlist.splitlines():
+        low = ln.strip().lower()
+        if low.startswith("+") and skip:
+            continue
+        skip = low.startswith(".ic") or low.startswith(".nodeset")
+        if skip:
+            continue
+        new, k = re.subn(r"^(\s*vclk_s\s+clk_src\s+0\s+pulse\(\s*0\s+\{vddd\}\s+)10n(\s)",
+                         lambda m: f"{m.group(1)}{QUIET:.12g}{m.group(2)}", ln, flags=re.I)
+        n_clk += k
+        new, k = re.subn(r"^(\s*vrst_s\s+rst_src\s+0\s+)pulse\(.*\)\s*$", r"\1{vddd}", new, flags=re.I)
+        n_rst += k
+        new, k = re.subn(r"^\s*\.tran\s+1n\s+\{(.+)\}\s+0\s+5n\s*$",
+                         lambda m: f".tran 1n {{({m.group(1)}) - {t_ck:.12g}}} 0 5n", new, flags=re.I)
+        n_tran += k
+        out.append(new)
+    if (n_clk, n_rst, n_tran) != (1, 1, 1):
+        raise modelrun.ModelRunError(f"deck: {n_clk} clock, {n_rst} reset and {n_tran} .tran lines to move"
+                                     ", 1 of each expected")
+    ctrl = ".control\n" + parts["save"] + save_block(nodes) + parts["run"] + parts["record"] + \
+        checkpoint_block(nodes, t_ck) + ".endc\n"
+    return "\n".join(out) + "\n" + ic_text + ctrl + ".end\n"
+
+
+def _read_ckpt(folder):
+    try:
+        with open(os.path.join(folder, "ckpt.par"), encoding="utf-8") as f:
+            par = dict(ln.split() for ln in f.read().splitlines() if ln.strip())
+        with open(os.path.join(folder, "ckpt.ic"), encoding="utf-8") as f:
+            ic = f.read()
+        return float(par["t_ck"]), ic
+    except (OSError, KeyError, ValueError) as e:
+        raise modelrun.ModelRunError(f"{folder}: the stopped run left no checkpoint ({e})") from None
+
+
+def _read_rows(path):
+    with open(path, encoding="utf-8") as f:
+        lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    if len(lines) < 2:
+        raise modelrun.ModelRunError(f"{path}: no data rows")
+    return lines[0], [ln.split() for ln in lines[1:]]
+
+
+def join_records(segments, out):
+    """Write `out`, the record joined from segments [(mod.dat path, offset, t_end)]: each segment's
+    rows from its offset (its own time plus the offset) up to, not including, t_end (None: to its
+    end). Every segment must have the same header and reach its t_end."""
+    head, rows = None, []
+    for path, off, t_end in segments:
+        h, r = _read_rows(path)
+        if head is not None and h.split() != head.split():
+            raise modelrun.ModelRunError(f"{path}: header '{h}' differs from '{head}'")
+        head = h
+        last = float(r[-1][0]) + off
+        if t_end is not None and last < t_end:
+            raise modelrun.ModelRunError(f"{path}: ends at {last:.6g} s, before its checkpoint {t_end:.6g} s")
+        for f in r:
+            t = float(f[0]) + off
+            if t_end is None or t < t_end:
+                rows.append([f"{t:.12e}"] + f[1:])
+    with open(out, "w", encoding="utf-8") as f:
+        f.write(head + "\n" + "\n".join(" ".join(r) for r in rows) + "\n")
 
 
 def run_deck(text, d, spice=None):
-    """Run the assembled modulator deck `text` in d/mod/; returns (log, trtol of the run that made
-    it). A run that stops on 'timestep too small' is run once more at TRTOL_RERUN (its log kept as
-    d/mod/run_stopped.log); any other failure, or a second stop, raises."""
+    """Run the assembled modulator deck `text` in d/mod/ and return the number of continuations it
+    needed (d/mod/mod.dat is then the joined record, each part kept as mod_partK.dat)."""
     spice = spice or modelrun.run_spice
-    tight = tighten(text)          # checked before the first run: a deck without the line is an error
+    netlist, parts = split_deck(text)
+    # the circuit's nodes: a 10 ps transient with every vector saved, listed by `display`
+    names = spice("mod_nodes", netlist + ".control\ntran 10p 10p\ndisplay\n.endc\n.end\n", d)
+    forced = source_nodes(netlist)
+    nodes = [n for n in node_names(names) if n not in forced]
+    if not nodes:
+        raise modelrun.ModelRunError("deck: no node voltages listed")
+    first = ".control\n" + parts["save"] + save_block(nodes) + parts["start"] + parts["run"] + \
+        parts["record"] + parts["timing"] + checkpoint_block(nodes, 0.0) + ".endc\n.end\n"
+    mod = os.path.join(d, "mod")
+    folders, offsets = ["mod"], [0.0]
     try:
-        return spice("mod", text, d), TRTOL_DECK
+        spice("mod", netlist + first, d)
+        return 0
     except modelrun.ModelRunError:
-        log = os.path.join(d, "mod", "run.log")
-        with open(log, encoding="utf-8") as f:
-            first = f.read()
-        if not _STOP.search(first):
+        if not _stopped(mod):
             raise
-        os.replace(log, os.path.join(d, "mod", "run_stopped.log"))
-        m = re.search(r"timestep too small; time = (\S+),", first, re.I)
-        print(f"modbench: the run at trtol {TRTOL_DECK} stopped at {m.group(1) if m else 'an unread time'} s"
-              f" ('timestep too small'); run again at trtol {TRTOL_RERUN}", file=sys.stderr)
-    return spice("mod", tight, d), TRTOL_RERUN
+    checkpoints = []
+    for k in range(1, MAX_RESTARTS + 1):
+        t_ck, ic = _read_ckpt(os.path.join(d, folders[-1]))
+        if t_ck <= offsets[-1]:
+            raise modelrun.ModelRunError(f"{folders[-1]}: stopped before its first checkpoint "
+                                         f"(at {t_ck:.6g} s, the deck starts at {offsets[-1]:.6g} s)")
+        checkpoints.append(t_ck)
+        print(f"modbench: {folders[-1]} stopped ('timestep too small'); continued from {t_ck:.6g} s",
+              file=sys.stderr)
+        name = f"mod_c{k}"
+        folders.append(name)
+        offsets.append(t_ck)
+        try:
+            spice(name, continuation(netlist, parts, nodes, ic, t_ck), d)
+        except modelrun.ModelRunError:
+            if not _stopped(os.path.join(d, name)):
+                raise
+            continue
+        segs = []
+        for i, f in enumerate(folders):
+            src = os.path.join(d, f, "mod.dat")
+            part = os.path.join(mod, f"mod_part{i}.dat")
+            os.replace(src, part)
+            segs.append((part, offsets[i], checkpoints[i] if i < len(checkpoints) else None))
+        join_records(segs, os.path.join(mod, "mod.dat"))
+        return k
+    raise modelrun.ModelRunError(f"mod: stopped again after {MAX_RESTARTS} continuations")
+
+
+def _stopped(folder):
+    try:
+        with open(os.path.join(folder, "run.log"), encoding="utf-8") as f:
+            return bool(_STOP.search(f.read()))
+    except OSError:
+        return False
 
 
 def run(deck, uin):
@@ -115,10 +293,8 @@ def run(deck, uin):
     flat = os.path.join(d, "mod_deck.sp")
     with open(flat, "w", encoding="utf-8") as f:
         f.write(flatten(deck))
-    log, trtol = run_deck(modelrun.assemble(flat, header, netlist), d)
-    figs = list(modelrun.figures_from(log, ("sum_cm_mv", "sum2_cm_mv"), deck).items())
-    figs += [("deck_trtol", float(trtol))]
-    figs += post_mod(os.path.join(d, "mod"))
+    restarts = run_deck(modelrun.assemble(flat, header, netlist), d)
+    figs = post_mod(os.path.join(d, "mod")) + [("restarts", float(restarts))]
     density = dict(figs)["ones_density"]
     # 2. the model's parameters, from this corner's block simulations
     params, pfigs = modelrun.block_params(d)

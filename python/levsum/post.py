@@ -7,7 +7,7 @@ Files are read from $SIGNOFF_DIR (else the current folder). Waveforms come from 
 `set wr_singlescale; set wr_vecnames; wrdata FILE vec ...`: a header row `time a b ...`, then
 numeric rows. Parameters come from FILE.par, lines `key value` (blank lines and # comments allowed).
 
-mod   mod.dat (time bit x1p x1n x2p x2n vcmo vcmi vdda ptot), mod.par (period t_first skip count
+mod   mod.dat (time bit x1p x1n x2p x2n vcmo vcmi vdda ptot scm1 scm2), mod.par (period t_first skip count
       vddd t_p1_end_first t_p2_end_first t_release vcmo_ratio vcmi_ratio, optional t_hold_start).
       Prints
         ones_density  ones among `count` bits sampled at t_first + k*period, k = skip ..,
@@ -24,7 +24,10 @@ mod   mod.dat (time bit x1p x1n x2p x2n vcmo vcmi vdda ptot), mod.par (period t_
                       their peak-to-peak over those `count` periods;
         vcmo_hold_err_mv, vcmi_hold_err_mv
                       with t_hold_start (a long reset): the worst error over every sample from
-                      t_hold_start to t_release, while the reset holds the integrators.
+                      t_hold_start to t_release, while the reset holds the integrators;
+        sum_cm_mv, sum2_cm_mv
+                      the time average of scm1 and scm2 (each integrator's summing-node CM minus
+                      VCMI) from the first counted bit sample to the last.
 step  step.dat (time outd), step.par (t_step final span tol_rel, optional t_step2 final2 span2,
       optional window ends t_end, t_end2). Prints settle_ns, the worse of the steps, each to
       tol_rel*|span| of its final value within its window; without t_end the first step's window
@@ -119,7 +122,7 @@ def read_par(path, required, optional=()):
 
 
 def post_mod(d):
-    cols = ("time", "bit", "x1p", "x1n", "x2p", "x2n", "vcmo", "vcmi", "vdda", "ptot")
+    cols = ("time", "bit", "x1p", "x1n", "x2p", "x2n", "vcmo", "vcmi", "vdda", "ptot", "scm1", "scm2")
     w = read_dat(os.path.join(d, "mod.dat"), cols)
     p = read_par(os.path.join(d, "mod.par"),
                  ("period", "t_first", "skip", "count", "vddd", "t_p1_end_first", "t_p2_end_first",
@@ -153,6 +156,9 @@ def post_mod(d):
             if not np.any(held):
                 raise PostError("no sample between t_hold_start and t_release")
             figures.append((name + "_hold_err_mv", 1e3 * float(np.max(np.abs(err[held])))))
+    t_c0 = p["t_first"] + k[0] * period
+    for name, col in (("sum_cm_mv", "scm1"), ("sum2_cm_mv", "scm2")):
+        figures.append((name, 1e3 * time_average(t, w[col], t_c0, t_last)))
     return figures
 
 
