@@ -110,12 +110,13 @@ def _fake(outcomes, seen):
         os.makedirs(f, exist_ok=True)
         if name == "mod_nodes":
             return DISPLAY
-        ok, rows, t_ck = outcomes.pop(0)
+        ok, rows, t_ck, *rest = outcomes.pop(0)
+        t_last = rest[0] if rest else (t_ck or 0) + 7e-9
         with open(os.path.join(f, "mod.dat"), "w", encoding="utf-8") as g:
             g.write("time bit\n" + "".join(f"{t:.6e} {b}\n" for t, b in rows))
         if t_ck is not None:
             with open(os.path.join(f, "ckpt.par"), "w", encoding="utf-8") as g:
-                g.write(f"t_last {t_ck + 7e-9:.6e}\nt_ck {t_ck:.6e}\n")
+                g.write(f"t_last {t_last:.6e}\nt_ck {t_ck:.6e}\n")
             with open(os.path.join(f, "ckpt.ic"), "w", encoding="utf-8") as g:
                 g.write(".ic v(xdut.x1p)=0.57\n.ic v(bit)=1.2\n")
         log = "done" if ok else STOP
@@ -147,21 +148,37 @@ def test_run_deck_continues_from_the_checkpoint(tmp_path):
     seen = []
     t_ck = 20.305e-6                     # 5 ns before the CLK rise at 20.31 us
     first = (False, [(0, 0), (20.2e-6, 1), (20.3e-6, 0), (20.4e-6, 1)], t_ck)
-    cont = (True, [(0, 1), (0.1e-6, 0), (8.7e-6, 1)], None)
-    n = modbench.run_deck(DECK, str(tmp_path), _fake([first, cont], seen))
-    assert n == 1 and [x[0] for x in seen] == ["mod_nodes", "mod", "mod_c1"]
-    c = seen[2][1]
-    assert "PULSE(0 {vddd} 5e-09 0.2n" in c                    # rises 5 ns after the deck's zero
-    assert "VRST_S rst_src 0 {vddd}" in c                       # the reset stays released
-    assert ".tran 1n {(trst + 28.95u) - 2.0305e-05} 0 5n" in c
-    assert ".ic v(xdut.x1p)=0.57" in c and "{ic_vcmo}" not in c and ".nodeset" not in c and "+ v(xdut.vbp)" not in c
-    assert "tran 10p 10p" not in c and "t_first" not in c and "wrdata" in c
-    assert "let ck_tl = time[length(time)-1] + 2.0305e-05" in c
+    # two periods at trtol 7 past the stop: its record to 210 ns, its own checkpoint at 200 ns
+    past = (True, [(0, 1), (0.1e-6, 0), (0.21e-6, 1)], t_ck + 0.2e-6, t_ck + 0.21e-6)
+    rest = (True, [(0, 1), (0.1e-6, 0), (8.5e-6, 1)], t_ck + 8.5e-6 - 5e-9)
+    n = modbench.run_deck(DECK, str(tmp_path), _fake([first, past, rest], seen))
+    assert n == 1 and [x[0] for x in seen] == ["mod_nodes", "mod", "mod_c1a", "mod_c1b"]
+    a, b = seen[2][1], seen[3][1]
+    assert "PULSE(0 {vddd} 5e-09 0.2n" in a and "PULSE(0 {vddd} 5e-09 0.2n" in b   # rises 5 ns after zero
+    assert "VRST_S rst_src 0 {vddd}" in a                       # the reset stays released
+    assert ".tran 1n {min((trst + 28.95u) - 2.0305e-05, 2.1e-07)} 0 5n" in a
+    assert ".tran 1n {(trst + 28.95u) - 2.0505e-05} 0 5n" in b
+    assert "trtol=7" in a and "trtol=14" not in a and "trtol=14" in b
+    assert ".ic v(xdut.x1p)=0.57" in a and "{ic_vcmo}" not in a and ".nodeset" not in a and "+ v(xdut.vbp)" not in a
+    assert "tran 10p 10p" not in a and "t_first" not in a and "wrdata" in a
+    assert "let ck_tl = time[length(time)-1] + 2.0305e-05" in a
     rec = (tmp_path / "mod" / "mod.dat").read_text().splitlines()
     times = [float(r.split()[0]) for r in rec[1:]]
-    # the first run's rows before the checkpoint, then the continuation's from it, in order
-    assert rec[0] == "time bit" and times == pytest.approx([0, 20.2e-6, 20.3e-6, t_ck, t_ck + 0.1e-6, t_ck + 8.7e-6])
-    assert [r.split()[1] for r in rec[1:]] == ["0", "1", "0", "1", "0", "1"]
+    # the first run's rows before the checkpoint, the two periods, then the rest, in order
+    assert rec[0] == "time bit"
+    assert times == pytest.approx([0, 20.2e-6, 20.3e-6, t_ck, t_ck + 0.1e-6, t_ck + 0.2e-6, t_ck + 0.3e-6,
+                                   t_ck + 8.7e-6])
+    assert [r.split()[1] for r in rec[1:]] == ["0", "1", "0", "1", "0", "1", "0", "1"]
+
+
+def test_run_deck_stop_near_the_end(tmp_path):
+    # the two periods at trtol 7 reach the deck's end: no further segment
+    seen = []
+    t_ck = 29.005e-6
+    first = (False, [(0, 0), (29e-6, 1), (29.05e-6, 0)], t_ck)
+    past = (True, [(0, 1), (0.095e-6, 0)], t_ck - 0.1e-6, t_ck + 0.095e-6)
+    assert modbench.run_deck(DECK, str(tmp_path), _fake([first, past], seen)) == 1
+    assert [x[0] for x in seen] == ["mod_nodes", "mod", "mod_c1a"]
 
 
 def test_run_deck_other_failure_or_no_progress_raises(tmp_path):
@@ -178,11 +195,17 @@ def test_run_deck_other_failure_or_no_progress_raises(tmp_path):
     # a stop that left no checkpoint
     with pytest.raises(ModelRunError, match="no checkpoint"):
         modbench.run_deck(DECK, str(tmp_path / "b"), _fake([(False, [(0, 0), (1e-6, 1)], None)], []))
-    # a continuation that stops before its own first checkpoint makes no progress
+    # the two periods at trtol 7 stop too
     t_ck = 1.105e-6
-    outs = [(False, [(0, 0), (1.2e-6, 1)], t_ck), (False, [(0, 0), (2e-9, 1)], t_ck)]
-    with pytest.raises(ModelRunError, match="before its first checkpoint"):
+    outs = [(False, [(0, 0), (1.2e-6, 1)], t_ck), (False, [(0, 0), (2e-9, 1)], None)]
+    with pytest.raises(ModelRunError, match="at trtol 7"):
         modbench.run_deck(DECK, str(tmp_path / "c"), _fake(outs, []))
+    # the segment at trtol 14 stops before its own first checkpoint: no progress
+    outs = [(False, [(0, 0), (1.2e-6, 1)], t_ck),
+            (True, [(0, 1), (0.21e-6, 0)], t_ck + 0.2e-6, t_ck + 0.21e-6),
+            (False, [(0, 0), (2e-9, 1)], t_ck + 0.2e-6 - 0.1e-6)]
+    with pytest.raises(ModelRunError, match="before its first checkpoint"):
+        modbench.run_deck(DECK, str(tmp_path / "d"), _fake(outs, []))
 
 
 def test_run_deck_needs_every_part(tmp_path):

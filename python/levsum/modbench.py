@@ -13,13 +13,14 @@ In one run at one corner:
   3. the model (model/levsum_model.sv) at the same DC input UIN for the same cycles after its reset, with
      its seeded noise: model_density over the same 256 cycles after 32, and
      model_diff = |model_density - ones_density|, the agreement row's figure.
-If the transistor run stops on 'timestep too small' (one diverged Newton solve, from which ngspice
-does not go back with the kit's OSDI models: doc/failures.md, entry 75), it is continued from a
-checkpoint: every external node's voltage at the last clock period's quiet end before the stop (5 ns
-before CLK rises), written by the run itself; a continuation deck (the same circuit, its clock and
-reset sources moved to the checkpoint's time, every node started there by .ic) runs to the same end,
-and the records are joined at the checkpoint. At most MAX_RESTARTS continuations; the figure restarts
-says how many were needed.
+If the transistor run stops on 'timestep too small' (one Newton solve diverged, and ngspice does not
+go back from it with the kit's OSDI models: doc/failures.md, entry 75), it is continued from a
+checkpoint: every node's voltage at the last quiet instant before the stop (5 ns before a CLK rise),
+written by the run itself. A continuation deck (the same circuit, its clock and reset sources moved to
+the checkpoint's time, every node started there by .ic) first runs two clock periods at trtol 7, the
+reference runs' factor, past the instant that stopped the run, then a second one goes on from that
+segment's own checkpoint at the deck's trtol 14 to the end; the records are joined at the checkpoints.
+At most MAX_RESTARTS such continuations; the figure restarts says how many were needed.
 The transistor deck's counted window starts 32 cycles after the first bit that follows the reset's
 release; the model's bit n is the n-th decision after its reset, so both count bits 32 to 287.
 Any failed simulation or unread figure prints no figure and exits 1.
@@ -156,11 +157,12 @@ def save_block(nodes):
     return "\n".join(out) + "\n"
 
 
-def continuation(netlist, parts, nodes, ic_text, t_ck):
+def continuation(netlist, parts, nodes, ic_text, t_ck, trtol=14, span=None):
     """The deck that continues from the checkpoint at absolute time t_ck: the netlist without its own
     .ic and .nodeset lines, the clock delayed so that it rises QUIET after the deck's zero, the reset
-    source held released, the end moved back by t_ck, the checkpoint's .ic lines; its control the
-    deck's @save, @run and @record parts and a checkpoint of its own."""
+    source held released, the end moved back by t_ck (and no later than `span` after it, if given),
+    the checkpoint's .ic lines; its control the deck's @save, @run (at `trtol`) and @record parts and
+    a checkpoint of its own."""
     if abs((t_ck - (CLK_RISE - QUIET)) / PERIOD - round((t_ck - (CLK_RISE - QUIET)) / PERIOD)) > 1e-6:
         raise modelrun.ModelRunError(f"checkpoint at {t_ck:.6g} s is not {QUIET:.3g} s before a CLK rise")
     out, skip, n_clk, n_rst, n_tran = [], False, 0, 0, 0
@@ -176,14 +178,21 @@ def continuation(netlist, parts, nodes, ic_text, t_ck):
         n_clk += k
         new, k = re.subn(r"^(\s*vrst_s\s+rst_src\s+0\s+)pulse\(.*\)\s*$", r"\1{vddd}", new, flags=re.I)
         n_rst += k
+        end = "({}) - " + f"{t_ck:.12g}"
+        if span is not None:
+            end = f"min({end}, {span:.12g})"
         new, k = re.subn(r"^\s*\.tran\s+1n\s+\{(.+)\}\s+0\s+5n\s*$",
-                         lambda m: f".tran 1n {{({m.group(1)}) - {t_ck:.12g}}} 0 5n", new, flags=re.I)
+                         lambda m: f".tran 1n {{{end.format(m.group(1))}}} 0 5n", new, flags=re.I)
         n_tran += k
         out.append(new)
     if (n_clk, n_rst, n_tran) != (1, 1, 1):
         raise modelrun.ModelRunError(f"deck: {n_clk} clock, {n_rst} reset and {n_tran} .tran lines to move"
                                      ", 1 of each expected")
-    ctrl = ".control\n" + parts["save"] + save_block(nodes) + parts["run"] + parts["record"] + \
+    run, k = re.subn(r"^(option\s+reltol=1e-3\s+)trtol=14\s*$", rf"\g<1>trtol={trtol:g}", parts["run"],
+                     flags=re.M)
+    if k != 1:
+        raise modelrun.ModelRunError(f"deck: {k} lines 'option reltol=1e-3 trtol=14' in @run, 1 expected")
+    ctrl = ".control\n" + parts["save"] + save_block(nodes) + run + parts["record"] + \
         checkpoint_block(nodes, t_ck) + ".endc\n"
     return "\n".join(out) + "\n" + ic_text + ctrl + ".end\n"
 
@@ -194,7 +203,7 @@ def _read_ckpt(folder):
             par = dict(ln.split() for ln in f.read().splitlines() if ln.strip())
         with open(os.path.join(folder, "ckpt.ic"), encoding="utf-8") as f:
             ic = f.read()
-        return float(par["t_ck"]), ic
+        return float(par["t_ck"]), float(par["t_last"]), ic
     except (OSError, KeyError, ValueError) as e:
         raise modelrun.ModelRunError(f"{folder}: the stopped run left no checkpoint ({e})") from None
 
@@ -242,40 +251,53 @@ def run_deck(text, d, spice=None):
     first = ".control\n" + parts["save"] + save_block(nodes) + parts["start"] + parts["run"] + \
         parts["record"] + parts["timing"] + checkpoint_block(nodes, 0.0) + ".endc\n.end\n"
     mod = os.path.join(d, "mod")
-    folders, offsets = ["mod"], [0.0]
     try:
         spice("mod", netlist + first, d)
         return 0
     except modelrun.ModelRunError:
         if not _stopped(mod):
             raise
-    checkpoints = []
+    segs = [("mod", 0.0)]          # (folder, its zero in absolute time), in order
     for k in range(1, MAX_RESTARTS + 1):
-        t_ck, ic = _read_ckpt(os.path.join(d, folders[-1]))
-        if t_ck <= offsets[-1]:
-            raise modelrun.ModelRunError(f"{folders[-1]}: stopped before its first checkpoint "
-                                         f"(at {t_ck:.6g} s, the deck starts at {offsets[-1]:.6g} s)")
-        checkpoints.append(t_ck)
-        print(f"modbench: {folders[-1]} stopped ('timestep too small'); continued from {t_ck:.6g} s",
-              file=sys.stderr)
-        name = f"mod_c{k}"
-        folders.append(name)
-        offsets.append(t_ck)
+        folder, off = segs[-1]
+        t_ck, _, ic = _read_ckpt(os.path.join(d, folder))
+        if t_ck <= off:
+            raise modelrun.ModelRunError(f"{folder}: stopped before its first checkpoint "
+                                         f"(at {t_ck:.6g} s, its record starts at {off:.6g} s)")
+        print(f"modbench: {folder} stopped ('timestep too small'); continued from {t_ck:.6g} s, two "
+              "periods at trtol 7, then at trtol 14", file=sys.stderr)
+        # past the instant that stopped it: two periods at the reference runs' trtol
+        name = f"mod_c{k}a"
+        span = 2 * PERIOD + 2 * QUIET
         try:
-            spice(name, continuation(netlist, parts, nodes, ic, t_ck), d)
+            spice(name, continuation(netlist, parts, nodes, ic, t_ck, trtol=7, span=span), d)
+        except modelrun.ModelRunError as e:
+            raise modelrun.ModelRunError(f"{name}: the continuation at trtol 7 from {t_ck:.6g} s failed "
+                                         f"too ({e})") from None
+        segs.append((name, t_ck))
+        t_ck2, t_last, ic2 = _read_ckpt(os.path.join(d, name))
+        if t_last < t_ck + span * (1 - 1e-6):        # the deck's end came first
+            break
+        if t_ck2 <= t_ck:
+            raise modelrun.ModelRunError(f"{name}: no checkpoint after {t_ck:.6g} s")
+        # then on at the deck's own trtol to the end
+        name = f"mod_c{k}b"
+        segs.append((name, t_ck2))
+        try:
+            spice(name, continuation(netlist, parts, nodes, ic2, t_ck2), d)
+            break
         except modelrun.ModelRunError:
             if not _stopped(os.path.join(d, name)):
                 raise
-            continue
-        segs = []
-        for i, f in enumerate(folders):
-            src = os.path.join(d, f, "mod.dat")
-            part = os.path.join(mod, f"mod_part{i}.dat")
-            os.replace(src, part)
-            segs.append((part, offsets[i], checkpoints[i] if i < len(checkpoints) else None))
-        join_records(segs, os.path.join(mod, "mod.dat"))
-        return k
-    raise modelrun.ModelRunError(f"mod: stopped again after {MAX_RESTARTS} continuations")
+    else:
+        raise modelrun.ModelRunError(f"mod: stopped again after {MAX_RESTARTS} continuations")
+    parts_out = []
+    for i, (f, off) in enumerate(segs):
+        part = os.path.join(mod, f"mod_part{i}.dat")
+        os.replace(os.path.join(d, f, "mod.dat"), part)
+        parts_out.append((part, off, segs[i + 1][1] if i + 1 < len(segs) else None))
+    join_records(parts_out, os.path.join(mod, "mod.dat"))
+    return k
 
 
 def _stopped(folder):

@@ -370,19 +370,25 @@ schematic simulations; the bench and corner are named.
 75. **Two of the locked modulator decks stopped with the new bias cell** (run T of the CI time record,
     commit ba1d448, clean clone: mod_zero at typ_1p20V_27C at 1.2125 us, mod_eighth at typ at
     20.4125 us, both 'timestep too small, trouble with node vdda'; the other corners ran through, and
-    run S with the earlier bias cell had none). The same failure as entry 73, at another edge and
-    block. Located (mod_zero's deck run to 1.25 us with every node saved): both stops are 2.5 ns after
-    a CLK rise, in the non-overlap gap with P2D and P1D both low, while the comparator regenerates (its
-    latch nodes at 0.57 and 0.86 V) and its output CMPP rises through the output register's input
-    threshold: the last accepted step (83 ps) moved the register's input stage by 0.7 V. With
-    `set ngdebug` ngspice reports every node NaN after the failed solve. Cause: a regenerating latch
-    makes the Newton matrix near-singular at a step close to its time constant, so one solve can
-    diverge; ngspice's OSDI glue evaluates the kit's models at the last Newton iterate (it has no
-    predictor state and the models no voltage limiting), and the transient's retry at a smaller step
-    starts from that iterate, so one diverged solve ends the run at any smaller step. The bias cell
-    only moved the step sequence onto such a point: it is not a fault of a block, and the same deck
-    with trtol 7 or abstol 1e-10 ran past the instant. Tried: itl4 300 stopped at the same instant.
-    Fix: python/levsum/modbench.py runs a deck that stops on 'timestep too small' once more whole at
-    trtol 7 (the reference runs' factor, so no looser than the deck's own), keeps the stopped run's
-    log, and prints deck_trtol with the figures; a second stop is an error. The cost falls only on a
-    run that stops (one more deck's time).
+    run S with the earlier bias cell had none). The same failure as entry 73, at other instants.
+    Located (mod_zero's deck run to 1.25 us with every node saved): both stops are 2.5 ns after a CLK
+    rise, in the non-overlap gap with P2D and P1D both low, while the comparator regenerates (its latch
+    nodes at 0.57 and 0.86 V) and its output CMPP rises through the output register's input threshold:
+    the last accepted step (83 ps) moved the register's input stage by 0.7 V. The stop of entry 73 and
+    a third one (mod_eighth's deck at trtol 7, 17.41 us) are at a CLK rise itself. With `set ngdebug`
+    ngspice reports every node NaN after the failed solve. Cause: one Newton solve diverges (a
+    regenerating latch makes the matrix near-singular at a step close to its time constant), and
+    ngspice cannot recover from it: its OSDI interface evaluates the kit's models at the last Newton
+    iterate (no predictor state, and the models have no voltage limiting), and the transient's retry
+    at a smaller step starts from that iterate, so every smaller step fails too. It is not a fault of
+    a block: the bias cell only moved the step sequence onto such a point. Tried: trtol 7 and abstol
+    1e-10 ran past the first instant of mod_zero; trtol 7 for the whole of mod_eighth's deck stopped at
+    17.41 us instead; itl4 300 stopped at the same instant; a rerun at trtol 7 is therefore no mend.
+    Fix: python/levsum/modbench.py lists the circuit's nodes (a 10 ps run with every vector saved),
+    the deck saves them all and, where it stops, writes every node's voltage at the last quiet instant
+    before the stop (5 ns before a CLK rise, the integrators settled at the end of P2) as .ic lines; a
+    continuation deck (the same netlist, the clock delayed to rise 5 ns after its zero, the reset held
+    released, the end moved back, the deck's own .ic and .nodeset lines replaced by the checkpoint's)
+    runs to the same end from there, and the records are joined at the checkpoint. The new start
+    clears the step history that led to the stop. The figure restarts counts the continuations; at
+    most four, and a continuation that stops before its first checkpoint is an error.
