@@ -15,7 +15,7 @@
 #                   build/model_sweep.md (outside CI; recorded in doc/model.md)
 #   make dc-sweep   the modulator on transistors at typ at ten DC inputs (-1/2 to 1/2 in eighths, and
 #                   0.3), each run to its 288th cycle, one thread a run and all side by side: each
-#                   input's ones-density against (1 + u)/2 within 0.01, written to build/dc_sweep.md
+#                   input's ones-density against (1 + u)/2 within 0.01, written to doc/dc-sweep.md
 #                   (outside CI; python/levsum/dcsweep.py); exits non-zero if any input fails
 #   make layout     draw the first integrator (ota_fc, cmfb_sc, int1) in Magic into build/layout
 #                   (layout/int1.tcl)
@@ -145,7 +145,7 @@ DC_DIR     := $(BUILD)/signoff/dc_sweep
 dc-sweep: reduced
 	signoff sim signoff/levsum.toml mod_dc --corner typ_1p20V_27C --at uin=$(DC_INPUTS) -j $(DC_CORES) \
 	  --out $(DC_DIR) || echo "dc-sweep: signoff sim reported a failure; the table judges each input"
-	$(PYTHON) python/levsum/dcsweep.py table $(DC_DIR)/spec/mod_dc $(BUILD)/dc_sweep.md --inputs $(DC_INPUTS) \
+	$(PYTHON) python/levsum/dcsweep.py table $(DC_DIR)/spec/mod_dc doc/dc-sweep.md --inputs $(DC_INPUTS) \
 	  --corner typ_1p20V_27C --command "make dc-sweep DC_INPUTS=$(DC_INPUTS)" \
 	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with uncommitted changes')"
 

@@ -157,7 +157,8 @@ and run:
 `.ci/run` installs what these use and calls `make test`. Outside CI: `make ron` (the switch table's
 deck) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges,
 written to doc/crossings.md) and `make model-sweep` (the model's SNDR against amplitude and its stable DC
-range at typical, recorded in doc/model.md), `make sinc3-sim` and `make sinc3-flow` (the decimator's
+range at typical, recorded in doc/model.md), `make dc-sweep` (the modulator on transistors at typical
+at ten DC inputs, every run to its end, written to doc/dc-sweep.md), `make sinc3-sim` and `make sinc3-flow` (the decimator's
 benches, also in CI), and `make datasheet` (the datasheet's plots from a whole run's folder; it installs
 matplotlib into build/venv).
 
@@ -193,5 +194,5 @@ matplotlib into build/venv).
   specification's rows; `signoff/int1.toml` (with the locked `signoff/int1.limits.toml`): the drawn first
   integrator; `signoff/pending`: the open items.
 - `doc/`: the design review record (review.md, and design_review.rst for the plan's second review), the
-  switch table, the failure notes, the CI time record, the crossings, the layout record, the model
+  switch table, the failure notes, the CI time record, the crossings, the DC sweep, the layout record, the model
   (model.md), the decimator (sinc3.md) and the datasheet (datasheet.md, with its plots ds_*.png).

@@ -135,6 +135,13 @@ CPU-minutes are not comparable with runs A to R one for one; the two are compare
   minutes 53 seconds wall; 352.9 CPU-minutes (user 351.6, system 1.6); int1.toml and levsum.toml
   SIGNOFF OPEN, exit 0.
 
+- run T: commit ba1d448 (the bias cell with its VBN boost, the shorter rig benches and `make
+  dc-sweep`), a clean clone on all eight cores (CI=true, an empty HOME): 51 minutes wall;
+  int1.toml SIGNOFF OPEN, levsum.toml SIGNOFF FAIL: the modulator decks mod_zero and mod_eighth
+  stopped at typ_1p20V_27C ('timestep too small' at 1.2125 us and 20.4125 us), so the rows they
+  carry at typ gave no value (failure note 75). The landing of that commit failed CI for the same
+  reason.
+
 Time by bench in run S: the wall time of each simulation (its run folder's first file to its last),
 one thread a run, summed over its corners and samples; the four cores were shared with the other
 work at times, so the sum (377 minutes) is above the CPU time.
