@@ -145,7 +145,7 @@ DC_DIR     := $(BUILD)/signoff/dc_sweep
 dc-sweep: reduced
 	signoff sim signoff/levsum.toml mod_dc --corner typ_1p20V_27C --at uin=$(DC_INPUTS) -j $(DC_CORES) \
 	  --out $(DC_DIR) || echo "dc-sweep: signoff sim reported a failure; the table judges each input"
-	$(PYTHON) python/levsum/dcsweep.py table $(DC_DIR)/spec/mod_dc doc/dc-sweep.md --inputs $(DC_INPUTS) \
+	$(PYTHON) python/levsum/dcsweep.py table $(DC_DIR)/spec/mod_dc doc/dc-sweep.md --inputs=$(DC_INPUTS) \
 	  --corner typ_1p20V_27C --command "make dc-sweep DC_INPUTS=$(DC_INPUTS)" \
 	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ', with uncommitted changes')"
 

@@ -110,3 +110,13 @@ def test_run_folder_matched_by_number(tmp_path):
     _run(tmp_path, c, "0", "uin = 0\nones_density = 0.5\n")
     out = tmp_path / "t.md"
     assert dcsweep.main(["table", str(tmp_path), str(out), "--inputs", "0"]) == 2
+
+
+def test_main_takes_negative_inputs(tmp_path):
+    # the Makefile passes --inputs=LIST: a list that starts with a minus sign is a value, not an option
+    c = "typ_1p20V_27C"
+    _run(tmp_path, c, "-0.5", "uin = -0.5\nones_density = 0.25\n")
+    _run(tmp_path, c, "0.0", "uin = 0\nones_density = 0.5\n")
+    out = tmp_path / "t.md"
+    assert dcsweep.main(["table", str(tmp_path), str(out), "--inputs=-0.5,0"]) == 0
+    assert "| -0.5000 | 0.2500 | 0.2500 | +0.0000 | pass |" in out.read_text()
