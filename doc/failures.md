@@ -392,3 +392,8 @@ schematic simulations; the bench and corner are named.
     runs to the same end from there, and the records are joined at the checkpoint. The new start
     clears the step history that led to the stop. The figure restarts counts the continuations; at
     most four, and a continuation that stops before its first checkpoint is an error.
+76. **`make dc-sweep` stopped at its table step** (the ten-input sweep of commit a1c8285): argparse read
+    `--inputs -0.5,...` as a new option because the list starts with a minus sign, so the table was
+    not written although all ten runs had ended. The unit tests had used positive inputs only. Fix:
+    the Makefile passes `--inputs=LIST`, with a test that starts the list with -0.5; the table of
+    that sweep was written by the same command by hand (doc/dc-sweep.md says so).
