@@ -40,99 +40,103 @@ figure and reason.
 <!-- rows: written by tools/datasheet_table.py from the run named in the table -->
 | row | limit | typ | slow-hot | slow-cold | fast | margin | from | run |
 |---|---|---|---|---|---|---|---|---|
-| ota_dc_gain | >= 48 dB | 51.41 | 48.78 | 51.21 | 52.75 | 0.7841 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_settling | <= 40 ns | 25.6 | 33.03 | 32.34 | 22.03 | 6.973 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| pm_differential | >= 55 deg | 77.82 | 78.36 | 79.06 | 76.87 | 21.87 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| pm_common_mode | >= 55 deg | 89.6 | 90.33 | 90.18 | 88.4 | 33.4 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_psrr | >= 50 dB | 65.02 | - | - | - | 15.02 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| density_eighth | 0.5525 to 0.5725 | 0.5625 | 0.5625 | 0.5625 | 0.5625 | 0.01 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| cm_hold | <= 30 mV | 5.196 | 8.716 | 2.177 | 5.805 | 21.28 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| power | <= 2.8 mW | 1.47 | - | - | - | 1.33 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| density_zero | 0.49 to 0.51 | 0.5 | - | - | - | 0.01 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| density_quarter | 0.615 to 0.635 | 0.625 | - | - | - | 0.01 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| bias_startup_time | <= 5 us | 4.626 | 5.905 | 5.157 | 3.902 | -0.9054 | schematic | run P (commit 3c0d690) |
-| bias_startup_on | >= 1 uA | 4.555 | 4.723 | 3.423 | 5.087 | 2.423 | schematic | run P (commit 3c0d690) |
-| sndr | >= 66 dB | 68.68 | 68.93 | 69.46 | 68.56 | 2.556 | model (parameters from block simulations: extracted int1, OTA, CMFB; other blocks schematic) | run P (commit 3c0d690) |
-| sndr_stretch | >= 72 dB (stretch) | 68.68 | 68.93 | 69.46 | 68.56 | -3.444 | model (parameters from block simulations: extracted int1, OTA, CMFB; other blocks schematic) | run P (commit 3c0d690) |
-| agree_eighth | <= 0.01 | 0 | 0 | 0 | 0 | 0.01 | model against transistors (extracted int1, OTA, CMFB; other blocks schematic) | run P (commit 3c0d690) |
-| agree_zero | <= 0.01 | 0 | - | - | - | 0.01 | model against transistors (extracted int1, OTA, CMFB; other blocks schematic) | run P (commit 3c0d690) |
-| agree_quarter | <= 0.01 | 0 | - | - | - | 0.01 | model against transistors (extracted int1, OTA, CMFB; other blocks schematic) | run P (commit 3c0d690) |
-| offset_stretch | <= 1 mV (stretch) | 0.3264 | - | - | - | 0.6736 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| sinc3_bench | <= 0 | 0 | - | - | - | 0 | logic (RTL) | run P (commit 3c0d690) |
-| sinc3_reset | <= 0 | 0 | - | - | - | 0 | logic (RTL) | run P (commit 3c0d690) |
-| sinc3_route | <= 0 | 0 | - | - | - | 0 | logic (RTL, routed layout) | run P (commit 3c0d690) |
-| sinc3_setup_slow | >= 0 ns | 67.01 | - | - | - | 67.01 | logic (RTL, routed layout) | run P (commit 3c0d690) |
-| sinc3_hold_fast | >= 0 ns | 0.107 | - | - | - | 0.107 | logic (RTL, routed layout) | run P (commit 3c0d690) |
-| sinc3_setup_fast | >= 0 ns | 68.65 | - | - | - | 68.65 | logic (RTL, routed layout) | run P (commit 3c0d690) |
-| sinc3_hold_slow | >= 0 ns | 0.3167 | - | - | - | 0.3167 | logic (RTL, routed layout) | run P (commit 3c0d690) |
-| ota_ac_op_diff | -50 to 50 mV | -6.44e-10 | -5.63e-11 | 3.14e-10 | -1.71e-11 | 50 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| ota_ac_op_cm | -30 to 30 mV | 3.454 | 7.148 | -0.5825 | 3.044 | 22.85 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| ota_ac_dcpath | <= 0.1 dB | 3e-05 | 2e-05 | 1e-05 | 3e-05 | 0.09997 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_psr_op_diff | -50 to 50 mV | 1.333 | - | - | - | 48.67 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_psr_op_cm | -30 to 30 mV | 8.365 | - | - | - | 21.63 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_psr_dcpath | <= 0.1 dB | 4.01e-05 | - | - | - | 0.09996 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| ota_gain_swing_hi | >= 48 dB | 50.39 | 38.77 | 50.16 | 52.1 | -9.225 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| ota_gain_swing_lo | >= 48 dB | 50.39 | 38.77 | 50.16 | 52.1 | -9.228 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| cmfb_cm_p1 | <= 15 mV | 1.043 | 5.961 | 5.334 | 1.42 | 9.039 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| cmfb_cm_p2 | <= 15 mV | 1.023 | 6.101 | 5.2 | 1.582 | 8.899 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| clk_nonoverlap | >= 0.5 ns | 1.614 | 2.4 | 2.511 | 1.14 | 0.6397 | schematic | run P (commit 3c0d690) |
-| clk_p_to_pd | >= 0.3 ns | 0.5404 | 0.7759 | 0.8127 | 0.3906 | 0.0906 | schematic | run P (commit 3c0d690) |
-| clk_p1d_to_p2d | >= 1 ns | 1.669 | 2.473 | 2.582 | 1.174 | 0.1742 | schematic | run P (commit 3c0d690) |
-| clk_lost | <= 3 ns | 1.67 | 2.471 | 2.593 | 1.17 | 0.4072 | schematic | run P (commit 3c0d690) |
-| clk_edge | <= 0.3 ns | 0.1726 | 0.2723 | 0.2531 | 0.119 | 0.02773 | schematic | run P (commit 3c0d690) |
-| clk_power | <= 100 uW | 31.6 | - | - | - | 68.4 | schematic | run P (commit 3c0d690) |
-| logic_y_margin | >= 0.2 ns | 1.255 | 1.818 | 1.916 | 0.8968 | 0.6968 | schematic | run P (commit 3c0d690) |
-| comp_decide | <= 5 ns | 1.853 | 2.239 | 3.701 | 2.047 | 1.299 | schematic | run P (commit 3c0d690) |
-| comp_wrong | <= 0 | 0 | 0 | 0 | 0 | 0 | schematic | run P (commit 3c0d690) |
-| comp_kickback | <= 1 mV | 0.5662 | 0.3582 | 0.2884 | 0.8711 | 0.1289 | schematic | run P (commit 3c0d690) |
-| comp_offset_sigma | <= 10 mV | 6.117 | - | - | - | 3.883 | schematic | run P (commit 3c0d690) |
-| comp_power | <= 30 uW | 8.2 | - | - | - | 21.8 | schematic | run P (commit 3c0d690) |
-| refsw_tau | <= 1 ns | 0.3961 | 0.5248 | 0.5362 | 0.2857 | 0.4638 | schematic | run P (commit 3c0d690) |
-| refsw_qref | <= 1 % | 0 | 0 | 0 | 0 | 1 | schematic | run P (commit 3c0d690) |
-| bias_vbn | 0.25 to 0.45 V | 0.2953 | 0.2934 | 0.3168 | 0.2852 | 0.03524 | schematic | run P (commit 3c0d690) |
-| bias_power | <= 60 uW | 56.92 | - | - | - | 3.076 | schematic | run P (commit 3c0d690) |
-| int1_step_size | 237.5 to 262.5 mV | 249.3 | 245.4 | 246 | 249.5 | 7.875 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_step_x1_start | -5 to 5 mV | -0.9346 | 2.59 | 2.341 | -1.058 | 2.41 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_step_vcmo | -10 to 10 mV | -1.207 | 0.5403 | -2.007 | -1.31 | 7.993 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_step_vcmi | -10 to 10 mV | -0.718 | 1.076 | -1.789 | -1.259 | 8.211 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_step_x1_cm | -30 to 30 mV | -7.315 | 3.301 | -3.461 | -1.167 | 22.69 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_step_sum_cm | -50 to 50 mV | -8.637 | -5.142 | -5.191 | -7.221 | 41.36 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_offset_toggle | 118.8 to 131.2 mV | 123.5 | - | - | - | 4.717 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_offset_cm | -30 to 30 mV | 10.51 | - | - | - | 19.49 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| op_vs_tran_x1_cm | -5 to 5 mV | 2.501 | 3.467 | -0.3286 | 2.41 | 1.533 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| op_vs_tran_sum_cm | -5 to 5 mV | 1.32 | 1.653 | -1.906 | 0.7613 | 3.094 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| op_vs_tran_cmc | -5 to 5 mV | 0.3544 | -0.0796 | 0.0744 | 0.2032 | 4.646 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| op_vs_tran_vcmo | -10 to 10 mV | 0.1726 | 1.968 | -1.36 | -0.1084 | 8.032 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| op_vs_tran_vcmi | -10 to 10 mV | 0.02304 | 1.533 | -1.263 | -0.343 | 8.467 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| op_vs_tran_toggle | 118.8 to 131.2 mV | 123.7 | 123.4 | 123.7 | 123.9 | 4.609 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_sum_cm | -50 to 50 mV | 0.4888 | 0.6965 | 0.634 | 0.8182 | 49.18 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| mod_vcmo | <= 10 mV | 1.312 | 0.8244 | 1.851 | 1.791 | 8.149 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| mod_vcmi | <= 10 mV | 1.27 | 0.5212 | 1.625 | 1.548 | 8.375 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| mod_vcmo_release | -10 to 10 mV | -0.3639 | 0.9214 | -1.308 | -0.4521 | 8.692 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| mod_vcmi_release | -10 to 10 mV | -0.6489 | 0.04608 | -1.122 | -0.7239 | 8.878 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| mod_vcmo_held | <= 10 mV | 1.794 | 2.445 | 2.141 | 2.538 | 7.462 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| mod_vcmi_held | <= 10 mV | 2.419 | 4.897 | 2.044 | 2.283 | 5.103 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| mod_vcmo_ripple | <= 5 mV | 1.707 | 1.365 | 1.163 | 2.462 | 2.538 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| mod_vcmi_ripple | <= 5 mV | 3.778 | 4.44 | 4.244 | 4.235 | 0.5598 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int2_sum_cm | -50 to 50 mV | -4.524 | -6.568 | -0.8417 | -5.16 | 43.43 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| clk_rail_excursion | <= 50 mV | 44.53 | 40.9 | 54.09 | 42.47 | -4.089 | schematic | run P (commit 3c0d690) |
-| ota_loop_op_diff | -50 to 50 mV | 3.92e-09 | 5.67e-09 | -1.15e-08 | 4.98e-11 | 50 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| ota_loop_op_cm | -30 to 30 mV | 3.489 | 7.164 | -0.5741 | 3.123 | 22.84 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| ota_loop_dcpath | <= 0.5 deg | 0 | 0 | 0 | 0 | 0.5 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| ota_loop_phase_lf | -10 to 10 deg | -1.689 | -1.889 | -2.458 | 2.184 | 7.542 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| ota_loop_ugf_ratio | >= 0.333 | 0.3744 | 0.3683 | 0.3735 | 0.3712 | 0.03532 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_overshoot_agree | -5 to 5 % | -0.2061 | -0.4435 | -0.3418 | -0.00896 | 4.556 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_overshoot_step | 14.84 to 16.41 mV | 15.57 | 15.54 | 15.58 | 15.57 | 0.6995 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| ota_power | <= 0.7 mW | 0.6743 | - | - | - | 0.02574 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| cmfb_switch_tau | <= 2 ns | 0.3338 | 0.7009 | 1.2 | 0.1758 | 0.8002 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_eff_gain | >= 70 dB | 91.35 | 85.69 | 87.22 | 94.25 | 15.69 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_leak_ota_gain | >= 48 dB | 51.27 | 48.23 | 51.12 | 52.61 | 0.2294 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_leak_x1_cm | -30 to 30 mV | -7.035 | -2.178 | -5.2 | -11.74 | 18.26 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_leak_vcmi | -10 to 10 mV | -2.71 | -1.862 | -1.602 | -3.248 | 6.752 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_settling_extracted | <= 40 ns | 25.59 | 33.03 | 32.34 | 22.03 | 6.975 | extracted int1, OTA, CMFB; other blocks schematic | run P (commit 3c0d690) |
-| int1_cap_ratio | <= 0.5 % | 2.22e-14 | 2.22e-14 | 2.22e-14 | 2.22e-14 | 0.5 | extracted layout | run P (commit 3c0d690) |
-| int1_cap_sides | <= 0.5 % | 0 | 0 | 0 | 0 | 0.5 | extracted layout | run P (commit 3c0d690) |
-| int1_mim_plate_extra | <= 0.2 % | 0.7974 | 0.7974 | 0.7974 | 0.7974 | -0.5974 | extracted layout | run P (commit 3c0d690) |
+| ota_dc_gain | >= 48 dB | 51.44 | 48.86 | 51.09 | 52.79 | 0.8646 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_settling | <= 40 ns | 25.62 | 33.15 | 32.22 | 22.07 | 6.847 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| pm_differential | >= 55 deg | 77.86 | 78.46 | 78.91 | 76.94 | 21.94 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| pm_common_mode | >= 55 deg | 89.6 | 90.36 | 90.16 | 88.42 | 33.42 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_psrr | >= 50 dB | 66.04 | - | - | - | 16.04 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| density_eighth | 0.5525 to 0.5725 | 0.5625 | 0.5625 | 0.5625 | 0.5625 | 0.01 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| cm_hold | <= 30 mV | 4.628 | 7.041 | 1.494 | 4.962 | 22.96 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| power | <= 2.8 mW | 1.471 | - | - | - | 1.329 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| density_zero | 0.49 to 0.51 | 0.5 | - | - | - | 0.01 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| density_quarter | 0.615 to 0.635 | 0.625 | - | - | - | 0.01 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| bias_startup_time | <= 5 us | 3.189 | 4.094 | 3.92 | 2.508 | 0.9061 | schematic | run U (commit 1a43630) |
+| bias_startup_on | >= 1 uA | 4.555 | 4.723 | 3.423 | 5.087 | 2.423 | schematic | run U (commit 1a43630) |
+| sndr | >= 66 dB | 68.48 | 68.32 | 69.29 | 68.23 | 2.232 | model (parameters from block simulations: extracted int1, OTA, CMFB; other blocks schematic) | run U (commit 1a43630) |
+| sndr_stretch | >= 72 dB (stretch) | 68.48 | 68.32 | 69.29 | 68.23 | -3.768 | model (parameters from block simulations: extracted int1, OTA, CMFB; other blocks schematic) | run U (commit 1a43630) |
+| agree_eighth | <= 0.01 | 0 | 0 | 0 | 0 | 0.01 | model against transistors (extracted int1, OTA, CMFB; other blocks schematic) | run U (commit 1a43630) |
+| agree_zero | <= 0.01 | 0 | - | - | - | 0.01 | model against transistors (extracted int1, OTA, CMFB; other blocks schematic) | run U (commit 1a43630) |
+| agree_quarter | <= 0.01 | 0 | - | - | - | 0.01 | model against transistors (extracted int1, OTA, CMFB; other blocks schematic) | run U (commit 1a43630) |
+| offset_stretch | <= 1 mV (stretch) | 0.2038 | - | - | - | 0.7962 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| sinc3_bench | <= 0 | 0 | - | - | - | 0 | logic (RTL) | run U (commit 1a43630) |
+| sinc3_reset | <= 0 | 0 | - | - | - | 0 | logic (RTL) | run U (commit 1a43630) |
+| sinc3_route | <= 0 | 0 | - | - | - | 0 | logic (RTL, routed layout) | run U (commit 1a43630) |
+| sinc3_setup_slow | >= 0 ns | 67.01 | - | - | - | 67.01 | logic (RTL, routed layout) | run U (commit 1a43630) |
+| sinc3_hold_fast | >= 0 ns | 0.107 | - | - | - | 0.107 | logic (RTL, routed layout) | run U (commit 1a43630) |
+| sinc3_setup_fast | >= 0 ns | 68.65 | - | - | - | 68.65 | logic (RTL, routed layout) | run U (commit 1a43630) |
+| sinc3_hold_slow | >= 0 ns | 0.3167 | - | - | - | 0.3167 | logic (RTL, routed layout) | run U (commit 1a43630) |
+| ota_ac_op_diff | -50 to 50 mV | 3.35e-10 | -4.35e-10 | -2.89e-10 | 5.44e-12 | 50 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| ota_ac_op_cm | -30 to 30 mV | 2.903 | 5.712 | -0.3048 | 2.352 | 24.29 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| ota_ac_dcpath | <= 0.1 dB | 2e-05 | 1e-05 | 4e-05 | 3e-05 | 0.09996 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_psr_op_diff | -50 to 50 mV | 1.235 | - | - | - | 48.77 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_psr_op_cm | -30 to 30 mV | 9.202 | - | - | - | 20.8 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_psr_dcpath | <= 0.1 dB | 4.81e-05 | - | - | - | 0.09995 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| ota_gain_swing_hi | >= 48 dB | 50.43 | 38.47 | 50.02 | 52.15 | -9.53 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| ota_gain_swing_lo | >= 48 dB | 50.43 | 38.47 | 50.02 | 52.15 | -9.533 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| cmfb_cm_p1 | <= 15 mV | 1.662 | 4.283 | 6.144 | 3.063 | 8.856 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| cmfb_cm_p2 | <= 15 mV | 1.187 | 4.418 | 5.967 | 2.357 | 9.033 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| clk_nonoverlap | >= 0.5 ns | 1.614 | 2.4 | 2.511 | 1.14 | 0.6397 | schematic | run U (commit 1a43630) |
+| clk_p_to_pd | >= 0.3 ns | 0.5404 | 0.7759 | 0.8127 | 0.3906 | 0.0906 | schematic | run U (commit 1a43630) |
+| clk_p1d_to_p2d | >= 1 ns | 1.669 | 2.473 | 2.582 | 1.174 | 0.1742 | schematic | run U (commit 1a43630) |
+| clk_lost | <= 3 ns | 1.67 | 2.471 | 2.593 | 1.17 | 0.4072 | schematic | run U (commit 1a43630) |
+| clk_edge | <= 0.3 ns | 0.1726 | 0.2723 | 0.2531 | 0.119 | 0.02773 | schematic | run U (commit 1a43630) |
+| clk_power | <= 100 uW | 31.6 | - | - | - | 68.4 | schematic | run U (commit 1a43630) |
+| logic_y_margin | >= 0.2 ns | 1.255 | 1.818 | 1.913 | 0.897 | 0.697 | schematic | run U (commit 1a43630) |
+| comp_decide | <= 5 ns | 1.838 | 2.234 | 3.696 | 2.041 | 1.304 | schematic | run U (commit 1a43630) |
+| comp_wrong | <= 0 | 0 | 0 | 0 | 0 | 0 | schematic | run U (commit 1a43630) |
+| comp_kickback | <= 1 mV | 0.5655 | 0.3577 | 0.2882 | 0.8702 | 0.1298 | schematic | run U (commit 1a43630) |
+| comp_offset_sigma | <= 10 mV | 7.132 | - | - | - | 2.868 | schematic | run U (commit 1a43630) |
+| comp_power | <= 30 uW | 8.188 | - | - | - | 21.81 | schematic | run U (commit 1a43630) |
+| refsw_tau | <= 1 ns | 0.3961 | 0.5248 | 0.5362 | 0.2857 | 0.4638 | schematic | run U (commit 1a43630) |
+| refsw_qref | <= 1 % | 0 | 0 | 0 | 0 | 1 | schematic | run U (commit 1a43630) |
+| bias_vbn | 0.25 to 0.45 V | 0.2954 | 0.2937 | 0.3169 | 0.2853 | 0.03534 | schematic | run U (commit 1a43630) |
+| bias_single_state | <= 2 mV | 0.000498 | 0.000526 | 0.000495 | 0.000463 | 1.999 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| bias_single_state_iref | <= 0.5 % | 5.49e-05 | 1.38e-06 | 0.00011 | 8.1e-05 | 0.4999 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| bias_boost_off_margin | >= 150 mV | 243.3 | 235.8 | 263.3 | 235.3 | 85.29 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| bias_boost_loop_atten | >= 20 dB | 58.31 | 58.14 | 59.8 | 57.89 | 37.89 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| bias_power | <= 60 uW | 57.67 | - | - | - | 2.334 | schematic | run U (commit 1a43630) |
+| int1_step_size | 237.5 to 262.5 mV | 249.3 | 245.4 | 246 | 249.5 | 7.89 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_step_x1_start | -5 to 5 mV | -0.9144 | 2.58 | 2.359 | -1.06 | 2.42 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_step_vcmo | -10 to 10 mV | -1.409 | 0.02306 | -1.907 | -1.568 | 8.093 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_step_vcmi | -10 to 10 mV | -0.9193 | 0.525 | -1.674 | -1.506 | 8.326 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_step_x1_cm | -30 to 30 mV | -8.001 | 1.593 | -3.156 | -2.033 | 22 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_step_sum_cm | -50 to 50 mV | -8.714 | -5.297 | -5.193 | -7.325 | 41.29 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_offset_toggle | 118.8 to 131.2 mV | 123.4 | - | - | - | 4.667 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_offset_cm | -30 to 30 mV | 11.44 | - | - | - | 18.56 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| op_vs_tran_x1_cm | -5 to 5 mV | 2.214 | 2.687 | -0.1254 | 2.046 | 2.313 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| op_vs_tran_sum_cm | -5 to 5 mV | 1.027 | 0.8717 | -1.772 | 0.4209 | 3.228 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| op_vs_tran_cmc | -5 to 5 mV | 0.3633 | -0.0689 | 0.1003 | 0.2123 | 4.637 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| op_vs_tran_vcmo | -10 to 10 mV | -0.05424 | 1.337 | -1.234 | -0.371 | 8.663 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| op_vs_tran_vcmi | -10 to 10 mV | -0.1612 | 0.997 | -1.149 | -0.551 | 8.851 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| op_vs_tran_toggle | 118.8 to 131.2 mV | 123.7 | 123.4 | 123.7 | 123.9 | 4.62 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_sum_cm | -50 to 50 mV | 0.4657 | 0.6972 | 0.5926 | 0.7878 | 49.21 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| mod_vcmo | <= 10 mV | 1.439 | 0.4132 | 1.784 | 1.924 | 8.076 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| mod_vcmi | <= 10 mV | 1.342 | 0.7396 | 1.589 | 1.624 | 8.376 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| mod_vcmo_release | -10 to 10 mV | -0.5064 | 0.4902 | -1.231 | -0.602 | 8.769 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| mod_vcmi_release | -10 to 10 mV | -0.7249 | -0.1865 | -1.082 | -0.8028 | 8.918 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| mod_vcmo_held | <= 10 mV | 1.935 | 1.82 | 2.064 | 2.686 | 7.314 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| mod_vcmi_held | <= 10 mV | 2.299 | 4.421 | 2.152 | 2.34 | 5.579 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| mod_vcmo_ripple | <= 5 mV | 1.691 | 1.33 | 1.151 | 2.444 | 2.556 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| mod_vcmi_ripple | <= 5 mV | 3.779 | 4.449 | 4.248 | 4.229 | 0.5511 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int2_sum_cm | -50 to 50 mV | -4.102 | -5.481 | -1.052 | -4.626 | 44.52 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| clk_rail_excursion | <= 50 mV | 44.53 | 40.9 | 54.09 | 42.47 | -4.089 | schematic | run U (commit 1a43630) |
+| ota_loop_op_diff | -50 to 50 mV | -5.33e-09 | 1.01e-09 | 4.87e-09 | 4.56e-11 | 50 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| ota_loop_op_cm | -30 to 30 mV | 2.938 | 5.728 | -0.2973 | 2.431 | 24.27 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| ota_loop_dcpath | <= 0.5 deg | 0 | 0 | 0 | 0 | 0.5 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| ota_loop_phase_lf | -10 to 10 deg | -1.692 | -1.902 | -2.431 | 2.194 | 7.569 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| ota_loop_ugf_ratio | >= 0.333 | 0.3737 | 0.3666 | 0.3732 | 0.3705 | 0.03357 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_overshoot_agree | -5 to 5 % | -0.2054 | -0.441 | -0.2886 | -0.00704 | 4.559 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_overshoot_step | 14.84 to 16.41 mV | 15.57 | 15.54 | 15.58 | 15.57 | 0.7004 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| ota_power | <= 0.7 mW | 0.6743 | - | - | - | 0.02574 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| cmfb_switch_tau | <= 2 ns | 0.3338 | 0.7009 | 1.2 | 0.1758 | 0.8002 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_eff_gain | >= 70 dB | 91.58 | 86.4 | 86.19 | 94.63 | 16.19 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_leak_ota_gain | >= 48 dB | 51.3 | 48.27 | 50.97 | 52.65 | 0.2673 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_leak_x1_cm | -30 to 30 mV | -7.615 | -3.707 | -4.837 | -12.46 | 17.54 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_leak_vcmi | -10 to 10 mV | -2.883 | -2.369 | -1.486 | -3.438 | 6.562 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_settling_extracted | <= 40 ns | 25.61 | 33.15 | 32.21 | 22.07 | 6.849 | extracted int1, OTA, CMFB; other blocks schematic | run U (commit 1a43630) |
+| int1_cap_ratio | <= 0.5 % | 2.22e-14 | 2.22e-14 | 2.22e-14 | 2.22e-14 | 0.5 | extracted layout | run U (commit 1a43630) |
+| int1_cap_sides | <= 0.5 % | 0 | 0 | 0 | 0 | 0.5 | extracted layout | run U (commit 1a43630) |
+| int1_mim_plate_extra | <= 0.2 % | 0.7974 | 0.7974 | 0.7974 | 0.7974 | -0.5974 | extracted layout | run U (commit 1a43630) |
 <!-- end of rows -->
 
 What the gain-squared autozero buys (int1_leak, own row at least 70 dB): the first integrator's effective

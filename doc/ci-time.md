@@ -192,3 +192,46 @@ Together about 16% of the rig benches' time, 6% of run S. The modulator decks ar
 deck needs a clock generator with fewer sequential transitions a CLK edge or delay ramps that start
 smoothly, checked against clkgen_gaps and a reltol 1e-4 reference run; not done yet. The plans' aim of
 120 CPU-minutes on run P's machine is about 283 on this one; run S is 353.
+
+## Run U: the modulator decks continued from checkpoints
+
+- run U: commit 1a43630, a clean clone on all eight cores of this machine (`taskset -c 0-7`, CI=true,
+  an empty HOME), nothing else running: 55 minutes 32 seconds wall; 356.4 CPU-minutes (user 354.7,
+  system 1.7); int1.toml and levsum.toml SIGNOFF OPEN, exit 0. levsum's spec group 2,723 s.
+- Of the six modulator decks, four stopped on 'timestep too small' and were continued from their
+  checkpoints (failure note 75): mod_eighth at typ once and at fast twice, mod_zero twice; mod_eighth
+  at both slow corners and mod_quarter ran through. Every density is exact (0.5625, 0.5, 0.625).
+
+Time by bench in run U, measured as for run S (each run folder's first file to its last, summed over
+corners and samples); the cores were not shared with other work, so the sum (353 minutes) is close to
+the CPU time.
+
+| bench (configuration) | runs | minutes in all | longest run |
+|---|---|---|---|
+| mod_eighth (levsum) | 4 | 136.5 | 37.6 |
+| int1_offset (levsum) | 12 | 39.2 | 4.1 |
+| int1_leak (levsum) | 4 | 33.9 | 9.0 |
+| mod_quarter (levsum) | 1 | 29.5 | 29.5 |
+| mod_zero (levsum) | 1 | 28.8 | 28.8 |
+| planted faults (levsum and int1), nine | 9 | 18.7 | 5.2 |
+| int1_step (levsum) | 4 | 13.2 | 3.4 |
+| int1_step (int1) | 4 | 11.3 | 3.3 |
+| int1_op_tran (levsum) | 4 | 7.6 | 2.0 |
+| clkgen_gaps | 4 | 5.7 | 1.6 |
+| logic_path | 4 | 5.6 | 1.5 |
+| sinc3_flow | 1 | 4.9 | 4.9 |
+| model | 4 | 4.8 | 1.3 |
+| int1_overshoot (levsum) | 4 | 3.7 | 1.1 |
+| comp_offset | 12 | 2.9 | 0.3 |
+| ota_loop, refsw_tau, comp_decide, int1_psr (12), cmfb_cm, bias_start, sinc3_sim, ota_ac, bias_boost, bias_dc, cmfb_tau, extcap | | 11.6 | |
+
+Against run S (same machine, 352.9 CPU-minutes): the rig benches' split saved about 35 minutes
+(int1_op_tran 32.2 to 7.6, int1_overshoot 14.7 to 3.7), and the modulator decks cost about 30 more:
+each now lists the circuit's nodes first (a 10 ps run, about 0.5 minute), and a stopped deck has
+spent its time up to the stop before its continuation repeats it from the checkpoint (up to one
+clock period, plus two periods at trtol 7 and an operating point). The modulator decks are 55% of
+the total. The plans' aim, 60 minutes and about 120 CPU-minutes on two cores of run P's machine
+(about 283 CPU-minutes on this one, which runs the decks 2.3 times slower), is not reached: run U is
+356. The two-core run was not made in this session (on this machine it would take about three
+hours); the next lever is the one named under run S, the clock generator's edges, which set nearly
+all of a modulator deck's time points.
