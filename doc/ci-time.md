@@ -213,7 +213,7 @@ the CPU time.
 | int1_leak (levsum) | 4 | 33.9 | 9.0 |
 | mod_quarter (levsum) | 1 | 29.5 | 29.5 |
 | mod_zero (levsum) | 1 | 28.8 | 28.8 |
-| planted faults (levsum and int1), nine | 9 | 18.7 | 5.2 |
+| planted faults (levsum and int1), nine | 9 | 14.8 | 5.2 |
 | int1_step (levsum) | 4 | 13.2 | 3.4 |
 | int1_step (int1) | 4 | 11.3 | 3.3 |
 | int1_op_tran (levsum) | 4 | 7.6 | 2.0 |
@@ -223,13 +223,14 @@ the CPU time.
 | model | 4 | 4.8 | 1.3 |
 | int1_overshoot (levsum) | 4 | 3.7 | 1.1 |
 | comp_offset | 12 | 2.9 | 0.3 |
-| ota_loop, refsw_tau, comp_decide, int1_psr (12), cmfb_cm, bias_start, sinc3_sim, ota_ac, bias_boost, bias_dc, cmfb_tau, extcap | | 11.6 | |
+| ota_loop, refsw_tau, comp_decide, int1_psr (12), cmfb_cm, bias_start, sinc3_sim, ota_ac, bias_boost, bias_dc, cmfb_tau, extcap | | 10.3 | |
 
-Against run S (same machine, 352.9 CPU-minutes): the rig benches' split saved about 35 minutes
-(int1_op_tran 32.2 to 7.6, int1_overshoot 14.7 to 3.7), and the modulator decks cost about 30 more:
-each now lists the circuit's nodes first (a 10 ps run, about 0.5 minute), and a stopped deck has
-spent its time up to the stop before its continuation repeats it from the checkpoint (up to one
-clock period, plus two periods at trtol 7 and an operating point). The modulator decks are 55% of
+Against run S (same machine, 352.9 CPU-minutes, but its cores shared with other work at times, so
+its per-bench minutes read high): int1_op_tran and int1_overshoot, split into their network and rig
+decks, took 7.6 and 3.7 minutes in place of 32.2 and 14.7; the modulator decks took 195 minutes in
+place of 181: each now lists the circuit's nodes first (a 10 ps run, about half a minute), and a
+stopped deck has spent its time up to the stop before the continuation repeats up to one clock
+period of it, with two periods at trtol 7 and an operating point. The modulator decks are 55% of
 the total. The plans' aim, 60 minutes and about 120 CPU-minutes on two cores of run P's machine
 (about 283 CPU-minutes on this one, which runs the decks 2.3 times slower), is not reached: run U is
 356. The two-core run was not made in this session (on this machine it would take about three
