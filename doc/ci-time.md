@@ -198,7 +198,7 @@ smoothly, checked against clkgen_gaps and a reltol 1e-4 reference run; not done 
 - run U: commit 1a43630, a clean clone on all eight cores of this machine (`taskset -c 0-7`, CI=true,
   an empty HOME), nothing else running: 55 minutes 32 seconds wall; 356.4 CPU-minutes (user 354.7,
   system 1.7); int1.toml and levsum.toml SIGNOFF OPEN, exit 0. levsum's spec group 2,723 s.
-- Of the six modulator decks, four stopped on 'timestep too small' and were continued from their
+- Of the six modulator decks, three stopped on 'timestep too small' and were continued from their
   checkpoints (failure note 75): mod_eighth at typ once and at fast twice, mod_zero twice; mod_eighth
   at both slow corners and mod_quarter ran through. Every density is exact (0.5625, 0.5, 0.625).
 
