@@ -44,5 +44,5 @@ Unless a row says otherwise, figures come from `signoff run signoff/levsum.toml`
 
 | id | finding | test or run | result |
 |---|---|---|---|
-| drawn-15 | The bias start-up missed 5 us at the slow corners: VBN carries about 10,500 um2 of gate (both OTAs' fixed sinks), 90 to 160 pF on a 5 uA replica, and the boosts tried were latches with a second DC state; the NMOS cascode replicas (4u/0.6u, in triode) were not the OTA's 4u/1u cascodes. | bias_wsc keeps VBN on its diode-connected replica and adds a boost (a detector of a quarter sink unit on VBN against a weaker load, driving a follower limited to 15 uA) that charges VBN while it is low and is off at the operating point, with no positive feedback; the replicas are the OTA's 4u/1u unit. bias_start (three runs: 1 us ramp, 100 us ramp, dead state) at every corner; bias_dc: the operating points reached from every net at 0 V and from every net at VDDA, own row (at most 2 mV apart); bias_boost: the boost's margin to off and its loop's attenuation at the operating point, own rows; the planted start-up fault. | `signoff sim` of bias_start, bias_dc and bias_boost at the four corners, commit ba1d448, schematic bias and extracted OTAs: start-up 3.19 us typ, 4.09 slow-hot, 3.92 slow-cold, 2.51 fast (5 us row; before: 4.63, 5.91, 5.16, 3.90); the two operating points within 0.0005 mV and the reference current within 1.1e-4%; boost off by 235 to 263 mV, its loop 57.9 to 59.8 dB below unity; bias power 57.7 uW at typ (60). With the start-up disabled (planted fault, on a copy): 8.76 us typ, 25.2 us slow-cold (VBN dead), 6.51 us fast: caught (slow-hot 4.99 us: leakage starts the core there). The fixed sinks' Vds - Vdsat margin 33 to 53 mV over the corners (read on the first version of this change, whose VBNC generator is the one that stands). At the crossings (`signoff sim` of bias_start with signoff/crossings/levsum_crossings.toml, commit bbc145f, the same cells): 3.92 us slow_1p08V_0C, 3.75 xfast_1p08V_105C, 2.62 xss_bcs_1p08V_0C, 3.95 xff_wcs_1p32V_105C (before: 5.16, 5.01, 4.61, 5.22); bias power there 65.4 and 74.2 uW at the two fast crossings against the typical budget of 60 (64.6 and 73.2 before). |
-| drawn-27 | A modulator run at a DC input that the benches do not use stopped on 'timestep too small' (u = 0.3 at typ, 19.9 us). | The stops located on saved runs and variants (failure notes 73 and 75); the modulator benches continue a stopped run from a checkpoint (python/levsum/modbench.py: every node's voltage at the last quiet instant before the stop, two clock periods at trtol 7 past it, then on at trtol 14; tests in tests/test_modbench.py); `make dc-sweep`: the modulator at typ for u = -1/2 to +1/2 in steps of 1/8 and 0.3, every run to its end, density within 0.01 of (1 + u)/2. | Closed. Cause: one Newton solve diverges where the comparator regenerates or at a CLK rise, and ngspice's retry starts from the diverged iterate with the kit's OSDI models, so no smaller step recovers; trtol 7 alone only moved the stop (mod_eighth's deck stopped at 17.41 us), and a continuation at trtol 14 from 7.5 ns before the stop stopped at the same instant, while two periods at trtol 7 passed it. `make dc-sweep` (doc/dc-sweep.md; simulations at commit a1c8285, schematic bias, comparator, clock generator and DAC switches, drawn cells extracted): all ten inputs to their end, every density exact except u = 0.3 (0.6484 against 0.65); three runs (u = -0.375, -0.125, 0) stopped and were continued (u = 0 twice); 1,666 to 1,710 CPU-seconds a run. The state at the joint agrees with the stopped run within 0.35 uV on every integrator output and reference (the checkpoint's six digits). mod_zero at typ (`signoff sim`, commit a1c8285): density 0.5, two continuations, CM error 4.60 mV, power 1.470 mW. |
+| drawn-15 | The bias start-up missed 5 us at the slow corners: VBN carries about 10,500 um2 of gate (both OTAs' fixed sinks), 90 to 160 pF on a 5 uA replica, and the boosts tried were latches with a second DC state; the NMOS cascode replicas (4u/0.6u, in triode) were not the OTA's 4u/1u cascodes. | bias_wsc keeps VBN on its diode-connected replica and adds a boost (a detector of a quarter sink unit on VBN against a weaker load, driving a follower limited to 15 uA) that charges VBN while it is low and is off at the operating point, with no positive feedback; the replicas are the OTA's 4u/1u unit. bias_start (three runs: 1 us ramp, 100 us ramp, dead state) at every corner; bias_dc: the operating points reached from every net at 0 V and from every net at VDDA, own row (at most 2 mV apart); bias_boost: the boost's margin to off and its loop's attenuation at the operating point, own rows; the planted start-up fault. | `signoff sim` of bias_start, bias_dc and bias_boost at the four corners, commit ba1d448, schematic bias and extracted OTAs: start-up 3.19 us typ, 4.09 slow-hot, 3.92 slow-cold, 2.51 fast (5 us row; before: 4.63, 5.91, 5.16, 3.90); the two operating points within 0.0005 mV and the reference current within 1.1e-4%; boost off by 235 to 263 mV, its loop 57.9 to 59.8 dB below unity; bias power 57.7 uW at typ (60). With the start-up disabled (planted fault, on a copy): 8.76 us typ, 25.2 us slow-cold (VBN dead), 6.51 us fast: caught (slow-hot 4.99 us: leakage starts the core there). The fixed sinks' Vds - Vdsat margin 33 to 53 mV over the corners (read on the first version of this change, whose VBNC generator is the one that stands). At the crossings (`signoff sim` of bias_start with signoff/crossings/levsum_crossings.toml, commit bbc145f, the same cells): 3.92 us slow_1p08V_0C, 3.75 xfast_1p08V_105C, 2.62 xss_bcs_1p08V_0C, 3.95 xff_wcs_1p32V_105C (before: 5.16, 5.01, 4.61, 5.22); bias power there 65.4 and 74.2 uW at the two fast crossings against the typical budget of 60 (64.6 and 73.2 before). Run U of the CI time record (commit 1a43630, a clean clone, exit 0) reads the same start-up times, bias_single_state at most 0.00053 mV, and catches the planted start-up fault. |
+| drawn-27 | A modulator run at a DC input that the benches do not use stopped on 'timestep too small' (u = 0.3 at typ, 19.9 us). | The stops located on saved runs and variants (failure notes 73 and 75); the modulator benches continue a stopped run from a checkpoint (python/levsum/modbench.py: every node's voltage at the last quiet instant before the stop, two clock periods at trtol 7 past it, then on at trtol 14; tests in tests/test_modbench.py); `make dc-sweep`: the modulator at typ for u = -1/2 to +1/2 in steps of 1/8 and 0.3, every run to its end, density within 0.01 of (1 + u)/2. | Closed. Cause: one Newton solve diverges where the comparator regenerates or at a CLK rise, and ngspice's retry starts from the diverged iterate with the kit's OSDI models, so no smaller step recovers; trtol 7 alone only moved the stop (mod_eighth's deck stopped at 17.41 us), and a continuation at trtol 14 from 7.5 ns before the stop stopped at the same instant, while two periods at trtol 7 passed it. `make dc-sweep` (doc/dc-sweep.md; simulations at commit a1c8285, schematic bias, comparator, clock generator and DAC switches, drawn cells extracted): all ten inputs to their end, every density exact except u = 0.3 (0.6484 against 0.65); three runs (u = -0.375, -0.125, 0) stopped and were continued (u = 0 twice); 1,666 to 1,710 CPU-seconds a run. The state at the joint agrees with the stopped run within 0.35 uV on every integrator output and reference (the checkpoint's six digits). mod_zero at typ (`signoff sim`, commit a1c8285): density 0.5, two continuations, CM error 4.60 mV, power 1.470 mW. In run U of the CI time record (commit 1a43630, a clean clone, both configurations SIGNOFF OPEN, exit 0) three of the six locked modulator decks were continued (mod_eighth at typ once and at fast twice, mod_zero twice) and every density is exact. |
