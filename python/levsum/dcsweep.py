@@ -7,7 +7,8 @@
         and the listed cells, read by python/levsum/post.py mod; prints uin, ones_density (256 bits
         after 32 settling cycles), density_err (ones_density - (1 + uin)/2), restarts (the
         continuations from checkpoints that modbench.run_deck needed, 0 for a run that went through)
-        and cpu_s (the ngspice runs' CPU time, continuations included). A run that stops or leaves its output unread prints no density and exits 1.
+        and cpu_s (the ngspice runs' CPU time, continuations included). A run that stops or leaves
+        its output unread prints no density and exits 1.
     python3 python/levsum/dcsweep.py table RUNS OUT --inputs U1,U2,... [--command CMD] [--commit C]
         reads each input's run under RUNS (signoff sim's spec/BENCH/ folder, one <corner>_uin_<U>
         folder an input) and writes the table OUT: each input's density, its error against

@@ -165,6 +165,9 @@ def continuation(netlist, parts, nodes, ic_text, t_ck, trtol=14, span=None):
     a checkpoint of its own."""
     if abs((t_ck - (CLK_RISE - QUIET)) / PERIOD - round((t_ck - (CLK_RISE - QUIET)) / PERIOD)) > 1e-6:
         raise modelrun.ModelRunError(f"checkpoint at {t_ck:.6g} s is not {QUIET:.3g} s before a CLK rise")
+    end = "({}) - " + f"{t_ck:.12g}"
+    if span is not None:
+        end = f"min({end}, {span:.12g})"
     out, skip, n_clk, n_rst, n_tran = [], False, 0, 0, 0
     for ln in netlist.splitlines():
         low = ln.strip().lower()
@@ -178,9 +181,6 @@ def continuation(netlist, parts, nodes, ic_text, t_ck, trtol=14, span=None):
         n_clk += k
         new, k = re.subn(r"^(\s*vrst_s\s+rst_src\s+0\s+)pulse\(.*\)\s*$", r"\1{vddd}", new, flags=re.I)
         n_rst += k
-        end = "({}) - " + f"{t_ck:.12g}"
-        if span is not None:
-            end = f"min({end}, {span:.12g})"
         new, k = re.subn(r"^\s*\.tran\s+1n\s+\{(.+)\}\s+0\s+5n\s*$",
                          lambda m: f".tran 1n {{{end.format(m.group(1))}}} 0 5n", new, flags=re.I)
         n_tran += k
