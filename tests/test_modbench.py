@@ -119,6 +119,9 @@ def _fake(outcomes, seen):
                 g.write(f"t_last {t_last:.6e}\nt_ck {t_ck:.6e}\n")
             with open(os.path.join(f, "ckpt.ic"), "w", encoding="utf-8") as g:
                 g.write(".ic v(xdut.x1p)=0.57\n.ic v(bit)=1.2\n")
+        if name == "mod":                # the first run's timing, as its @timing part writes it
+            with open(os.path.join(f, "mod.par"), "w", encoding="utf-8") as g:
+                g.write("period 100e-9\nt_first 3.3e-7\nt_release 1.5e-7\nt_hold_start 1e-8\n")
         log = "done" if ok else STOP
         with open(os.path.join(f, "run.log"), "w", encoding="utf-8") as g:
             g.write(log)
@@ -206,6 +209,25 @@ def test_run_deck_other_failure_or_no_progress_raises(tmp_path):
             (False, [(0, 0), (2e-9, 1)], t_ck + 0.2e-6 - 0.1e-6)]
     with pytest.raises(ModelRunError, match="before its first checkpoint"):
         modbench.run_deck(DECK, str(tmp_path / "d"), _fake(outs, []))
+
+
+def test_run_deck_no_continuation_before_the_first_counted_bit(tmp_path):
+    # a stop whose checkpoint (205 ns) lies before the first counted bit (330 ns): the reset and the
+    # timing of the first run are not known there
+    outs = [(False, [(0, 0), (0.2e-6, 1)], 0.205e-6)]
+    with pytest.raises(ModelRunError, match="before the first counted bit"):
+        modbench.run_deck(DECK, str(tmp_path / "a"), _fake(list(outs), []))
+    # the same stop with the timing unreadable
+    def garbled(name, text, d, spice=_fake(list(outs), [])):
+        r = None
+        try:
+            r = spice(name, text, d)
+        finally:
+            if name == "mod":
+                (tmp_path / "b" / "mod" / "mod.par").write_text("t_first $&tfirst\n")
+        return r
+    with pytest.raises(ModelRunError, match="timing"):
+        modbench.run_deck(DECK, str(tmp_path / "b"), garbled)
 
 
 def test_run_deck_needs_every_part(tmp_path):

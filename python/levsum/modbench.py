@@ -36,7 +36,7 @@ import numpy as np  # noqa: E402
 
 from levsum import modelrun  # noqa: E402
 from levsum.measure import MeasureError  # noqa: E402
-from levsum.post import PostError, post_mod  # noqa: E402
+from levsum.post import MOD_PAR, PostError, post_mod, read_par  # noqa: E402
 
 SKIP, COUNT = 32, 256     # the locked rows' window: 256 cycles after 32 settling cycles
 SEED = 1                  # the model's noise: one fixed seed
@@ -257,6 +257,14 @@ def run_deck(text, d, spice=None):
     except modelrun.ModelRunError:
         if not _stopped(mod):
             raise
+    # the first run's own timing (mod.par: the reset's release, the first counted bit) is read from
+    # its record; a continuation holds the reset released and adds no timing, so it may only start
+    # after both
+    try:
+        timing = read_par(os.path.join(mod, "mod.par"), ("t_first",), MOD_PAR + ("t_hold_start",))
+        t_first = timing["t_first"]
+    except PostError as e:
+        raise modelrun.ModelRunError(f"mod: stopped before its timing was read, no continuation ({e})") from None
     segs = [("mod", 0.0)]          # (folder, its zero in absolute time), in order
     for k in range(1, MAX_RESTARTS + 1):
         folder, off = segs[-1]
@@ -264,6 +272,9 @@ def run_deck(text, d, spice=None):
         if t_ck <= off:
             raise modelrun.ModelRunError(f"{folder}: stopped before its first checkpoint "
                                          f"(at {t_ck:.6g} s, its record starts at {off:.6g} s)")
+        if t_ck <= t_first:
+            raise modelrun.ModelRunError(f"{folder}: stopped before the first counted bit ({t_first:.6g} s), "
+                                         f"its checkpoint at {t_ck:.6g} s: no continuation")
         print(f"modbench: {folder} stopped ('timestep too small'); continued from {t_ck:.6g} s, two "
               "periods at trtol 7, then at trtol 14", file=sys.stderr)
         # past the instant that stopped it: two periods at the reference runs' trtol

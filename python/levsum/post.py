@@ -121,12 +121,14 @@ def read_par(path, required, optional=()):
     return par
 
 
+MOD_PAR = ("period", "t_first", "skip", "count", "vddd", "t_p1_end_first", "t_p2_end_first",
+           "t_release", "vcmo_ratio", "vcmi_ratio")
+
+
 def post_mod(d):
     cols = ("time", "bit", "x1p", "x1n", "x2p", "x2n", "vcmo", "vcmi", "vdda", "ptot", "scm1", "scm2")
     w = read_dat(os.path.join(d, "mod.dat"), cols)
-    p = read_par(os.path.join(d, "mod.par"),
-                 ("period", "t_first", "skip", "count", "vddd", "t_p1_end_first", "t_p2_end_first",
-                  "t_release", "vcmo_ratio", "vcmi_ratio"), ("t_hold_start",))
+    p = read_par(os.path.join(d, "mod.par"), MOD_PAR, ("t_hold_start",))
     t, period = w["time"], p["period"]
     density = ones_density(t, w["bit"], period, p["t_first"], p["skip"], p["count"], p["vddd"] / 2)
     k = np.arange(int(p["skip"]), int(p["skip"]) + int(p["count"]))
