@@ -139,8 +139,7 @@ CPU-minutes are not comparable with runs A to R one for one; the two are compare
   dc-sweep`), a clean clone on all eight cores (CI=true, an empty HOME): 51 minutes wall;
   int1.toml SIGNOFF OPEN, levsum.toml SIGNOFF FAIL: the modulator decks mod_zero and mod_eighth
   stopped at typ_1p20V_27C ('timestep too small' at 1.2125 us and 20.4125 us), so the rows they
-  carry at typ gave no value (failure note 75). The landing of that commit failed CI for the same
-  reason.
+  carry at typ gave no value (failure note 75).
 
 Time by bench in run S: the wall time of each simulation (its run folder's first file to its last),
 one thread a run, summed over its corners and samples; the four cores were shared with the other
@@ -233,6 +232,6 @@ stopped deck has spent its time up to the stop before the continuation repeats u
 period of it, with two periods at trtol 7 and an operating point. The modulator decks are 55% of
 the total. The plans' aim, 60 minutes and about 120 CPU-minutes on two cores of run P's machine
 (about 283 CPU-minutes on this one, which runs the decks 2.3 times slower), is not reached: run U is
-356. The two-core run was not made in this session (on this machine it would take about three
+356. No two-core run has been made of this state (on this machine it would take about three
 hours); the next lever is the one named under run S, the clock generator's edges, which set nearly
 all of a modulator deck's time points.

@@ -367,7 +367,7 @@ schematic simulations; the bench and corner are named.
     deck and a rig deck): vcmo_v read 0.553 V and x1_cm_err_mv -24.8 against 0.566 V and -1.9 mV. Cause:
     the rig deck set the levels with alterparam but had no `reset` after them, so the .ic kept the deck's
     first values. Fix: `reset` after the alterparams.
-75. **Two of the locked modulator decks stopped with the new bias cell** (run T of the CI time record,
+75. **Two of the modulator benches stopped with the new bias cell** (run T of the CI time record,
     commit ba1d448, clean clone: mod_zero at typ_1p20V_27C at 1.2125 us, mod_eighth at typ at
     20.4125 us, both 'timestep too small, trouble with node vdda'; the other corners ran through, and
     run S with the earlier bias cell had none). The same failure as entry 73, at other instants.
