@@ -235,3 +235,9 @@ the total. The plans' aim, 60 minutes and about 120 CPU-minutes on two cores of 
 356. No two-core run has been made of this state (on this machine it would take about three
 hours); the next lever is the one named under run S, the clock generator's edges, which set nearly
 all of a modulator deck's time points.
+- run V: commit f44e751 (run U's code with a guard in python/levsum/modbench.py: no continuation
+  from a checkpoint before the first counted bit), a clean clone on all eight cores, CI=true, an
+  empty HOME: 58 minutes 17 seconds wall; 373.5 CPU-minutes (user 371.7, system 1.8);
+  int1.toml and levsum.toml SIGNOFF OPEN, exit 0, the same rows open as in run U. The same three
+  modulator decks were continued, as often as in run U, every density exact. The 17 CPU-minutes
+  more than run U come with identical simulations, a measure of this machine's spread between runs.
