@@ -59,10 +59,12 @@ Every figure below was simulated with these sources (benches/fixture.inc, benche
 
 RST_N low clears the integrators' differential charge (each integrating capacitor's plates of side A
 shorted to side B's, so no common-mode charge moves into VCMI or VCMO) and the output register (BIT
-low). The bias has its own start-up and needs no reset; it settles within the row bias_startup_time
-after the supply (open at slow_1p08V_105C, see the table). Hold RST_N low for at least 5 us after the
-supply is up: mod_eighth releases it after 5 us and its first 32 cycles are not counted. The decimator's
-rst_n is asynchronous and active low; dout and dvalid read 0 during reset and until the first word.
+low). The bias has its own start-up and needs no reset. With CLK running from the start of the supply
+ramp it settles within the row bias_startup_time; bench bias_start measures that row with the two OTAs'
+gates as the bias's only load and no clock. With CLK held low through the ramp the bias misses 5 us at
+slow_1p08V_105C. Hold RST_N low for at least 5 us after the supply is up: mod_eighth releases it after
+5 us and its first 32 cycles are not counted. The decimator's rst_n is asynchronous and active low;
+dout and dvalid read 0 during reset and until the first word.
 
 ## Bitstream and word timing
 
