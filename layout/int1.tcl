@@ -540,13 +540,15 @@ proc cmfb_sc_trackof {net} {
 }
 
 # top-plate stack of a switched cap: TopMetal1 tab up out of the MIM, TopVia1 onto a Metal5 island
-# above the bottom plate (0.21 from it), Via4 and a Metal4 drop up to the track at yt
+# above the bottom plate, Via4 and a Metal4 drop up to the track at yt. The island is 0.26 above the
+# plate (top edge 27.49): the plate is wider than 0.39 and the island runs 1.31 along it, so M5.e's
+# 0.24 applies, not M5.b's 0.21.
 proc cmfb_sc_topstack {side sx yt} {
-    cmfb_sc_paint $side metal6 [expr {$sx - 0.82}] 25.9 [expr {$sx + 0.82}] 28.84
-    cmfb_sc_paint $side metal5 [expr {$sx - 0.41}] 27.7 [expr {$sx + 0.9}] 28.52
-    cmfb_sc_paint $side via5 [expr {$sx - 0.31}] 27.8 [expr {$sx + 0.31}] 28.42
-    cmfb_sc_paint $side via4 [expr {$sx + 0.45}] 27.8 [expr {$sx + 0.75}] 28.1
-    cmfb_sc_paint $side metal4 [expr {$sx + 0.4}] 27.75 [expr {$sx + 0.8}] [expr {$yt + 0.15}]
+    cmfb_sc_paint $side metal6 [expr {$sx - 0.82}] 25.95 [expr {$sx + 0.82}] 28.89
+    cmfb_sc_paint $side metal5 [expr {$sx - 0.41}] 27.75 [expr {$sx + 0.9}] 28.57
+    cmfb_sc_paint $side via5 [expr {$sx - 0.31}] 27.85 [expr {$sx + 0.31}] 28.47
+    cmfb_sc_paint $side via4 [expr {$sx + 0.45}] 27.85 [expr {$sx + 0.75}] 28.15
+    cmfb_sc_paint $side metal4 [expr {$sx + 0.4}] 27.8 [expr {$sx + 0.8}] [expr {$yt + 0.15}]
     cmfb_sc_at $side via3 [expr {$sx + 0.6}] $yt 0.15 0.15
 }
 

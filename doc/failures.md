@@ -397,3 +397,11 @@ schematic simulations; the bench and corner are named.
     not written although all ten runs had ended. The unit tests had used positive inputs only. Fix:
     the Makefile passes `--inputs=LIST`, with a test that starts the list with -0.5; the table of
     that sweep was written by the same command by hand (doc/dc-sweep.md says so).
+77. **Metal5 spacing beside a wide plate in the CMFB's switched-cap stacks** (cmfb_sc, and so int1,
+    drawn): each of the four top-plate stacks had its Metal5 island (1.31 um wide) 0.21 um above the
+    switched cap's Metal5 bottom plate. The kit's rule M5.e asks 0.24 um beside a line wider than
+    0.39 um over a parallel run of more than 1.0 um; 0.21 um is only M5.b's plain spacing. The kit's
+    KLayout deck as signoff runs it reports no M5.e error there. Fix: each stack (TopMetal1 tab,
+    TopVia1, island, Via4, the Metal4 drop's lower end) sits 0.05 um higher, so the island is 0.26 um
+    from the plate; `signoff run signoff/int1.toml --only drawn` passes DRC, LVS and pex on the new
+    layout.
