@@ -241,3 +241,10 @@ all of a modulator deck's time points.
   int1.toml and levsum.toml SIGNOFF OPEN, exit 0, the same rows open as in run U. The same three
   modulator decks were continued, as often as in run U, every density exact. The 17 CPU-minutes
   more than run U come with identical simulations, a measure of this machine's spread between runs.
+- run W: commit 5e69c61 (the CMFB's switched-cap stacks moved 0.05 um for Metal5 spacing; failure
+  note 77), a clean clone on all eight cores, CI=true, an empty HOME: 58 minutes 45 seconds wall;
+  372.7 CPU-minutes (user 370.6, system 2.1); int1.toml and levsum.toml SIGNOFF OPEN, exit 0, the
+  same rows and planted faults open as in runs U and V. mod_eighth at typ and mod_zero were each
+  continued once from a checkpoint, the other four modulator decks ran through; every density exact.
+  int1's drawn checks (drc, lvs, pex) passed; int1_settling_extracted read as before. No two-core run
+  of this state was made.
