@@ -248,5 +248,4 @@ all of a modulator deck's time points.
   continued once from a checkpoint, the other four modulator decks ran through; every density exact.
   int1's drawn checks (drc, lvs, pex) passed; int1_settling_extracted read 25.6 ns typ_1p20V_27C, 33.2
   slow_1p08V_105C, 32.2 slow_1p08V_0C and 22.1 fast_1p32V_0C against 40 (open only as its cells around
-  int1 are not drawn). No two-core run
-  of this state was made.
+  int1 are not drawn). No two-core run of this state was made.
